@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+"""Oscillator bench: trim search at 27 C and 1.8 V, then the whole circuit from a supply ramp."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from nenquad import measure  # noqa: E402
+
+TAPS = 16
+MIDDLE_CODE = 8
+TARGET_HZ = 50e3
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+RUN_TIME = 4e-3
+RAMP_TIME = 20e-6
+SETTLED_CYCLES = 10
+NOISE_STEP = 0.5e-6
+
+# levels above the leaf cells, in the order ngspice must read them
+LEVELS = ["spice/core.spice", "rtl/testmode_cosim.spice", "spice/nenquad.spice"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    try:
+        return {
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "run": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+        }
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run this bench through signoff") from None
+
+
+def header_text(env, temp, vdd):
+    # the corner's models and seed, at our own temperature and supply
+    lines = [line for line in env["header"].read_text().splitlines()
+             if not re.match(r"\s*\.(temp|param\s+vdd\s*=)", line, re.I)]
+    return "\n".join(lines + [f".temp {temp:g}", f".param vdd={vdd:g}"]) + "\n"
+
+
+def level_text():
+    text = []
+    for name in LEVELS:
+        body = (ROOT / name).read_text().replace("$ROOT", str(ROOT))
+        body = re.sub(r"^\s*\.include\s+(spice/core\.spice|rtl/testmode_cosim\.spice)\s*$", "",
+                      body, flags=re.M | re.I)
+        text.append(body)
+    return "\n".join(text)
+
+
+def selection(code, ramp=False):
+    # tap select lines of the core, driven directly in the block runs
+    lines = []
+    for tap in range(TAPS):
+        high, low = ("{vdd}", "0") if tap == code else ("0", "{vdd}")
+        lines.append(f"vsel{tap} sel{tap} 0 {high}")
+        lines.append(f"vselb{tap} selb{tap} 0 {low}")
+    return "\n".join(lines)
+
+
+def taps(prefix):
+    return " ".join(f"{prefix}{tap}" for tap in range(TAPS))
+
+
+def run_deck(env, name, text, outputs):
+    deck = env["run"] / f"{name}.sp"
+    log = env["run"] / f"{name}.log"
+    deck.write_text(text)
+    for output in outputs:
+        (env["run"] / output).unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=env["run"],
+                            stdout=log.open("w"), stderr=subprocess.STDOUT)
+    body = log.read_text(errors="replace")
+    failed = [line for line in body.splitlines()
+              if re.search(r"\berror\b|could not find|singular matrix|timestep too small", line, re.I)]
+    if result.returncode != 0 or failed:
+        raise BenchError(f"{name}: ngspice failed ({result.returncode}): {failed[:3]}")
+    for output in outputs:
+        if not (env["run"] / output).is_file():
+            raise BenchError(f"{name}: {output} was not written")
+    return body
+
+
+# block run: transconductance of one OTA and its string at every code, at 50 kHz
+def gm_curve(env):
+    text = f"""* miota and rset_trim transconductance at every code
+{header_text(env, TRIM_TEMP, TRIM_VDD)}
+.include {env['netlist']}
+.param code={MIDDLE_CODE}
+vdd vdd 0 {{vdd}}
+vcm vcm 0 {{vdd/2}}
+ib ib 0 0.5u
+vpor por 0 0
+vin inn vcm dc 0 ac 1
+xota vdd 0 ib vcm por vcm vcm inn outr outr sense sense out miota
+xrset vdd 0 outr sense {taps('sel')} {taps('selb')} rset_trim
+vout out vcm 0
+"""
+    for tap in range(TAPS):
+        text += f"vsel{tap} sel{tap} 0 {{(code == {tap}) ? vdd : 0}}\n"
+        text += f"vselb{tap} selb{tap} 0 {{(code == {tap}) ? 0 : vdd}}\n"
+    text += f"""
+.control
+set num_threads=1
+option gmin=1e-15
+echo "" > gm.txt
+foreach code {' '.join(str(tap) for tap in range(TAPS))}
+  alterparam code=$code
+  reset
+  ac lin 1 50k 50k
+  let gm = mag(i(vout))
+  echo "$code $&gm" >> gm.txt
+end
+.endc
+.end
+"""
+    run_deck(env, "gm", text, ["gm.txt"])
+    rows = [line.split() for line in (env["run"] / "gm.txt").read_text().splitlines() if line.strip()]
+    if len(rows) != TAPS:
+        raise BenchError(f"gm: {len(rows)} codes measured, expected {TAPS}")
+    gm = np.array([float(value) for _, value in rows])
+    if not np.all(gm > 0) or not np.all(np.diff(gm) > 0):
+        raise BenchError(f"gm: not rising with the code: {gm}")
+    return gm
+
+
+# short core transient at one code, AGC open, kicked once after por
+def core_frequency(env, name, temp, vdd, code):
+    text = f"""* core transient at code {code}
+{header_text(env, temp, vdd)}
+.include {env['netlist']}
+{level_text()}
+vdd vdd 0 {{vdd}}
+vcm vcm 0 {{vdd/2}}
+ib1 ib1 0 0.5u
+ib2 ib2 0 0.5u
+ib3 ib3 0 0.5u
+ib4 ib4 0 0.5u
+vpor por 0 pwl(0 {{vdd}} 20u {{vdd}} 20.1u 0)
+vctrl ctrl 0 0
+{selection(code)}
+xcore vdd 0 vcm por ib1 ib2 ib3 ib4 ctrl {taps('sel')} {taps('selb')} v1 v2 v3 core
+ikick 0 v2 pwl(0 0 30u 0 30.1u 0.3u 31u 0.3u 31.1u 0)
+.control
+set num_threads=1
+option gmin=1e-15
+save v(v1)
+tran 0.1u 400u
+wrdata {name}.txt v(v1)
+.endc
+.end
+"""
+    run_deck(env, name, text, [f"{name}.txt"])
+    data = measure.read_wrdata(env["run"] / f"{name}.txt", ["v1"])
+    t, v1 = data["time"], data["v1"]
+    level = vdd / 2
+    times, peaks = measure.envelope(t, v1, level)
+
+    # growing cycles between 20 and 250 mV, before the rails bend them
+    use = (times > 40e-6) & (peaks > 0.02) & (peaks < 0.25)
+    if np.count_nonzero(use) < 3:
+        raise BenchError(f"{name}: only {np.count_nonzero(use)} growing cycles between 20 and 250 mV")
+    growth = np.polyfit(times[use], np.log(peaks[use]), 1)[0]
+    start, stop = times[use][0], times[use][-1]
+    edges = measure.crossings(t, v1, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise BenchError(f"{name}: too few crossings in the growing window")
+    damped = (edges.size - 1) / (edges[-1] - edges[0])
+
+    # with the loop closed the damping is zero, so correct for the growth rate
+    return float(np.sqrt(damped ** 2 + (growth / (2 * np.pi)) ** 2)), float(growth)
+
+
+# input-referred current noise of the C1 node, from .noise on the core
+def noise_density(env):
+    text = f"""* core noise at the C1 node
+{header_text(env, env['temp'], env['vdd'])}
+.include {env['netlist']}
+{level_text()}
+vdd vdd 0 {{vdd}}
+vcm vcm 0 {{vdd/2}}
+ib1 ib1 0 0.5u
+ib2 ib2 0 0.5u
+ib3 ib3 0 0.5u
+ib4 ib4 0 0.5u
+vpor por 0 0
+vctrl ctrl 0 0
+{selection(MIDDLE_CODE)}
+xcore vdd 0 vcm por ib1 ib2 ib3 ib4 ctrl {taps('sel')} {taps('selb')} v1 v2 v3 core
+iin 0 v2 dc 0 ac 1
+.control
+set num_threads=1
+option gmin=1e-15
+noise v(v2) iin lin 2 50k 51k
+setplot noise1
+let density = inoise_spectrum[0]
+echo "$&density" > noise.txt
+.endc
+.end
+"""
+    run_deck(env, "noise", text, ["noise.txt"])
+    value = float((env["run"] / "noise.txt").read_text().split()[0])
+    if not np.isfinite(value) or value <= 0:
+        raise BenchError(f"noise: density {value!r} A/rtHz")
+    return value
+
+
+def whole_circuit(env, code, noise):
+    bits = [(code >> bit) & 1 for bit in range(4)]
+    trim = "\n".join(
+        f"vtrim{bit} trim{bit}_drive 0 {'pwl(0 0 20u {vdd})' if level else '0'}\nrtrim{bit} trim{bit}_drive TRIM{bit} 1k"
+        for bit, level in enumerate(bits))
+    # white current noise into C1 with the density of .noise, as steps of NOISE_STEP
+    sigma = noise / np.sqrt(2 * NOISE_STEP)
+    text = f"""* whole circuit from a supply ramp at code {code}
+{header_text(env, env['temp'], env['vdd'])}
+.include {env['netlist']}
+{level_text()}
+vvdd VDD 0 pwl(0 0 {RAMP_TIME:g} {{vdd}})
+vbench bench 0 {{vdd}}
+ibias VDD IBIAS pwl(0 0 {RAMP_TIME:g} 1u)
+ribias IBIAS 0 10meg
+cibias IBIAS 0 1p
+{trim}
+vtm tm_drive 0 0
+rclk tm_drive TM_CLK 1k
+rrstn tm_drive TM_RSTN 1k
+rload tm_drive TM_LOAD 1k
+rsdi tm_drive TM_SDI 1k
+csdo TM_SDO 0 1p
+cflag TM_FLAG 0 1p
+cdone TM_DONE 0 1p
+xtop VDD 0 IBIAS TRIM0 TRIM1 TRIM2 TRIM3 VOUT1 VOUT2 VOUT3 CKOUT TM_CLK TM_RSTN TM_LOAD TM_SDI
++ TM_SDO TM_FLAG TM_DONE nenquad
+inoise 0 xtop.v2 dc 0 trrandom(2 {NOISE_STEP:g} 0 {sigma:.4g} 0)
+
+* demodulator clock from CKOUT, on the bench supply
+cckout CKOUT 0 1p
+xckbn ckb CKOUT 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckbp ckb CKOUT bench bench sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xckn ck ckb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckp ck ckb bench bench sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* outputs: 2 pF and a switch onto 1 pF; VOUT2's closes on the falling CKOUT edge, at its positive peak
+cout1 VOUT1 0 2p
+xs1n VOUT1 ck hold1 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1p VOUT1 ckb hold1 bench sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+chold1 hold1 0 1p
+cout2 VOUT2 0 2p
+xs2n VOUT2 ckb hold2 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2p VOUT2 ck hold2 bench sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+chold2 hold2 0 1p
+cout3 VOUT3 0 2p
+xs3n VOUT3 ck hold3 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3p VOUT3 ckb hold3 bench sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+chold3 hold3 0 1p
+
+.control
+set num_threads=1
+option gmin=1e-15
+save v(VOUT1) v(VOUT2) v(VOUT3) v(CKOUT) i(vvdd) v(xtop.ctrl)
+tran 0.1u {RUN_TIME:g}
+wrdata whole.txt v(VOUT1) v(VOUT2) v(VOUT3) v(CKOUT) i(vvdd) v(xtop.ctrl)
+.endc
+.end
+"""
+    run_deck(env, "whole", text, ["whole.txt"])
+    return measure.read_wrdata(env["run"] / "whole.txt", ["vout1", "vout2", "vout3", "ckout", "ivdd", "ctrl"])
+
+
+def figures(env, data):
+    t = data["time"]
+    outputs = [data["vout1"], data["vout2"], data["vout3"]]
+
+    # settled window: the last ten whole cycles of VOUT1
+    centre = [float(np.mean(v[t > RUN_TIME / 2])) for v in outputs]
+    edges = measure.crossings(t, outputs[0], centre[0], "rise")
+    if edges.size < SETTLED_CYCLES + 2:
+        raise BenchError(f"whole: {edges.size} cycles of VOUT1, the oscillator did not start")
+    start, stop = edges[-SETTLED_CYCLES - 1], edges[-1]
+    window = (t >= start) & (t <= stop)
+    centre = [float(np.mean(v[window])) for v in outputs]
+
+    result = {
+        "f_khz": measure.frequency(t, outputs[0], centre[0], start, SETTLED_CYCLES) / 1e3,
+        "phase_deg": measure.phase_deg(t, outputs[0], outputs[1], centre[0], centre[1], start,
+                                       SETTLED_CYCLES - 1),
+        "thd2_pct": measure.thd_pct(t, outputs[1], start, SETTLED_CYCLES - 1),
+    }
+
+    # amplitudes and start-up from the per-cycle peaks of every output
+    amplitudes, settles = [], []
+    for v, level in zip(outputs, centre):
+        times, peaks = measure.envelope(t, v, level)
+        settled = peaks[(times >= start) & (times <= stop)]
+        if settled.size < SETTLED_CYCLES - 1:
+            raise BenchError("whole: too few settled peaks")
+        amplitudes.append(float(np.mean(settled)))
+        settles.append(measure.settle_time(times, peaks, 0.10, float(np.mean(settled))))
+    result["amp_min_mv"] = measure.smallest(amplitudes) * 1e3
+    result["amp_max_mv"] = measure.largest(amplitudes) * 1e3
+    result["startup_ms"] = measure.largest(settles) * 1e3
+
+    # supply power with IBIAS, which the bench draws from VDD
+    current = -np.trapz(data["ivdd"][window], t[window]) / (stop - start)
+    result["power_uw"] = env["vdd"] * current * 1e6
+
+    ctrl = float(np.mean(data["ctrl"][window]))
+    result["ea_margin_low_mv"] = ctrl * 1e3
+    result["ea_margin_high_mv"] = (env["vdd"] - ctrl) * 1e3
+    return result
+
+
+def main():
+    env = environment()
+    gm = gm_curve(env)
+    f_middle, growth = core_frequency(env, "trim", TRIM_TEMP, TRIM_VDD, MIDDLE_CODE)
+    curve = f_middle * gm / gm[MIDDLE_CODE]
+    code = int(np.argmin(np.abs(curve - TARGET_HZ)))
+    capacitance = gm[MIDDLE_CODE] / (2 * np.pi * f_middle)
+    with (env["run"] / "tuning.txt").open("w") as table:
+        table.write(f"# effective C1 = C2 = {capacitance * 1e12:.3f} pF, growth {growth:.0f} /s\n")
+        for tap in range(TAPS):
+            table.write(f"{tap} {gm[tap] * 1e6:.4f} {curve[tap] / 1e3:.3f}\n")
+
+    untrimmed, _ = core_frequency(env, "untrimmed", env["temp"], env["vdd"], MIDDLE_CODE)
+    noise = noise_density(env)
+    result = figures(env, whole_circuit(env, code, noise))
+
+    print(f"trim code {code}, effective C {capacitance * 1e12:.3f} pF, "
+          f"noise {noise:.3g} A/rtHz into C1")
+    print(f"code = {code}")
+    print(f"untrimmed_khz = {untrimmed / 1e3:.4f}")
+    for name, value in result.items():
+        print(f"{name} = {value:.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"osc bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,59 @@
+* peakdet: transfer from amplitude to vpk against the replica
+
+.param amp=0.2
+
+* supply, bias, reference
+vdd vdd 0 {vdd}
+vcm vcm 0 {vdd/2}
+iib ib 0 0.5u
+iamp iamp 0 0.5u
+
+* oscillator nodes in antiphase
+v1 v1 0 dc {vdd/2} sin({vdd/2} {amp} 50k)
+v3 v3 0 dc {vdd/2} sin({vdd/2} {-amp} 50k)
+
+xpk vdd 0 ib iamp v1 v3 vcm vpk vrep peakdet
+* error amplifier input, estimated
+cin1 vpk 0 10f
+cin2 vrep 0 10f
+
+.control
+set num_threads=1
+save vpk vrep vdd#branch
+
+* amplitude sweep, settled over the last two cycles
+compose amps values 0.15 0.2 0.25
+let k = 0
+while k < 3
+  let a = amps[k]
+  alterparam amp=$&a
+  reset
+  tran 20n 300u 0 50n
+  meas tran vpk_avg avg v(vpk) from=260u to=300u
+  meas tran vrep_avg avg v(vrep) from=260u to=300u
+  meas tran vpk_max max v(vpk) from=260u to=300u
+  meas tran vpk_min min v(vpk) from=260u to=300u
+  let err = (vpk_avg - vrep_avg)*1000
+  let ripple = (vpk_max - vpk_min)*1000
+  meas tran ivdd avg i(vdd) from=260u to=300u
+  let supply = -1e6*ivdd
+  if k = 0
+    set vpk_low = "$&vpk_avg"
+    echo "pk_err_150_mv = $&err"
+  end
+  if k = 1
+    echo "pk_err_mv = $&err"
+    echo "ripple_mv = $&ripple"
+    echo "supply_ua = $&supply"
+  end
+  if k = 2
+    set vpk_high = "$&vpk_avg"
+    echo "pk_err_250_mv = $&err"
+  end
+  let k = k + 1
+end
+let slope = ($vpk_high - $vpk_low)/0.1
+echo "dvpk_da = $&slope"
+
+.endc
+.end

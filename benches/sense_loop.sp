@@ -1,0 +1,31 @@
+nenquad miota: sense amplifier loop, broken between sense and sensefb
+
+vdd vdd 0 {vdd}
+vcm vcm 0 {vdd/2}
+ib ib 0 0.5u
+vpor por 0 0
+xota vdd 0 ib vcm por vcm vcm vcm outr outr sense sensefb out miota
+xrset outr sense 0 sky130_fd_pr__res_high_po W=0.35 L=300.9
+vout out vcm 0
+vinj sensefb sense dc 0 ac 0
+iinj 0 sensefb dc 0 ac 0
+.control
+set num_threads=1
+option gmin=1e-15
+alter vinj acmag=1
+ac dec 20 1k 1g
+let tv = -v(sense)/v(sensefb)
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 20 1k 1g
+let ti = i(vinj)/(1 - i(vinj))
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let mag = db(loop)
+let ph = 180/pi*cph(loop)
+meas ac ugf when mag=0
+meas ac phase find ph when mag=0
+let pm_deg = 180 + phase
+let ugf_mhz = ugf/1e6
+print pm_deg ugf_mhz
+.endc
+.end

@@ -1,0 +1,246 @@
+"""Waveform measurements for the nenquad benches."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+def read_wrdata(path, names, single_scale=False):
+    """Read an ngspice wrdata file into {"time": ..., name: ...}.
+
+    By default the file is ngspice's plain wrdata output, with a time column
+    before every vector. Pass single_scale=True for a file written with
+    `set wr_singlescale`, which has one time column first. Header lines
+    (`set wr_vecnames`) are not accepted.
+    """
+    names = list(names)
+    if not names:
+        raise ValueError("no vector names given")
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+
+    columns = len(names) + 1 if single_scale else 2 * len(names)
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != columns:
+            raise ValueError(f"{path}:{number}: {len(words)} columns, expected {columns}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: cannot parse {line.strip()!r}") from None
+    if not rows:
+        raise ValueError(f"{path}: no data")
+
+    table = np.array(rows)
+    time = table[:, 0]
+    if single_scale:
+        vectors = table[:, 1:]
+    else:
+        # every vector repeats the same scale
+        if not np.array_equal(table[:, 0::2], np.repeat(time[:, None], len(names), axis=1)):
+            raise ValueError(f"{path}: time columns differ")
+        vectors = table[:, 1::2]
+    _check_trace(time, *vectors.T, minimum=2)
+
+    data = {"time": time}
+    for index, name in enumerate(names):
+        data[name] = vectors[:, index]
+    return data
+
+
+def _check_trace(t, *signals, minimum=2):
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < minimum:
+        raise ValueError(f"need at least {minimum} time points, got {t.size}")
+    if not np.all(np.isfinite(t)):
+        raise ValueError("time holds NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time is not strictly increasing")
+    arrays = []
+    for signal in signals:
+        signal = np.asarray(signal, dtype=float)
+        if signal.shape != t.shape:
+            raise ValueError(f"signal has {signal.size} points against {t.size} time points")
+        if not np.all(np.isfinite(signal)):
+            raise ValueError("signal holds NaN or infinity")
+        arrays.append(signal)
+    return t, arrays
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, linearly interpolated."""
+    t, (v,) = _check_trace(t, v)
+    if edge == "rise":
+        index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    elif edge == "fall":
+        index = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def _edges_after(t, v, level, t_start, count, edge="rise"):
+    times = crossings(t, v, level, edge)
+    times = times[times >= t_start]
+    if times.size < count:
+        raise ValueError(f"{times.size} {edge} crossings of {level:g} after {t_start:g} s, need {count}")
+    return times[:count]
+
+
+def _whole_cycles(cycles):
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a positive whole number, not {cycles!r}")
+    return int(cycles)
+
+
+def frequency(t, v, level, t_start, cycles):
+    """Frequency over whole periods between rising crossings after t_start."""
+    cycles = _whole_cycles(cycles)
+    edges = _edges_after(t, v, level, t_start, cycles + 1)
+    return cycles / (edges[-1] - edges[0])
+
+
+def phase_deg(t, a, b, level_a, level_b, t_start, cycles):
+    """Phase in degrees by which a leads b, in (-180, 180]."""
+    cycles = _whole_cycles(cycles)
+    t, (a, b) = _check_trace(t, a, b)
+    edges_a = _edges_after(t, a, level_a, t_start, cycles + 1)
+    edges_b = crossings(t, b, level_b, "rise")
+
+    angles = []
+    for start, stop in zip(edges_a[:-1], edges_a[1:]):
+        later = edges_b[edges_b >= start]
+        if later.size == 0:
+            raise ValueError(f"b has no rising crossing after {start:g} s")
+        angles.append(2 * np.pi * (later[0] - start) / (stop - start))
+
+    # circular mean, so that cycles either side of 180 degrees do not cancel
+    mean = np.degrees(np.angle(np.mean(np.exp(1j * np.array(angles)))))
+    return mean + 360.0 if mean <= -180.0 else float(mean)
+
+
+def thd_pct(t, v, t_start, cycles=10, harmonics=10, points_per_cycle=256):
+    """THD in percent over exactly `cycles` periods, harmonics 2 to `harmonics`."""
+    cycles = _whole_cycles(cycles)
+    t, (v,) = _check_trace(t, v)
+    after = t >= t_start
+    if np.count_nonzero(after) < 2:
+        raise ValueError(f"no samples after {t_start:g} s")
+    t_after, v_after = t[after], v[after]
+    mean = np.sum(np.diff(t_after) * (v_after[1:] + v_after[:-1]) / 2) / (t_after[-1] - t_after[0])
+
+    edges = _edges_after(t, v, mean, t_start, cycles + 1)
+    count = cycles * points_per_cycle
+    grid = edges[0] + (edges[-1] - edges[0]) * np.arange(count) / count
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, t, v)))
+    fundamental = spectrum[cycles]
+    if fundamental == 0:
+        raise ValueError("no fundamental")
+    bins = [order * cycles for order in range(2, harmonics + 1)]
+    return 100.0 * np.sqrt(np.sum(spectrum[bins] ** 2)) / fundamental
+
+
+def envelope(t, v, level):
+    """Peak above level in each cycle between rising crossings of level, with its time."""
+    t, (v,) = _check_trace(t, v)
+    edges = crossings(t, v, level, "rise")
+    if edges.size < 2:
+        raise ValueError(f"fewer than two rising crossings of {level:g}")
+
+    times, peaks = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = np.nonzero((t >= start) & (t < stop))[0]
+        if inside.size == 0:
+            continue
+        top = inside[np.argmax(v[inside])]
+        time, value = t[top], v[top]
+
+        # parabola through the top sample and its neighbours
+        if 0 < top < t.size - 1:
+            x = t[top - 1:top + 2] - t[top]
+            a, b, c = np.polyfit(x, v[top - 1:top + 2], 2)
+            if a < 0:
+                shift = -b / (2 * a)
+                if x[0] <= shift <= x[2]:
+                    time, value = t[top] + shift, c - b * b / (4 * a)
+        times.append(time)
+        peaks.append(value - level)
+    return np.array(times), np.array(peaks)
+
+
+def settle_time(times, peaks, tol=0.10, final=None, last=5):
+    """First time after which every peak stays within tol (a fraction) of final.
+
+    final defaults to the mean of the last `last` peaks.
+    """
+    times, (peaks,) = _check_trace(times, peaks, minimum=2)
+    if final is None:
+        final = float(np.mean(peaks[-last:]))
+    if not np.isfinite(final) or final == 0:
+        raise ValueError(f"final value {final!r} cannot scale a tolerance")
+    outside = np.nonzero(np.abs(peaks - final) > tol * abs(final))[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == peaks.size - 1:
+        raise ValueError("the last peak is outside the tolerance")
+    return float(times[outside[-1] + 1])
+
+
+def _values(values):
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0:
+        raise ValueError("no values")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values hold NaN or infinity")
+    return values
+
+
+def smallest(values):
+    """Worst case of a figure with a lower limit."""
+    return float(np.min(_values(values)))
+
+
+def largest(values):
+    """Worst case of a figure with an upper limit."""
+    return float(np.max(_values(values)))
+
+
+def furthest(values, target):
+    """The value furthest from target, for a figure with a window around it."""
+    values = _values(values)
+    return float(values[np.argmax(np.abs(values - target))])
+
+
+def decode_serial(t, clk, data, threshold, nbits, first="msb", edge="rise", t_start=None, t_stop=None):
+    """Integer from data sampled at clock edges.
+
+    The word is the first nbits edges at or after t_start, or, when t_stop is
+    given, the last nbits edges before t_stop.
+    """
+    if int(nbits) != nbits or nbits < 1:
+        raise ValueError(f"nbits must be a positive whole number, not {nbits!r}")
+    if first not in ("msb", "lsb"):
+        raise ValueError(f"first must be 'msb' or 'lsb', not {first!r}")
+    t, (clk, data) = _check_trace(t, clk, data)
+    nbits = int(nbits)
+
+    edges = crossings(t, clk, threshold, edge)
+    if t_start is not None:
+        edges = edges[edges >= t_start]
+    if t_stop is not None:
+        edges = edges[edges < t_stop][-nbits:]
+    if edges.size < nbits:
+        raise ValueError(f"{edges.size} clock edges, need {nbits}")
+
+    bits = np.interp(edges[:nbits], t, data) > threshold
+    if first == "lsb":
+        bits = bits[::-1]
+    word = 0
+    for bit in bits:
+        word = 2 * word + int(bit)
+    return word

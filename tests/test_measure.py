@@ -1,0 +1,329 @@
+"""Known-answer tests of nenquad.measure."""
+
+import numpy as np
+import pytest
+
+from nenquad import measure
+
+F0 = 50e3
+PERIOD = 1 / F0
+
+
+def sine_trace(cycles=12, points=2000, phase=0.0, offset=0.0, amplitude=1.0, frequency=F0):
+    t = np.linspace(0, cycles / frequency, cycles * points + 1)
+    return t, offset + amplitude * np.sin(2 * np.pi * frequency * t + phase)
+
+
+def uneven_time(stop, count, seed=1):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    return np.concatenate(([0.0], np.cumsum(steps))) * stop / steps.sum()
+
+
+# read_wrdata
+
+def write(path, rows):
+    path.write_text("".join(" ".join(f"{value: .8e}" for value in row) + " \n" for row in rows))
+    return path
+
+
+def test_read_wrdata_default_format(tmp_path):
+    t = np.array([0.0, 1e-6, 2e-6])
+    rows = [[x, 0.1 * i, x, -0.2 * i] for i, x in enumerate(t)]
+    data = measure.read_wrdata(write(tmp_path / "w.txt", rows), ["a", "b"])
+    assert np.allclose(data["time"], t)
+    assert np.allclose(data["a"], [0, 0.1, 0.2])
+    assert np.allclose(data["b"], [0, -0.2, -0.4])
+
+
+def test_read_wrdata_single_scale(tmp_path):
+    rows = [[0.0, 1.0, 2.0], [1e-6, 3.0, 4.0]]
+    data = measure.read_wrdata(write(tmp_path / "w.txt", rows), ["a", "b"], single_scale=True)
+    assert np.allclose(data["a"], [1, 3])
+    assert np.allclose(data["b"], [2, 4])
+
+
+def test_read_wrdata_from_ngspice_layout(tmp_path):
+    # as ngspice writes it: leading space, sign column, trailing space, blank last line
+    path = tmp_path / "w.txt"
+    path.write_text(" 0.00000000e+00  1.00000000e+00  0.00000000e+00 -1.00000000e+00 \n"
+                    " 1.00000000e-08  6.28318530e-05  1.00000000e-08  1.00000000e-02 \n\n")
+    data = measure.read_wrdata(path, ["a", "b"])
+    assert data["b"][0] == -1.0 and data["time"][1] == 1e-8
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(tmp_path / "absent.txt", ["a"])
+
+
+def test_read_wrdata_empty_file(tmp_path):
+    (tmp_path / "w.txt").write_text("\n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(tmp_path / "w.txt", ["a"])
+
+
+def test_read_wrdata_wrong_column_count(tmp_path):
+    rows = [[0.0, 1.0, 0.0, 2.0], [1e-6, 1.0, 1e-6, 2.0]]
+    with pytest.raises(ValueError):
+        measure.read_wrdata(write(tmp_path / "w.txt", rows), ["a"])
+
+
+def test_read_wrdata_garbled_line(tmp_path):
+    path = write(tmp_path / "w.txt", [[0.0, 1.0], [1e-6, 2.0]])
+    path.write_text(path.read_text() + " 2.0e-6  nonsense \n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path, ["a"])
+
+
+def test_read_wrdata_header_is_refused(tmp_path):
+    path = write(tmp_path / "w.txt", [[0.0, 1.0], [1e-6, 2.0]])
+    path.write_text(" time  v(a) \n" + path.read_text())
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path, ["a"], single_scale=True)
+
+
+def test_read_wrdata_time_going_back(tmp_path):
+    rows = [[0.0, 1.0], [2e-6, 2.0], [1e-6, 3.0]]
+    with pytest.raises(ValueError):
+        measure.read_wrdata(write(tmp_path / "w.txt", rows), ["a"])
+
+
+def test_read_wrdata_nan(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" 0.0 1.0 \n 1e-6 nan \n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path, ["a"])
+
+
+# crossings
+
+def test_crossings_rise_and_fall():
+    t, v = sine_trace(cycles=3)
+    rise = measure.crossings(t, v, 0.5, "rise")
+    fall = measure.crossings(t, v, 0.5, "fall")
+    assert np.allclose(rise, PERIOD / 12 + PERIOD * np.arange(3), atol=1e-10)
+    assert np.allclose(fall, 5 * PERIOD / 12 + PERIOD * np.arange(3), atol=1e-10)
+
+
+def test_crossings_interpolates_between_samples():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 1.0, 0.0])
+    assert measure.crossings(t, v, 0.25, "rise") == pytest.approx([0.25])
+    assert measure.crossings(t, v, 0.25, "fall") == pytest.approx([1.75])
+
+
+def test_crossings_bad_input():
+    with pytest.raises(ValueError):
+        measure.crossings([0.0], [1.0], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings([], [], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 1.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 1.0, 2.0], [0.0, np.nan, 0.0], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, edge="up")
+
+
+# frequency
+
+def test_frequency_of_50khz_on_uneven_steps():
+    t = uneven_time(12 * PERIOD, 24000)
+    v = 0.9 + 0.2 * np.sin(2 * np.pi * F0 * t)
+    assert measure.frequency(t, v, 0.9, 1.5 * PERIOD, 8) == pytest.approx(F0, rel=1e-5)
+
+
+def test_frequency_is_not_twice_or_half():
+    t, v = sine_trace(cycles=12, frequency=25e3)
+    assert measure.frequency(t, v, 0.0, 0.0, 8) == pytest.approx(25e3, rel=1e-6)
+
+
+def test_frequency_needs_enough_cycles():
+    t, v = sine_trace(cycles=5)
+    with pytest.raises(ValueError):
+        measure.frequency(t, v, 0.0, 0.0, 8)
+    with pytest.raises(ValueError):
+        measure.frequency(t, v, 0.0, 0.0, 0)
+
+
+# phase_deg
+
+@pytest.mark.parametrize("lag_deg", [90.0, -90.0, 30.0, 179.0])
+def test_phase_of_lagging_and_leading_signals(lag_deg):
+    t, a = sine_trace(cycles=12)
+    b = 0.9 + 0.2 * np.sin(2 * np.pi * F0 * t - np.radians(lag_deg))
+    assert measure.phase_deg(t, a, b, 0.0, 0.9, PERIOD, 8) == pytest.approx(lag_deg, abs=0.01)
+
+
+def test_phase_sine_leads_its_own_lagging_quadrature():
+    t, sine = sine_trace(cycles=12)
+    cosine = np.cos(2 * np.pi * F0 * t)
+    assert measure.phase_deg(t, sine, -cosine, 0.0, 0.0, PERIOD, 8) == pytest.approx(90.0, abs=0.01)
+    assert measure.phase_deg(t, sine, cosine, 0.0, 0.0, PERIOD, 8) == pytest.approx(-90.0, abs=0.01)
+
+
+def test_phase_near_180_averages_around_the_circle():
+    t, a = sine_trace(cycles=12)
+    wobble = np.where(np.floor(t / PERIOD) % 2 == 0, 1.0, -1.0)
+    b = np.sin(2 * np.pi * F0 * t - np.pi - np.radians(wobble))
+    result = measure.phase_deg(t, a, b, 0.0, 0.0, PERIOD, 8)
+    assert abs(abs(result) - 180.0) < 0.2
+    assert -180.0 < result <= 180.0
+
+
+def test_phase_needs_enough_cycles():
+    t, a = sine_trace(cycles=4)
+    with pytest.raises(ValueError):
+        measure.phase_deg(t, a, a, 0.0, 0.0, 0.0, 8)
+
+
+# thd_pct
+
+def test_thd_of_one_percent_third_harmonic():
+    t = uneven_time(14 * PERIOD, 30000)
+    w = 2 * np.pi * F0 * t
+    v = 0.9 + 0.2 * np.sin(w) + 0.002 * np.sin(3 * w + 0.4)
+    assert measure.thd_pct(t, v, 1.3 * PERIOD) == pytest.approx(1.0, abs=0.005)
+
+
+def test_thd_sums_harmonics_as_power():
+    t, _ = sine_trace(cycles=12)
+    w = 2 * np.pi * F0 * t
+    v = np.sin(w) + 0.03 * np.sin(2 * w) + 0.04 * np.sin(5 * w)
+    assert measure.thd_pct(t, v, 0.0) == pytest.approx(5.0, abs=0.01)
+
+
+def test_thd_uses_exactly_the_given_cycles():
+    t, _ = sine_trace(cycles=14)
+    w = 2 * np.pi * F0 * t
+    clean_until = 11.5 * PERIOD
+    v = np.sin(w) + np.where(t > clean_until, 0.2 * np.sin(3 * w), 0.0)
+    assert measure.thd_pct(t, v, 0.5 * PERIOD, cycles=10) < 0.01
+    assert measure.thd_pct(t, v, 0.5 * PERIOD, cycles=12) > 1.0
+
+
+def test_thd_needs_enough_cycles():
+    t, v = sine_trace(cycles=8)
+    with pytest.raises(ValueError):
+        measure.thd_pct(t, v, 0.0, cycles=10)
+
+
+# envelope and settle_time
+
+def test_envelope_follows_a_growing_sine():
+    # amplitude steps at each zero crossing, so every cycle has an exact peak
+    tau = 200e-6
+    t = uneven_time(40.5 * PERIOD, 16000)
+    amplitude = 0.2 * (1 - np.exp(-(np.floor(t / PERIOD) + 1) * PERIOD / tau))
+    v = 0.9 + amplitude * np.sin(2 * np.pi * F0 * t)
+    times, peaks = measure.envelope(t, v, 0.9)
+    cycles = np.arange(1, 40)
+    assert times.size == 39
+    assert np.allclose(times, PERIOD * (cycles + 0.25), atol=0.002 * PERIOD)
+    assert np.allclose(peaks, 0.2 * (1 - np.exp(-(cycles + 1) * PERIOD / tau)), rtol=1e-4)
+
+
+def test_settle_time_of_ten_percent():
+    tau = 300e-6
+    times = PERIOD * np.arange(1, 101)
+    peaks = 0.2 * (1 - np.exp(-times / tau))
+    expected = times[np.argmax(times >= tau * np.log(10))]
+    assert measure.settle_time(times, peaks, 0.10, final=0.2) == pytest.approx(expected)
+    assert measure.settle_time(times, peaks, 0.10) == pytest.approx(expected)
+
+
+def test_settle_time_waits_for_an_overshoot():
+    times = np.arange(1.0, 9.0)
+    peaks = np.array([0.5, 0.95, 1.15, 1.05, 0.98, 1.0, 1.0, 1.0])
+    assert measure.settle_time(times, peaks, 0.10, final=1.0) == 4.0
+
+
+def test_settle_time_never_settled():
+    with pytest.raises(ValueError):
+        measure.settle_time([1.0, 2.0, 3.0], [1.0, 1.0, 2.0], 0.10, final=1.0)
+    with pytest.raises(ValueError):
+        measure.settle_time([], [], 0.10)
+    with pytest.raises(ValueError):
+        measure.settle_time([1.0, 2.0], [1.0, np.nan], 0.10)
+
+
+def test_envelope_needs_two_cycles():
+    t = np.linspace(0, PERIOD, 100)
+    with pytest.raises(ValueError):
+        measure.envelope(t, np.sin(2 * np.pi * F0 * t), 0.0)
+
+
+# worst-case pickers
+
+@pytest.mark.parametrize("values", [[0.21, 0.17, 0.19], [0.19, 0.17, 0.21]])
+def test_smallest_and_largest_in_either_order(values):
+    assert measure.smallest(values) == 0.17
+    assert measure.smallest(values[::-1]) == 0.17
+    assert measure.largest(values) == 0.21
+    assert measure.largest(values[::-1]) == 0.21
+
+
+def test_furthest_from_target_in_either_order():
+    assert measure.furthest([89.5, 91.0, 88.7], 90.0) == 88.7
+    assert measure.furthest([88.7, 91.0, 89.5], 90.0) == 88.7
+    assert measure.furthest([91.3, 88.9], 90.0) == 91.3
+    assert measure.furthest([88.9, 91.3], 90.0) == 91.3
+
+
+def test_pickers_refuse_bad_input():
+    for picker in (measure.smallest, measure.largest):
+        with pytest.raises(ValueError):
+            picker([])
+        with pytest.raises(ValueError):
+            picker([1.0, np.nan])
+    with pytest.raises(ValueError):
+        measure.furthest([], 90.0)
+
+
+# decode_serial
+
+def serial_trace(bits, period=250e-9, delay=5e-9, idle=3):
+    """Clock with idle cycles around the word; data changes just after each rising edge."""
+    t = np.arange(0, (len(bits) + 2 * idle) * period, period / 50)
+    phase = (t / period) % 1.0
+    clk = np.where(phase < 0.5, 1.8, 0.0)
+    index = np.floor((t - delay) / period).astype(int) - idle
+    data = np.zeros_like(t)
+    inside = (index >= 0) & (index < len(bits))
+    data[inside] = 1.8 * np.array(bits)[index[inside]]
+    return t, clk, data
+
+
+WORD = [1, 0, 1, 0, 0, 0, 0, 0, 0, 0, 1, 1]
+
+
+def test_decode_msb_and_lsb_first():
+    t, clk, data = serial_trace(WORD)
+    start = 3 * 250e-9
+    assert measure.decode_serial(t, clk, data, 0.9, 12, "msb", "fall", t_start=start) == 0b101000000011
+    assert measure.decode_serial(t, clk, data, 0.9, 12, "lsb", "fall", t_start=start) == 0b110000000101
+
+
+def test_decode_frame_ending_before_t_stop():
+    t, clk, data = serial_trace(WORD)
+    stop = (3 + 12) * 250e-9 + 1e-9
+    assert measure.decode_serial(t, clk, data, 0.9, 12, "msb", "fall", t_stop=stop) == 0b101000000011
+
+
+def test_decode_on_the_wrong_edge_differs():
+    t, clk, data = serial_trace(WORD)
+    start = 3 * 250e-9 - 20e-9
+    assert measure.decode_serial(t, clk, data, 0.9, 12, "msb", "fall", t_start=start) == 0b101000000011
+    assert measure.decode_serial(t, clk, data, 0.9, 12, "msb", "rise", t_start=start) == 0b010100000001
+
+
+def test_decode_needs_enough_edges():
+    t, clk, data = serial_trace(WORD, idle=0)
+    with pytest.raises(ValueError):
+        measure.decode_serial(t, clk, data, 0.9, 16, "msb", "fall")
+    with pytest.raises(ValueError):
+        measure.decode_serial(t, clk, data, 0.9, 12, "middle", "fall")
+    with pytest.raises(ValueError):
+        measure.decode_serial(t[:1], clk[:1], data[:1], 0.9, 1)
