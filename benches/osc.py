@@ -21,7 +21,7 @@ TRIM_VDD = 1.8
 RUN_TIME = 4e-3
 RAMP_TIME = 20e-6
 SETTLED_CYCLES = 10
-NOISE_STEP = 0.5e-6
+NOISE_STEP = 10e-6
 
 # levels above the leaf cells, in the order ngspice must read them
 LEVELS = ["spice/core.spice", "rtl/testmode_cosim.spice", "spice/nenquad.spice"]
@@ -156,9 +156,9 @@ xcore vdd 0 vcm por ib1 ib2 ib3 ib4 ctrl {taps('sel')} {taps('selb')} v1 v2 v3 c
 ikick 0 v2 pwl(0 0 30u 0 30.1u 0.3u 31u 0.3u 31.1u 0)
 .control
 set num_threads=1
-option gmin=1e-15
+option gmin=1e-15 klu abstol=1e-11 vntol=1e-5
 save v(v1)
-tran 0.1u 400u
+tran 0.2u 400u
 wrdata {name}.txt v(v1)
 .endc
 .end
@@ -185,29 +185,27 @@ wrdata {name}.txt v(v1)
     return float(np.sqrt(damped ** 2 + (growth / (2 * np.pi)) ** 2)), float(growth)
 
 
-# input-referred current noise of the C1 node, from .noise on the core
+# output current noise of one OTA and its string at 50 kHz, from .noise on the block;
+# the core itself has no usable operating point, because it is built to be unstable
 def noise_density(env):
-    text = f"""* core noise at the C1 node
+    text = f"""* miota output current noise
 {header_text(env, env['temp'], env['vdd'])}
 .include {env['netlist']}
-{level_text()}
 vdd vdd 0 {{vdd}}
 vcm vcm 0 {{vdd/2}}
-ib1 ib1 0 0.5u
-ib2 ib2 0 0.5u
-ib3 ib3 0 0.5u
-ib4 ib4 0 0.5u
+ib ib 0 0.5u
 vpor por 0 0
-vctrl ctrl 0 0
+vin inn vcm dc 0 ac 1
+xota vdd 0 ib vcm por vcm vcm inn outr outr sense sense out miota
+xrset vdd 0 outr sense {taps('sel')} {taps('selb')} rset_trim
 {selection(MIDDLE_CODE)}
-xcore vdd 0 vcm por ib1 ib2 ib3 ib4 ctrl {taps('sel')} {taps('selb')} v1 v2 v3 core
-iin 0 v2 dc 0 ac 1
+rload out vcm 1k noisy=0
 .control
 set num_threads=1
 option gmin=1e-15
-noise v(v2) iin lin 2 50k 51k
+noise v(out) vin lin 2 50k 51k
 setplot noise1
-let density = inoise_spectrum[0]
+let density = onoise_spectrum[0] / 1k
 echo "$&density" > noise.txt
 .endc
 .end
@@ -224,8 +222,10 @@ def whole_circuit(env, code, noise):
     trim = "\n".join(
         f"vtrim{bit} trim{bit}_drive 0 {'pwl(0 0 20u {vdd})' if level else '0'}\nrtrim{bit} trim{bit}_drive TRIM{bit} 1k"
         for bit, level in enumerate(bits))
-    # white current noise into C1 with the density of .noise, as steps of NOISE_STEP
-    sigma = noise / np.sqrt(2 * NOISE_STEP)
+    # white current noise with the density of .noise, held for NOISE_STEP: one OTA's worth
+    # into C1 and two into C2; the hold's sinc droop at 50 kHz is made up, and the long
+    # step keeps breakpoints few
+    sigma = noise / np.sqrt(2 * NOISE_STEP) / np.sinc(TARGET_HZ * NOISE_STEP)
     text = f"""* whole circuit from a supply ramp at code {code}
 {header_text(env, env['temp'], env['vdd'])}
 .include {env['netlist']}
@@ -246,7 +246,8 @@ cflag TM_FLAG 0 1p
 cdone TM_DONE 0 1p
 xtop VDD 0 IBIAS TRIM0 TRIM1 TRIM2 TRIM3 VOUT1 VOUT2 VOUT3 CKOUT TM_CLK TM_RSTN TM_LOAD TM_SDI
 + TM_SDO TM_FLAG TM_DONE nenquad
-inoise 0 xtop.v2 dc 0 trrandom(2 {NOISE_STEP:g} 0 {sigma:.4g} 0)
+inoise1 0 xtop.v2 dc 0 trrandom(2 {NOISE_STEP:g} 0 {sigma:.4g} 0)
+inoise2 0 xtop.v3 dc 0 trrandom(2 {NOISE_STEP:g} 0 {sigma * np.sqrt(2):.4g} 0)
 
 * demodulator clock from CKOUT, on the bench supply
 cckout CKOUT 0 1p
@@ -269,37 +270,61 @@ xs3n VOUT3 ck hold3 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 xs3p VOUT3 ckb hold3 bench sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 chold3 hold3 0 1p
 
+* ngspice cuts trtol to 1 for any XSPICE device, which quadruples the run time of the
+* analog part; xtrtol puts back the analog default. The run starts unpowered (uic, every
+* node at 0 V), because the operating point at VDD = 0 is ill-posed for the floating gates.
 .control
 set num_threads=1
-option gmin=1e-15
-save v(VOUT1) v(VOUT2) v(VOUT3) v(CKOUT) i(vvdd) v(xtop.ctrl)
-tran 0.1u {RUN_TIME:g}
-wrdata whole.txt v(VOUT1) v(VOUT2) v(VOUT3) v(CKOUT) i(vvdd) v(xtop.ctrl)
+set xtrtol=7
+option gmin=1e-15 klu abstol=1e-11 vntol=1e-5
+save v(VOUT1) v(VOUT2) v(VOUT3) v(CKOUT) i(vvdd) v(xtop.ctrl) v(xtop.v1) v(xtop.v2) v(xtop.v3)
+tran 1u {RUN_TIME:g} uic
+wrdata whole.txt v(VOUT1) v(VOUT2) v(VOUT3) v(CKOUT) i(vvdd) v(xtop.ctrl) v(xtop.v1) v(xtop.v2) v(xtop.v3)
 .endc
 .end
 """
     run_deck(env, "whole", text, ["whole.txt"])
-    return measure.read_wrdata(env["run"] / "whole.txt", ["vout1", "vout2", "vout3", "ckout", "ivdd", "ctrl"])
+    return measure.read_wrdata(env["run"] / "whole.txt",
+                               ["vout1", "vout2", "vout3", "ckout", "ivdd", "ctrl", "v1", "v2", "v3"])
+
+
+def stopped(env, data, cycles):
+    # no oscillation to measure: report zero frequency and amplitude, and nothing that needs a cycle
+    print(f"whole: {cycles} cycles of VOUT1, the oscillator stopped or never started", file=sys.stderr)
+    t = data["time"]
+    last = RUN_TIME - 0.5e-3
+    swing = [0.5 * float(np.ptp(v[t >= last])) for v in (data["vout1"], data["vout2"], data["vout3"])]
+    ctrl = measure.average(t, data["ctrl"], last, RUN_TIME)
+    return {
+        "f_khz": 0.0,
+        "amp_min_mv": measure.smallest(swing) * 1e3,
+        "amp_max_mv": measure.largest(swing) * 1e3,
+        "startup_ms": RUN_TIME * 1e3,
+        "power_uw": -env["vdd"] * measure.average(t, data["ivdd"], last, RUN_TIME) * 1e6,
+        "ea_margin_low_mv": ctrl * 1e3,
+        "ea_margin_high_mv": (env["vdd"] - ctrl) * 1e3,
+    }
 
 
 def figures(env, data):
     t = data["time"]
     outputs = [data["vout1"], data["vout2"], data["vout3"]]
 
-    # settled window: the last ten whole cycles of VOUT1
-    centre = [float(np.mean(v[t > RUN_TIME / 2])) for v in outputs]
+    # settled window: ten whole cycles of VOUT1 that end one period before the run does, so
+    # that the lagging outputs still complete theirs
+    centre = [measure.average(t, v, RUN_TIME / 2, RUN_TIME) for v in outputs]
     edges = measure.crossings(t, outputs[0], centre[0], "rise")
-    if edges.size < SETTLED_CYCLES + 2:
-        raise BenchError(f"whole: {edges.size} cycles of VOUT1, the oscillator did not start")
-    start, stop = edges[-SETTLED_CYCLES - 1], edges[-1]
-    window = (t >= start) & (t <= stop)
-    centre = [float(np.mean(v[window])) for v in outputs]
+    if edges.size < SETTLED_CYCLES + 4:
+        return stopped(env, data, edges.size)
+    start = edges[-SETTLED_CYCLES - 3] + 0.5 * (edges[-1] - edges[-2])
+    first, stop = edges[-SETTLED_CYCLES - 2], edges[-2]
+    centre = [measure.average(t, v, first, stop) for v in outputs]
 
     result = {
         "f_khz": measure.frequency(t, outputs[0], centre[0], start, SETTLED_CYCLES) / 1e3,
         "phase_deg": measure.phase_deg(t, outputs[0], outputs[1], centre[0], centre[1], start,
-                                       SETTLED_CYCLES - 1),
-        "thd2_pct": measure.thd_pct(t, outputs[1], start, SETTLED_CYCLES - 1),
+                                       SETTLED_CYCLES),
+        "thd2_pct": measure.thd_pct(t, outputs[1], start, SETTLED_CYCLES),
     }
 
     # amplitudes and start-up from the per-cycle peaks of every output
@@ -310,16 +335,20 @@ def figures(env, data):
         if settled.size < SETTLED_CYCLES - 1:
             raise BenchError("whole: too few settled peaks")
         amplitudes.append(float(np.mean(settled)))
-        settles.append(measure.settle_time(times, peaks, 0.10, float(np.mean(settled))))
+        try:
+            settles.append(measure.settle_time(times, peaks, 0.10, float(np.mean(settled))))
+        except ValueError:
+            # still moving at the end: the run length stands in, which fails the row as it must
+            print("amplitude not settled within the run", file=sys.stderr)
+            settles.append(RUN_TIME)
     result["amp_min_mv"] = measure.smallest(amplitudes) * 1e3
     result["amp_max_mv"] = measure.largest(amplitudes) * 1e3
     result["startup_ms"] = measure.largest(settles) * 1e3
 
     # supply power with IBIAS, which the bench draws from VDD
-    current = -np.trapz(data["ivdd"][window], t[window]) / (stop - start)
-    result["power_uw"] = env["vdd"] * current * 1e6
+    result["power_uw"] = -env["vdd"] * measure.average(t, data["ivdd"], first, stop) * 1e6
 
-    ctrl = float(np.mean(data["ctrl"][window]))
+    ctrl = measure.average(t, data["ctrl"], first, stop)
     result["ea_margin_low_mv"] = ctrl * 1e3
     result["ea_margin_high_mv"] = (env["vdd"] - ctrl) * 1e3
     return result
@@ -342,7 +371,7 @@ def main():
     result = figures(env, whole_circuit(env, code, noise))
 
     print(f"trim code {code}, effective C {capacitance * 1e12:.3f} pF, "
-          f"noise {noise:.3g} A/rtHz into C1")
+          f"OTA noise {noise:.3g} A/rtHz")
     print(f"code = {code}")
     print(f"untrimmed_khz = {untrimmed / 1e3:.4f}")
     for name, value in result.items():

@@ -3,7 +3,6 @@ nenquad testmode: serial count of the whole circuit against the frequency measur
 * The top cell brings the co-simulated logic in, and $ROOT in its path only works through an include.
 .include ../spice/nenquad.spice
 
-.param vdd=1.8
 .param tbit=250n
 .param ton=2.5m
 .param tload={ton-124n}
@@ -78,10 +77,13 @@ xtop VDD VSS IBIAS TRIM0 TRIM1 TRIM2 TRIM3 VOUT1 VOUT2 VOUT3 CKOUT TM_CLK TM_RST
 
 .control
 set num_threads=1
-option gmin=1e-15
+* the same run-time settings as the oscillator bench: analog trtol back for the XSPICE
+* bridges, and a start from the unpowered chip
+set xtrtol=7
+option gmin=1e-15 klu abstol=1e-11 vntol=1e-5
 save v(ckout) v(tm_clk) v(tm_load) v(tm_sdo) v(tm_flag) v(tm_done)
 * Store only the measurement window, because a count takes under 300 us.
-tran 1u $&tstop $&tsave
+tran 1u $&tstop $&tsave uic
 set numdgt=15
 wrdata testmode.txt v(ckout) v(tm_clk) v(tm_load) v(tm_sdo) v(tm_flag) v(tm_done)
 .endc

@@ -6,7 +6,7 @@ S {}
 E {}
 T {erramp: PI integrator for the amplitude loop} 0 -160 0 0 0.4 0.4 {}
 T {Integrator gain is gm / (N C) and the zero sits at 1 / (2 pi N Rp C), where gm is the input pair, N the current ratio} 0 -270 0 0 0.25 0.25 {}
-T {of M8 to M10 (and M13 to M17, about 27 in simulation) and C is C1. Retune the gain with N (the L of M10 and M17)} 0 -240 0 0 0.25 0.25 {}
+T {of M8 to M10 (and M13 to M17, about 7 at L = 5) and C is C1. Retune the gain with N (the L of M10 and M17)} 0 -240 0 0 0.25 0.25 {}
 T {and the zero with R2. Rp carries the whole pair current and C1 only 1/N of it, so Rp acts like N Rp in series with C1.} 0 -210 0 0 0.25 0.25 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
@@ -64,12 +64,12 @@ C {lab_pin.sym} 2700 200 0 0 {name=l30 sig_type=std_logic lab=a}
 C {lab_pin.sym} 2740 230 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2740 200 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {proportional path, 1:1} 2780 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=M10 L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=M10 L=5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l33 sig_type=std_logic lab=c}
 C {lab_pin.sym} 180 460 0 0 {name=l34 sig_type=std_logic lab=a}
 C {lab_pin.sym} 220 490 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 460 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {integral path, about 1/27 of the left current} 260 480 0 0 0.2 0.2 {}
+T {integral path, about 1/7 of the left current, L = 5 for a 1.4 ms start-up} 260 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 460 0 0 {name=M11 L=20 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 490 0 0 {name=l37 sig_type=std_logic lab=c}
 C {lab_pin.sym} 540 460 0 0 {name=l38 sig_type=std_logic lab=c}
@@ -106,12 +106,12 @@ C {lab_pin.sym} 2340 460 0 0 {name=l58 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2380 430 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2380 460 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {sources the right current into out} 2420 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2720 460 0 0 {name=M17 L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 460 0 0 {name=M17 L=5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2740 430 0 0 {name=l61 sig_type=std_logic lab=vm}
 C {lab_pin.sym} 2700 460 0 0 {name=l62 sig_type=std_logic lab=b}
 C {lab_pin.sym} 2740 490 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2740 460 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {integral path, about 1/27 of the right current} 2780 480 0 0 0.2 0.2 {}
+T {integral path, about 1/7 of the right current} 2780 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 720 0 0 {name=M18 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 750 0 0 {name=l65 sig_type=std_logic lab=oi}
 C {lab_pin.sym} 180 720 0 0 {name=l66 sig_type=std_logic lab=vm}
@@ -156,12 +156,18 @@ C {lab_pin.sym} 2700 720 0 0 {name=l90 sig_type=std_logic lab=vk}
 C {lab_pin.sym} 2740 750 0 0 {name=l91 sig_type=std_logic lab=vcl}
 C {lab_pin.sym} 2740 720 0 0 {name=l92 sig_type=std_logic lab=vcl}
 T {level shift in its own p-well for headroom at ss_cold} 2780 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 980 0 0 {name=M21 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 980 0 0 {name=M21 L=15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 950 0 0 {name=l93 sig_type=std_logic lab=vcl}
 C {lab_pin.sym} 180 980 0 0 {name=l94 sig_type=std_logic lab=vcl}
-C {lab_pin.sym} 220 1010 0 0 {name=l95 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 220 1010 0 0 {name=l95 sig_type=std_logic lab=vclm}
 C {lab_pin.sym} 220 980 0 0 {name=l96 sig_type=std_logic lab=vcm}
-T {triode replica, same W/L, at 0.1 uS} 260 1000 0 0 0.2 0.2 {}
+T {triode replica, the same series pair as in rset_damp, at 2.6 nA} 260 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1240 0 0 {name=M28 L=15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1210 0 0 {name=l123 sig_type=std_logic lab=vclm}
+C {lab_pin.sym} 180 1240 0 0 {name=l124 sig_type=std_logic lab=vcl}
+C {lab_pin.sym} 220 1270 0 0 {name=l125 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 220 1240 0 0 {name=l126 sig_type=std_logic lab=vcm}
+T {lower half of the replica} 260 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 980 0 0 {name=M22 L=1 W=32 nf=8 mult=1 ad=4.64 pd=34.32 as=5.8 ps=42.9 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 950 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 980 0 0 {name=l98 sig_type=std_logic lab=vk}

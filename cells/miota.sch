@@ -257,6 +257,49 @@ C {lab_pin.sym} 1280 2190 0 1 {name=l177 lab=vss}
 C {capa.sym} 1600 2160 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1600 2130 0 1 {name=l178 lab=d2}
 C {lab_pin.sym} 1600 2190 0 1 {name=l179 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2400 0 0 {name=Minvp W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l183 lab=vdd}
+C {lab_pin.sym} -20 2400 0 0 {name=l184 lab=por}
+C {lab_pin.sym} 20 2430 0 1 {name=l185 lab=porb}
+C {lab_pin.sym} 20 2400 0 1 {name=l186 lab=vdd}
+T {por inverter for the gate switches} 20 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2400 0 0 {name=Minvn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 2370 0 1 {name=l187 lab=porb}
+C {lab_pin.sym} 300 2400 0 0 {name=l188 lab=por}
+C {lab_pin.sym} 340 2430 0 1 {name=l189 lab=vss}
+C {lab_pin.sym} 340 2400 0 1 {name=l190 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2640 0 0 {name=Msw1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2610 0 1 {name=l191 lab=g2}
+C {lab_pin.sym} -20 2640 0 0 {name=l192 lab=porb}
+C {lab_pin.sym} 20 2670 0 1 {name=l193 lab=inp1}
+C {lab_pin.sym} 20 2640 0 1 {name=l194 lab=g2}
+T {lvt switches across the inputs in por, each in its own n-well on the gate side; the standard pseudo-resistors are too weak at ss_cold} 20 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 2640 0 0 {name=Msw2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 340 2610 0 1 {name=l195 lab=g2}
+C {lab_pin.sym} 300 2640 0 0 {name=l196 lab=porb}
+C {lab_pin.sym} 340 2670 0 1 {name=l197 lab=inp2}
+C {lab_pin.sym} 340 2640 0 1 {name=l198 lab=g2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 2640 0 0 {name=Msw3 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 660 2610 0 1 {name=l199 lab=g1}
+C {lab_pin.sym} 620 2640 0 0 {name=l200 lab=porb}
+C {lab_pin.sym} 660 2670 0 1 {name=l201 lab=inn}
+C {lab_pin.sym} 660 2640 0 1 {name=l202 lab=g1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 2640 0 0 {name=Msw4 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 2610 0 1 {name=l203 lab=g1}
+C {lab_pin.sym} 940 2640 0 0 {name=l204 lab=porb}
+C {lab_pin.sym} 980 2670 0 1 {name=l205 lab=fb}
+C {lab_pin.sym} 980 2640 0 1 {name=l206 lab=g1}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 2640 0 0 {name=Msw5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 2610 0 1 {name=l207 lab=g12}
+C {lab_pin.sym} 1260 2640 0 0 {name=l208 lab=por}
+C {lab_pin.sym} 1300 2670 0 1 {name=l209 lab=vb12}
+C {lab_pin.sym} 1300 2640 0 1 {name=l210 lab=vb12}
+T {NMOS at the sink gates, which sit too low for a PMOS switch; isolated p-well at vb12} 1300 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2640 0 0 {name=Msw6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2610 0 1 {name=l211 lab=g12s}
+C {lab_pin.sym} 1580 2640 0 0 {name=l212 lab=por}
+C {lab_pin.sym} 1620 2670 0 1 {name=l213 lab=vb12}
+C {lab_pin.sym} 1620 2640 0 1 {name=l214 lab=vb12}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 60 0 0 {name=p3 lab=ib}

@@ -71,6 +71,20 @@ def _check_trace(t, *signals, minimum=2):
     return t, arrays
 
 
+def average(t, v, t_start, t_stop):
+    """Time-weighted mean of v between t_start and t_stop.
+
+    Simulator time steps crowd around fast edges, so a plain mean of the
+    samples is biased towards whatever happens there.
+    """
+    t, (v,) = _check_trace(t, v)
+    inside = (t >= t_start) & (t <= t_stop)
+    if np.count_nonzero(inside) < 2 or t_stop <= t_start:
+        raise ValueError(f"fewer than two samples between {t_start:g} and {t_stop:g} s")
+    t, v = t[inside], v[inside]
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (t[-1] - t[0]))
+
+
 def crossings(t, v, level, edge="rise"):
     """Times at which v crosses level, linearly interpolated."""
     t, (v,) = _check_trace(t, v)

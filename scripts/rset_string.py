@@ -62,12 +62,33 @@ def schematic(name, scale, damp):
     lines.append("T {switches sit at the sense end, so they see vcm and no signal} 0 560 0 0 0.2 0.2 {}")
 
     if damp:
-        # triode device across the whole string; body in its own p-well at vcm
-        lines.append("C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=Mtri W=1 L=8 nf=1 mult=1 "
-                     "model=nfet_01v8_lvt spiceprefix=X}")
-        lines += [label(20, 770, "a", n := n + 1), label(-20, 800, "ctrl", n := n + 1),
-                  label(20, 830, "b", n := n + 1), label(20, 800, "vcm", n := n + 1)]
-        lines.append("T {triode damping, 1.8 MOhm at balance, long L for linearity} 40 840 0 0 0.2 0.2 {}")
+        # triode pair across the whole string, bodies in their own p-well at vcm
+        for index, (drain, source) in enumerate((("a", "tm"), ("tm", "b"))):
+            x = 300 * index
+            lines.append(f"C {{sky130_fd_pr/nfet_01v8_lvt.sym}} {x} 800 0 0 {{name=Mtri{index} W=0.42 L=15 nf=1 "
+                         f"mult=1 model=nfet_01v8_lvt spiceprefix=X}}")
+            lines += [label(x + 20, 770, drain, n := n + 1), label(x - 20, 800, "gt", n := n + 1),
+                      label(x + 20, 830, source, n := n + 1), label(x + 20, 800, "vcm", n := n + 1)]
+        lines.append("T {triode damping, W/L = 0.42/30 for about 0.15 V of overdrive at 1.8 MOhm} 40 840 0 0 0.2 0.2 {}")
+
+        # gate at ctrl plus 0.65 of the drain swing, the channel midpoint scaled for the slope factor
+        lines.append("C {sky130_fd_pr/cap_mim_m3_1.sym} 700 800 0 0 {name=Cga W=36 L=36 MF=1 model=cap_mim_m3_1 spiceprefix=X}")
+        lines += [label(700, 770, "a", n := n + 1), label(700, 830, "gt", n := n + 1)]
+        lines.append("C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 800 0 0 {name=Cgb W=25.5 L=25.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}")
+        lines += [label(1000, 770, "gt", n := n + 1), label(1000, 830, "vcm", n := n + 1)]
+        lines.append("T {2.6 pF and 1.3 pF with about 0.1 pF of gate give 0.65} 720 840 0 0 0.2 0.2 {}")
+
+        # ctrl reaches the gate through 10 MOhm, a 4 kHz corner with the divider
+        previous = "ctrl"
+        for index in range(10):
+            x = 1300 + 300 * index
+            node = "gt" if index == 9 else f"g{index}"
+            lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} 800 0 0 {{name=Rg{index} W=0.35 "
+                         f"L={body_length(1e6)} mult=1 model=res_high_po spiceprefix=X}}")
+            lines += [label(x, 770, previous, n := n + 1), label(x, 830, node, n := n + 1),
+                      label(x - 20, 800, "vss", n := n + 1)]
+            previous = node
+        lines.append("T {1 MOhm each, far below the AGC loop's needs and far above 50 kHz} 1320 840 0 0 0.2 0.2 {}")
 
     lines.append(f"C {{capa.sym}} 600 800 0 0 {{name=Cw1 m=1 value=20f footprint=1206 device=\"wire load\"}}")
     lines += [label(600, 770, "b", n := n + 1), label(600, 830, "vss", n := n + 1)]

@@ -33,4 +33,10 @@ xrset4 v1 sense4 vss sky130_fd_pr__res_high_po W=0.35 L=300.9
 * integrating capacitors
 xc1 v2 vss cint
 xc2 v3 vss cint
+
+* OTA2's inn capacitor ties C1 to a gate that moves with v1/2, and the current it draws
+* from v1 acts on C1 as a loss of Gm Ci/(2 C1), so v2 leads by about 1.3 degrees. Half of
+* Ci from v3 = -v1 cancels the v1 part; the share it puts on C2 is the amplitude loop's.
+xcq v3 v2 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+
 .ends core

@@ -97,6 +97,32 @@ def test_read_wrdata_nan(tmp_path):
 
 # crossings
 
+def test_average_ignores_crowded_samples():
+    # dense steps on the positive half only, as around a fast edge
+    coarse = np.linspace(0, 10 * PERIOD, 2001)
+    dense = np.linspace(0, 10 * PERIOD, 200001)
+    t = np.union1d(coarse, dense[np.sin(2 * np.pi * F0 * dense) > 0.5])
+    v = 0.9 + 0.2 * np.sin(2 * np.pi * F0 * t)
+    assert measure.average(t, v, 0, 10 * PERIOD) == pytest.approx(0.9, abs=1e-4)
+    assert np.mean(v) > 0.95
+
+
+def test_average_of_a_step_in_both_orders():
+    t = np.array([0.0, 1.0, 1.0 + 1e-9, 3.0])
+    assert measure.average(t, np.array([1.0, 1.0, 0.0, 0.0]), 0, 3) == pytest.approx(1 / 3, rel=1e-6)
+    assert measure.average(t, np.array([0.0, 0.0, 1.0, 1.0]), 0, 3) == pytest.approx(2 / 3, rel=1e-6)
+
+
+def test_average_bad_input():
+    t, v = sine_trace(cycles=2)
+    with pytest.raises(ValueError):
+        measure.average(t, v, 1.0, 2.0)
+    with pytest.raises(ValueError):
+        measure.average(t, v[:-1], 0, PERIOD)
+    with pytest.raises(ValueError):
+        measure.average(t, np.where(t > PERIOD, np.nan, v), 0, 2 * PERIOD)
+
+
 def test_crossings_rise_and_fall():
     t, v = sine_trace(cycles=3)
     rise = measure.crossings(t, v, 0.5, "rise")
