@@ -19,6 +19,7 @@ TARGET_HZ = 50e3
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 RUN_TIME = 4e-3
+TUNE_TIME = 2e-3
 RAMP_TIME = 20e-6
 SETTLED_CYCLES = 10
 NOISE_STEP = 10e-6
@@ -137,9 +138,10 @@ end
     return gm
 
 
-# short core transient at one code, AGC open, kicked once after por
+# core with its amplitude loop at one code, bias and vcm from the bench, until the
+# amplitude has settled; the frequency of the last ten cycles is the tuning point
 def core_frequency(env, name, temp, vdd, code):
-    text = f"""* core transient at code {code}
+    text = f"""* core and amplitude loop at code {code}
 {header_text(env, temp, vdd)}
 .include {env['netlist']}
 {level_text()}
@@ -149,16 +151,20 @@ ib1 ib1 0 0.5u
 ib2 ib2 0 0.5u
 ib3 ib3 0 0.5u
 ib4 ib4 0 0.5u
+ibpk ibpk 0 0.5u
+iamp iamp 0 0.5u
+ibea ibea 0 0.5u
 vpor por 0 pwl(0 {{vdd}} 20u {{vdd}} 20.1u 0)
-vctrl ctrl 0 0
 {selection(code)}
 xcore vdd 0 vcm por ib1 ib2 ib3 ib4 ctrl {taps('sel')} {taps('selb')} v1 v2 v3 core
-ikick 0 v2 pwl(0 0 30u 0 30.1u 0.3u 31u 0.3u 31.1u 0)
+xpk vdd 0 ibpk iamp v1 v3 vcm vpk vrep peakdet
+xea vdd 0 ibea vcm por vpk vrep ctrl erramp
+ikick 0 v2 pwl(0 0 30u 0 30.1u 30n 31u 30n 31.1u 0)
 .control
 set num_threads=1
 option gmin=1e-15 klu abstol=1e-11 vntol=1e-5
 save v(v1)
-tran 0.2u 400u
+tran 1u {TUNE_TIME:g}
 wrdata {name}.txt v(v1)
 .endc
 .end
@@ -166,23 +172,16 @@ wrdata {name}.txt v(v1)
     run_deck(env, name, text, [f"{name}.txt"])
     data = measure.read_wrdata(env["run"] / f"{name}.txt", ["v1"])
     t, v1 = data["time"], data["v1"]
-    level = vdd / 2
-    times, peaks = measure.envelope(t, v1, level)
-
-    # growing cycles between 20 and 250 mV, before the rails bend them
-    use = (times > 40e-6) & (peaks > 0.02) & (peaks < 0.25)
-    if np.count_nonzero(use) < 3:
-        raise BenchError(f"{name}: only {np.count_nonzero(use)} growing cycles between 20 and 250 mV")
-    growth = np.polyfit(times[use], np.log(peaks[use]), 1)[0]
-    start, stop = times[use][0], times[use][-1]
+    level = measure.average(t, v1, TUNE_TIME / 2, TUNE_TIME)
     edges = measure.crossings(t, v1, level, "rise")
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 3:
-        raise BenchError(f"{name}: too few crossings in the growing window")
-    damped = (edges.size - 1) / (edges[-1] - edges[0])
-
-    # with the loop closed the damping is zero, so correct for the growth rate
-    return float(np.sqrt(damped ** 2 + (growth / (2 * np.pi)) ** 2)), float(growth)
+    if edges.size < SETTLED_CYCLES + 2:
+        raise BenchError(f"{name}: {edges.size} cycles of v1, the core did not oscillate")
+    times, peaks = measure.envelope(t, v1, level)
+    last = peaks[times > edges[-SETTLED_CYCLES - 1]]
+    # the frequency moves by under 1% between 120 and 400 mV; outside that the loop is not in control
+    if not 0.12 < float(np.mean(last)) < 0.4:
+        raise BenchError(f"{name}: amplitude {np.mean(last) * 1e3:.0f} mV at the end, not settled near 200 mV")
+    return measure.frequency(t, v1, level, edges[-SETTLED_CYCLES - 1], SETTLED_CYCLES)
 
 
 # output current noise of one OTA and its string at 50 kHz, from .noise on the block;
@@ -357,23 +356,29 @@ def figures(env, data):
 def main():
     env = environment()
     gm = gm_curve(env)
-    f_middle, growth = core_frequency(env, "trim", TRIM_TEMP, TRIM_VDD, MIDDLE_CODE)
+    f_middle = core_frequency(env, "trim", TRIM_TEMP, TRIM_VDD, MIDDLE_CODE)
     curve = f_middle * gm / gm[MIDDLE_CODE]
     code = int(np.argmin(np.abs(curve - TARGET_HZ)))
     capacitance = gm[MIDDLE_CODE] / (2 * np.pi * f_middle)
     with (env["run"] / "tuning.txt").open("w") as table:
-        table.write(f"# effective C1 = C2 = {capacitance * 1e12:.3f} pF, growth {growth:.0f} /s\n")
+        table.write(f"# effective C1 = C2 = {capacitance * 1e12:.3f} pF\n")
         for tap in range(TAPS):
             table.write(f"{tap} {gm[tap] * 1e6:.4f} {curve[tap] / 1e3:.3f}\n")
 
-    untrimmed, _ = core_frequency(env, "untrimmed", env["temp"], env["vdd"], MIDDLE_CODE)
+    # the untrimmed point is a stretch row; without it the whole circuit is still measured
+    try:
+        untrimmed = core_frequency(env, "untrimmed", env["temp"], env["vdd"], MIDDLE_CODE)
+    except BenchError as error:
+        print(f"untrimmed point not measured: {error}", file=sys.stderr)
+        untrimmed = None
     noise = noise_density(env)
     result = figures(env, whole_circuit(env, code, noise))
 
     print(f"trim code {code}, effective C {capacitance * 1e12:.3f} pF, "
           f"OTA noise {noise:.3g} A/rtHz")
     print(f"code = {code}")
-    print(f"untrimmed_khz = {untrimmed / 1e3:.4f}")
+    if untrimmed is not None:
+        print(f"untrimmed_khz = {untrimmed / 1e3:.4f}")
     for name, value in result.items():
         print(f"{name} = {value:.5g}")
 

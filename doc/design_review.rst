@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who saw only the
-requirements and the plan. A second reading of the plan and the specification followed
-(R1 to R4). Each finding below has the failing case as it was shown, its severity, what was
-changed, and the test or run that now covers it. Where a covering run needs the other
+The findings below come from a design review of the plan, held before any circuit existed
+(D1 to D10), and from a second reading of the plan and the specification (R1 to R4). Each
+has the failing case as it was shown, its severity, what was changed, and the test or run
+that now covers it. Where a covering run needs the other
 corners or the crossings, that is said, and the missing part stands in ``signoff/pending``.
 
 .. list-table::

@@ -30,7 +30,7 @@ def main(source, target):
         axes.grid(alpha=0.3)
     last.legend(loc="upper right")
     figure.tight_layout()
-    figure.savefig(target, dpi=80)
+    figure.savefig(target, dpi=60)
 
 
 if __name__ == "__main__":

@@ -11,3 +11,43 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **NMOS pseudo-resistors made the DC operating point meaningless.** A trial with nfet_01v8 pseudo-resistors (body at vss) put every floating gate at about 0.6 V in DC analysis, because the substrate junctions conducted more than the off channel. The pseudo-resistors are PMOS in their own n-well tied to the pair's middle node, so their junction leakage stays between the two ends.
 
 **Sense amplifier loop had 28 degrees of margin at ss_cold.** The Miller capacitor of the sense loop made a right-half-plane zero near the unity-gain frequency, because the sense output stage runs at only 0.25 uA. A 100 kOhm nulling resistor in series with a 0.2 pF capacitor gives 77 to 84 degrees over the three corners (sense_loop bench).
+
+**Floating-gate charge at ss_cold after por.** With only the standard pseudo-resistors on during por, the gates at ss_cold lagged their inputs by up to 0.25 V, so OTA4 left por with a large offset and the oscillator locked with its integrators at the rails. lvt PMOS switches, each in an n-well on its gate side, now join every input to its gate while por is high, and NMOS switches do the same for the class AB sink gates. In DC the switch bodies must sit on a terminal of the switch, because a junction to a rail outweighs the off pseudo-resistor and moves the operating point.
+
+**Oscillator latches after a large start-up overshoot at ss_cold (open).** At ss_cold the amplitude overshoots to about 0.5 V before the amplitude loop takes hold, v1 reaches the rail, and OTA2, whose inputs are then near 0.4 V, drops below the input range of its NMOS pair. The oscillator then stays at v1 = v2 = 0 and v3 = 1.5 V. The same lock appears in some mismatch samples of a core run without the amplitude loop. It is listed in pending; a wider input range or a faster limit on the overshoot is needed.
+
+## Amplitude loop
+
+**Triode damping rectified the signal.** With the triode gate tied straight to ctrl, the device conducted far more on the half-cycle that pulls its drain below vcm, so it limited the amplitude near 140 mV by itself and the loop never engaged (THD 1.9%). The gate now follows ctrl plus 0.65 of the drain swing through a 2.6 pF and 1.3 pF divider, with ctrl fed through 10 MOhm, and the device is a 0.42/30 pair so that it works in strong inversion.
+
+**Start-up took 3.2 ms.** The integrator gain of erramp (about 700 per second) left the amplitude 10 to 100% high for over a millisecond after the first overshoot. The integral path ratio was cut from about 27 to about 7, which settles the amplitude by 1.3 ms at tt.
+
+## Benches and measurement
+
+**Sample means biased the phase by 3 degrees.** The simulator crowds its time steps around the CKOUT edges, so the plain mean of the samples missed the centre of VOUT2 by about 10 mV and moved its crossings. Crossing levels and power now come from the time-weighted average (measure.average, with its own tests).
+
+**The whole circuit ran four times slower with the test-mode logic in it.** ngspice lowers trtol to 1 for any XSPICE device, which quadrupled the time points of the analog part. The benches set xtrtol back to 7 and start unpowered with uic, because the operating point at VDD = 0 failed to converge once the floating gates had no charge path.
+
+**No usable .noise on the core.** The core has no stable operating point (it is built to oscillate), so .noise on it ran on a rail-stuck state. The osc bench now takes the output current noise of one OTA and its string from .noise on that block.
+
+**Tuning curve from an open-loop transient was amplitude dependent.** Measured while the amplitude grew, the frequency read 48.4 to 49.7 kHz depending on the window. The trim search now runs the core with its amplitude loop until it settles and measures the last ten cycles, which agrees with the whole circuit within 0.1%.
+
+## Blocks from the first cut
+
+**bias.** An L = 80 um device has no model (the models stop near L = 20 um), so the 0.1 uA branch is two L = 20 um devices in series. Units at W/L = 1/16 were in strong inversion at 0.15 V of drain, so 3 mV of drain mismatch gave 4% of branch error at ff_hot; W/L = 2/8 near weak inversion and L = 4 cascodes fixed it. A fingered input device (nf = 3) did not match single-finger outputs, so the input is three separate instances. The regulation loop had 21 degrees of margin until a 4 pF capacitor went on the mirror gate.
+
+**vcm_buf.** Class AB source and sink currents from different mirror families put 19 mV on vcm; both now come from the same mirror. A capacitor on the output-stage gate gave margin but let the first stage slew under the 50 kHz load (68 mV of ripple), so margin comes from the series resistor of the decoupling capacitor instead. Ripple (1.2 to 2.8 mV) and the ss_cold DC error (-12 mV) are still over the block targets.
+
+**por.** With lvt logic and a wide discharge device the pulse was 21 us at ff_hot and idled at 0.85 uA; standard-threshold logic and a 0.42/2 discharge device fixed both.
+
+**comp.** Short cross-coupled loads in moderate inversion gave 0.15 to 20 mV of hysteresis over the corners; W/L = 2 loads in weak inversion hold 7.5 to 11.8 mV.
+
+**outbuf.** Short lvt devices in the class AB bias loop leaked microamps at ff_hot (17 uA quiescent); L = 1 um throughout brought it to 2 to 5 uA. The tail followed the input and gave 0.12% THD until its devices went to L = 8. The kick of the demodulator switch still adds 0.2 to 0.5% of THD at 3.4 uA, and the current is over the 1.5 uA plan.
+
+**erramp.** A sub-nA mirror at L = 1 was out of saturation and gave 10 mV of offset (L = 20 fixed it). Level-shift and follower bodies at VSS starved the clamp at ss_cold; they sit in their own p-wells. A preset ratio set by L gave 0.79 instead of 0.6 at ff_hot; a width ratio fixed it.
+
+**Kit.** Some geometries stop the first analysis with "Pclm is not positive" (nfet_01v8_lvt W = 4 nf = 2 L = 1, nfet_01v8 W = 6 nf = 6 L = 4), so the cells avoid them.
+
+## Test-mode logic
+
+**Reset never happened in Icarus.** An asynchronous reset that starts at 0 has no falling edge, so the flops stayed X; the bench drives rst_n from X to 0 as at power-up. Icarus 13's $isunknown on a concatenation returned true for known values, so the check uses an XOR reduction. The adc bridges use one threshold at VDD/2, because a band gives X and 0 to X to 1 counts as two rising edges.

@@ -1,0 +1,86 @@
+# nenquad
+
+nenquad is a 50 kHz quadrature sine source on SKY130 for I/Q excitation and synchronous
+demodulation in a capacitive-sensor readout. Its core is the OTA-C quadrature oscillator of
+the universal biquad in "Multiple-Input Universal Filter and Quadrature Oscillator Using
+Multiple-Input Operational Transconductance Amplifiers" (section III): four multiple-input
+OTAs (MI-OTAs) and two grounded capacitors. An amplitude loop holds 200 mV peak, a 4-bit trim
+sets the frequency, three buffers drive the pins, and a test mode counts the frequency
+against a tester clock.
+
+```
+                  +-------- OTA2 (v2 - v1) -------+
+                  |                               v
+ v1 --> OTA1 --> C1 = v2 ---------------------> C2 = v3 --> OTA4 (-v3) --> v1
+  |               |                               ^   |
+  +--> OTA3 (v1), Rset3 || triode pair -----------+   +--> outbuf --> VOUT3
+  |               +--> outbuf --> VOUT2
+  +--> outbuf --> VOUT1
+  +--> comp --> CKOUT --> testmode (TM_CLK, TM_SDI/SDO, TM_FLAG, TM_DONE)
+  +--> peakdet (v1, v3) --> erramp --> triode gate (ctrl)
+ bias (IBIAS) --> every block;  por --> pseudo-resistors, erramp preset;  vcm_buf --> vcm
+ TRIM[3:0] --> trim_dec --> tap switches of Rset1, Rset2 and Rset3
+```
+
+Each MI-OTA sums its capacitive inputs onto one differential pair with a flipped voltage
+follower tail, drives outR = inp1 + inp2 - inn from a super class AB stage, and sends
+(outR - vcm)/Rset into a sense node that its own amplifier holds at vcm. Only that current is
+copied to the output, so the OTA's transconductance is 1/Rset with the sign inverted. The
+core places the inputs so that C1 integrates v1 and C2 integrates v2 - v1 less the damping
+of OTA3, whose Rset3 is 1.2 Rset2 in parallel with a triode pair that the amplitude loop
+opens or closes.
+
+## Results
+
+Figures from `signoff run signoff/nenquad.toml` on the schematics (no layout is drawn yet),
+at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, passives high, 1.7 V, -20 C)
+and ff_hot (ff, passives low, 1.9 V, 85 C). The frequency row also runs at -20 and 85 C and at
+1.7 and 1.9 V at every corner. Rows that are not met are listed, with their best figure and
+reason, in `signoff/pending`, which CI prints.
+
+RESULTS_TABLE
+
+The osc bench at tt from `make osc` (schematic):
+
+![VOUT1 to VOUT3 at tt](doc/osc_tt.png)
+
+## Running it
+
+The project needs these tools on the PATH: ngspice 45, xschem, Icarus Verilog (iverilog
+and vvp) and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS
+from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on the pending
+list. Python packages come from `requirements.txt`, and both commands install them.
+
+| Command | What it does |
+|---|---|
+| `make osc` | netlists the schematics, builds the test-mode logic for co-simulation, runs the osc bench once at tt (1.8 V, 27 C), prints its figures and writes `build/osc_tt.png` |
+| `make test` | the tests of the measurement code and the Icarus self-check of the test-mode logic |
+
+`make signoff` runs the whole sign-off, as `.ci/run` does after `make test`.
+
+Measured on this 8-core machine: one osc run takes about 2.2 CPU minutes (trim search,
+noise run and a 4 ms transient of the whole circuit); the whole CI took CI_TIME.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | leaf cells as xschem schematics; `rset_trim` and `rset_damp` are typed out by `scripts/rset_string.py` |
+| `spice/` | `core.spice` and `nenquad.spice`, the levels above the leaves, written by hand |
+| `rtl/` | test-mode logic, its Icarus self-check and its d_cosim wrapper |
+| `benches/` | ngspice decks, and the osc and ota_loop command benches |
+| `nenquad/` | measurement code (periods, phase, THD, envelope, serial decoding) |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review, design failures and plots |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V |
+| IBIAS | in | 1 uA reference current, held near 0.15 V |
+| TRIM0 to TRIM3 | in | static trim code, TRIM0 is the LSB; the frequency rises about 3% a code |
+| VOUT1, VOUT2, VOUT3 | out | 200 mV peak around VDD/2; VOUT1 leads VOUT2 by 90 degrees, VOUT3 is the inverse of VOUT1 |
+| CKOUT | out | VOUT1 squared |
+| TM_CLK, TM_RSTN, TM_LOAD, TM_SDI | in | test mode: 4 MHz tester clock, reset, window load and data |
+| TM_SDO, TM_FLAG, TM_DONE | out | test mode: serial count of eight periods, in-window flag, done |
