@@ -32,13 +32,35 @@ opens or closes.
 
 ## Results
 
-Figures from `signoff run signoff/nenquad.toml` on the schematics (no layout is drawn yet),
+Figures from `signoff run signoff/nenquad.toml` on the schematics (no layout is drawn yet, so
+none of them is extracted),
 at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, passives high, 1.7 V, -20 C)
 and ff_hot (ff, passives low, 1.9 V, 85 C). The frequency row also runs at -20 and 85 C and at
 1.7 and 1.9 V at every corner. Rows that are not met are listed, with their best figure and
 reason, in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_tt, function (kHz) | 46.5 to 53.5 | 49.89 (code 9) | 0, locked after start-up | 48.10 (code 1) |
+| frequency at -20 and 85 C, 1.7 and 1.9 V (kHz) | 46.5 to 53.5 | 47.14 to 51.17 | 44.95 to 49.18, and 0 at -20 C 1.7 V | 47.98 to 51.85 |
+| untrimmed, middle code (kHz, stretch) | 46.5 to 53.5 | 48.51 | 39.32 | 58.45 |
+| startup (ms) | at most 2 | 1.29 | not settled | 3.74 |
+| phase (deg) | 88 to 92 | 89.24 | not measured | 89.25 |
+| phase_mismatch, 10 samples at tt (deg) | 88 to 92 | 87.31 to 102.25, 2 outside | | |
+| amplitude_low, amplitude_high (mV) | at least 160, at most 240 | 194.5, 216.9 | 0 | 187.2, 192.1 |
+| distortion, THD of VOUT2 (%) | at most 1 | 0.55 | not measured | 0.37 |
+| power (uW) | at most 80 | 70.9 | | |
+| test_mode, at the middle code (counts) | -2 to 2 | 0.31 | 0.40 | -0.41 |
+| ota_stability (deg) | at least 60 | met | met | 70.5 (smallest) |
+| error_amp_stability (deg) | at least 60 | met | 118.3 (smallest) | met |
+| vcm_stability (deg) | at least 60 | met | 65.5 (smallest) | met |
+| bias_startup (us) | at most 200 | 20.0 | 20.0 | 20.0 |
+
+The rows of our own (loop margins of the buffers, the MI-OTA sense loop and the IBIAS input,
+the copy phase, the floating gates, the peak detector, the error amplifier's rail margins,
+the trim decoder and the por width) are met at all three corners except the error
+amplifier's margin to VDD at ss_cold (45 mV), which follows the lock. Stretch rows: power
+70.9 uW against 40, THD 0.55% against 0.4.
 
 The osc bench at tt from `make osc` (schematic):
 
@@ -59,7 +81,7 @@ list. Python packages come from `requirements.txt`, and both commands install th
 `make signoff` runs the whole sign-off, as `.ci/run` does after `make test`.
 
 Measured on this 8-core machine: one osc run takes about 2.2 CPU minutes (trim search,
-noise run and a 4 ms transient of the whole circuit); the whole CI took CI_TIME.
+noise run and a 4 ms transient of the whole circuit); `signoff run` of the whole configuration takes about 9 minutes (57 CPU minutes), 25 of them osc runs.
 
 ## Layout of the repository
 
