@@ -96,11 +96,11 @@ def run_deck(env, name, text, outputs):
 
 
 # block run: transconductance of one OTA and its string at every code, at 50 kHz
-def gm_curve(env):
-    text = f"""* miota and rset_trim transconductance at every code
-{header_text(env, TRIM_TEMP, TRIM_VDD)}
+def ota_block(env, title, temp, vdd):
+    # OTA1's wiring: the input on inn, Rset from outR into the sense node
+    return f"""* {title}
+{header_text(env, temp, vdd)}
 .include {env['netlist']}
-.param code={MIDDLE_CODE}
 vdd vdd 0 {{vdd}}
 vcm vcm 0 {{vdd/2}}
 ib ib 0 0.5u
@@ -108,6 +108,12 @@ vpor por 0 0
 vin inn vcm dc 0 ac 1
 xota vdd 0 ib vcm por vcm vcm inn outr outr sense sense out miota
 xrset vdd 0 outr sense {taps('sel')} {taps('selb')} rset_trim
+"""
+
+
+def gm_curve(env):
+    text = ota_block(env, "miota and rset_trim transconductance at every code", TRIM_TEMP, TRIM_VDD)
+    text += f""".param code={MIDDLE_CODE}
 vout out vcm 0
 """
     for tap in range(TAPS):
@@ -187,17 +193,8 @@ wrdata {name}.txt v(v1)
 # output current noise of one OTA and its string at 50 kHz, from .noise on the block;
 # the core itself has no usable operating point, because it is built to be unstable
 def noise_density(env):
-    text = f"""* miota output current noise
-{header_text(env, env['temp'], env['vdd'])}
-.include {env['netlist']}
-vdd vdd 0 {{vdd}}
-vcm vcm 0 {{vdd/2}}
-ib ib 0 0.5u
-vpor por 0 0
-vin inn vcm dc 0 ac 1
-xota vdd 0 ib vcm por vcm vcm inn outr outr sense sense out miota
-xrset vdd 0 outr sense {taps('sel')} {taps('selb')} rset_trim
-{selection(MIDDLE_CODE)}
+    text = ota_block(env, "miota output current noise", env["temp"], env["vdd"])
+    text += f"""{selection(MIDDLE_CODE)}
 rload out vcm 1k noisy=0
 .control
 set num_threads=1

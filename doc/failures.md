@@ -16,6 +16,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Oscillator latches after a large start-up overshoot at ss_cold (open).** At ss_cold the amplitude overshoots to about 0.5 V before the amplitude loop takes hold, v1 reaches the rail, and OTA2, whose inputs are then near 0.4 V, drops below the input range of its NMOS pair. The oscillator then stays at v1 = v2 = 0 and v3 = 1.5 V. The same lock appears in some mismatch samples of a core run without the amplitude loop. It is listed in pending; a wider input range or a faster limit on the overshoot is needed.
 
+**Floating-gate DC drifts at 85 C (open).** At DC the inputs of each MI-OTA reach its gates only through the pseudo-resistors, whose conductance depends exponentially on the voltages across them. Hot, with tt or ss devices, the uneven dividers move the DC operating point of the loop until v1 sits 150 mV and v2 550 mV below vcm, and VOUT2 clips (THD 29 to 37 % in the frequency row's 85 C runs). ff_hot is not affected. It is listed in pending.
+
 ## Amplitude loop
 
 **Triode damping rectified the signal.** With the triode gate tied straight to ctrl, the device conducted far more on the half-cycle that pulls its drain below vcm, so it limited the amplitude near 140 mV by itself and the loop never engaged (THD 1.9%). The gate now follows ctrl plus 0.65 of the drain swing through a 2.6 pF and 1.3 pF divider, with ctrl fed through 10 MOhm, and the device is a 0.42/30 pair so that it works in strong inversion.
