@@ -62,7 +62,7 @@ def level_text():
     return "\n".join(text)
 
 
-def selection(code, ramp=False):
+def selection(code):
     # tap select lines of the core, driven directly in the block runs
     lines = []
     for tap in range(TAPS):
@@ -95,7 +95,6 @@ def run_deck(env, name, text, outputs):
     return body
 
 
-# block run: transconductance of one OTA and its string at every code, at 50 kHz
 def ota_block(env, title, temp, vdd):
     # OTA1's wiring: the input on inn, Rset from outR into the sense node
     return f"""* {title}
@@ -111,6 +110,7 @@ xrset vdd 0 outr sense {taps('sel')} {taps('selb')} rset_trim
 """
 
 
+# block run: transconductance of one OTA and its string at every code, at 50 kHz
 def gm_curve(env):
     text = ota_block(env, "miota and rset_trim transconductance at every code", TRIM_TEMP, TRIM_VDD)
     text += f""".param code={MIDDLE_CODE}

@@ -81,7 +81,8 @@ list. Python packages come from `requirements.txt`, and both commands install th
 `make signoff` runs the whole sign-off, as `.ci/run` does after `make test`.
 
 Measured on this 8-core machine: one osc run takes about 2.2 CPU minutes (trim search,
-noise run and a 4 ms transient of the whole circuit), and `.ci/run` on a clean clone took 7 min 47 s (48 CPU minutes), with 25 osc runs in the sign-off.
+noise run and a 4 ms transient of the whole circuit), and `.ci/run` on a clean clone took 7 min 47 s and 9 min 9 s in two runs (48 and 57 CPU
+minutes), with 25 osc runs in the sign-off.
 
 ## Layout of the repository
 
