@@ -245,26 +245,9 @@ xtop VDD 0 IBIAS TRIM0 TRIM1 TRIM2 TRIM3 VOUT1 VOUT2 VOUT3 CKOUT TM_CLK TM_RSTN 
 inoise1 0 xtop.v2 dc 0 trrandom(2 {NOISE_STEP:g} 0 {sigma:.4g} 0)
 inoise2 0 xtop.v3 dc 0 trrandom(2 {NOISE_STEP:g} 0 {sigma * np.sqrt(2):.4g} 0)
 
-* demodulator clock from CKOUT, on the bench supply
-cckout CKOUT 0 1p
-xckbn ckb CKOUT 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xckbp ckb CKOUT bench bench sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xckn ck ckb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xckp ck ckb bench bench sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* outputs: 2 pF and a switch onto 1 pF; VOUT2's closes on the falling CKOUT edge, at its positive peak
-cout1 VOUT1 0 2p
-xs1n VOUT1 ck hold1 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1p VOUT1 ckb hold1 bench sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-chold1 hold1 0 1p
-cout2 VOUT2 0 2p
-xs2n VOUT2 ckb hold2 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2p VOUT2 ck hold2 bench sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-chold2 hold2 0 1p
-cout3 VOUT3 0 2p
-xs3n VOUT3 ck hold3 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3p VOUT3 ckb hold3 bench sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-chold3 hold3 0 1p
+* CKOUT and the outputs: demodulator switches clocked from CKOUT
+{(ROOT / "benches/pin_loads.spice").read_text()}
+xloads VOUT1 VOUT2 VOUT3 CKOUT bench 0 pin_loads
 
 * ngspice cuts trtol to 1 for any XSPICE device, which quadruples the run time of the
 * analog part; xtrtol puts back the analog default. The run starts unpowered (uic, every
@@ -330,13 +313,14 @@ def figures(env, data):
         settled = peaks[(times >= start) & (times <= stop)]
         if settled.size < SETTLED_CYCLES - 1:
             raise BenchError("whole: too few settled peaks")
-        amplitudes.append(float(np.mean(settled)))
-        try:
-            settles.append(measure.settle_time(times, peaks, 0.10, float(np.mean(settled))))
-        except ValueError:
+        final = float(np.mean(settled))
+        amplitudes.append(final)
+        if abs(peaks[-1] - final) > 0.10 * final:
             # still moving at the end: the run length stands in, which fails the row as it must
             print("amplitude not settled within the run", file=sys.stderr)
             settles.append(RUN_TIME)
+        else:
+            settles.append(measure.settle_time(times, peaks, 0.10, final))
     result["amp_min_mv"] = measure.smallest(amplitudes) * 1e3
     result["amp_max_mv"] = measure.largest(amplitudes) * 1e3
     result["startup_ms"] = measure.largest(settles) * 1e3

@@ -2,6 +2,7 @@ nenquad testmode: serial count of the whole circuit against the frequency measur
 
 * The top cell brings the co-simulated logic in, and $ROOT in its path only works through an include.
 .include ../spice/nenquad.spice
+.include pin_loads.spice
 
 .param tbit=250n
 .param ton=2.5m
@@ -50,28 +51,8 @@ ctm_sdo TM_SDO VSS 1p
 ctm_flag TM_FLAG VSS 1p
 ctm_done TM_DONE VSS 1p
 
-* CKOUT load and the demodulator clock, on the bench supply
-cckout CKOUT VSS 1p
-xmn_ckb ckb CKOUT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_ckb ckb CKOUT bench bench sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_ck ck ckb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_ck ck ckb bench bench sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* output loads: 2 pF and a demodulator switch onto 1 pF
-* VOUT1 and VOUT3 sample while CKOUT is high. VOUT2 samples while it is low, so its switch
-* closes on the falling edge, at the positive peak of VOUT2.
-cout1 VOUT1 VSS 2p
-xmn_s1 VOUT1 ck hold1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_s1 VOUT1 ckb hold1 bench sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-chold1 hold1 VSS 1p
-cout2 VOUT2 VSS 2p
-xmn_s2 VOUT2 ckb hold2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_s2 VOUT2 ck hold2 bench sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-chold2 hold2 VSS 1p
-cout3 VOUT3 VSS 2p
-xmn_s3 VOUT3 ck hold3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_s3 VOUT3 ckb hold3 bench sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-chold3 hold3 VSS 1p
+* CKOUT and the outputs: demodulator switches clocked from CKOUT
+xloads VOUT1 VOUT2 VOUT3 CKOUT bench VSS pin_loads
 
 xtop VDD VSS IBIAS TRIM0 TRIM1 TRIM2 TRIM3 VOUT1 VOUT2 VOUT3 CKOUT TM_CLK TM_RSTN TM_LOAD TM_SDI TM_SDO TM_FLAG TM_DONE nenquad
 
