@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+"""Settled DC of the MI-OTA floating nodes with the inputs swinging fully."""
+
+# Each floating gate and pseudo-resistor well settles where the cycle-averaged current into
+# it is zero. Its time constant runs from milliseconds at 85 C to minutes at 27 C, so we don't
+# wait for it in a transient. Instead, an AC run gives every floating node's swing at 50 kHz
+# (capacitive division, with the loop closed), and a quasi-static run forces each node to
+# its DC plus that swing, sweeps the phase in DC analysis and averages the current each node
+# draws. The currents are conduction only (channels and junctions), because a DC analysis has
+# no capacitor current. A Gauss-Seidel pass of bisections then finds the DC levels at which
+# every average is zero.
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from benches.osc import (BenchError, MIDDLE_CODE, environment, header_text, run_deck,  # noqa: E402
+                         selection, taps)
+
+AMPLITUDE = 0.2
+PHASES = 16
+BISECTIONS = 13
+SWEEPS = 12
+BRACKET = 0.3
+TOLERANCE = 0.2e-3
+
+# inputs of each OTA as placed in the core, and the node its output drives
+ROLES = {
+    "ota1": ("vcm", "vcm", "v1", "v2"),
+    "ota2": ("v1", "vcm", "v2", "v3"),
+    "ota3": ("vcm", "vcm", "v1", "v3"),
+    "ota4": ("vcm", "vcm", "v3", "vcm"),
+}
+GATES = ["g1", "g2", "g12", "g12s"]
+# high-impedance nodes of the OTA itself, forced to their operating point and swing in the
+# quasi-static run so that each phase point converges quickly
+HELD = ["d2", "ds2", "sense"]
+WELLS = [f"w{k}" for k in range(1, 7)]
+
+
+def node(role, name):
+    # floating gates are inside the cell, wells, fb and sense are nets of the bench
+    return f"x{role}.{name}" if name in GATES + ["d2", "ds2"] else f"{role}_{name}"
+
+
+def circuit(env, forced):
+    lines = [header_text(env, env["temp"], env["vdd"]),
+             f".include {env['netlist']}",
+             (ROOT / "spice/core.spice").read_text(),
+             "vdd vdd 0 {vdd}", "vcm vcm 0 {vdd/2}", "vpor por 0 0", selection(MIDDLE_CODE)]
+    if forced:
+        # v1 leads v2 by 90 degrees, v3 is the inverse of v1
+        lines += ["vth th 0 0",
+                  f"bv1 v1 0 v={{vdd/2}} + {AMPLITUDE}*cos(v(th))",
+                  f"bv2 v2 0 v={{vdd/2}} + {AMPLITUDE}*sin(v(th))",
+                  f"bv3 v3 0 v={{vdd/2}} - {AMPLITUDE}*cos(v(th))"]
+    else:
+        lines += [f"vv1 v1 vcm dc 0 ac {AMPLITUDE} 0",
+                  f"vv2 v2 vcm dc 0 ac {AMPLITUDE} -90",
+                  f"vv3 v3 vcm dc 0 ac {AMPLITUDE} 180"]
+    for role, (inp1, inp2, inn, drive) in ROLES.items():
+        wells = " ".join(f"{role}_{well}" for well in WELLS)
+        lines += [f"i{role} {role}_ib 0 0.5u",
+                  f"x{role} vdd 0 {role}_ib vcm por {inp1} {inp2} {inn} {role}_fb {role}_outr "
+                  f"{role}_sense {role}_sense {role}_out {wells} miota",
+                  f"v{role}_out {role}_out {drive} 0",
+                  f"x{role}_wells 0 {wells} well_junctions"]
+        if forced:
+            lines.append(f"v{role}_outr {role}_outr {role}_fb 0")
+        else:
+            lines += [f"v{role}_fb {role}_fb {role}_outr 0",
+                      f"x{role}_rset vdd 0 {role}_outr {role}_sense {taps('sel')} {taps('selb')} rset_trim"]
+    return lines
+
+
+def phasors(env):
+    names = [node(role, name) for role in ROLES for name in GATES + WELLS + HELD + ["fb"]]
+    text = "\n".join(["* miota floating nodes: operating point and swing"] + circuit(env, False))
+    text += f"""
+.control
+set num_threads=1
+op
+echo "" > phasors.txt
+"""
+    for name in names + [f"x{role}.vb12" for role in ROLES]:
+        text += f'echo "dc {name} $&v({name})" >> phasors.txt\n'
+    text += "ac lin 1 50k 50k\n"
+    for index, name in enumerate(names):
+        text += f"let re{index} = real(v({name}))\nlet im{index} = imag(v({name}))\n"
+        text += f'echo "ac {name} $&re{index} $&im{index}" >> phasors.txt\n'
+    text += ".endc\n.end\n"
+    # the swing comes from the capacitors, so ngspice's default gmin serves here, and it keeps
+    # the operating point from falling back to a transient one
+    log = run_deck(env, "phasors", text, ["phasors.txt"])
+    if "Transient op started" in log:
+        raise BenchError("phasors: no operating point, ngspice fell back to a transient one")
+    level, swing = {}, {}
+    for line in (env["run"] / "phasors.txt").read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "dc" and len(words) == 3:
+            level[words[1]] = float(words[2])
+        elif words[0] == "ac" and len(words) == 4:
+            swing[words[1]] = (float(words[2]), float(words[3]))
+        else:
+            raise BenchError(f"phasors: cannot read {line!r}")
+    missing = [name for name in names if name not in level or name not in swing]
+    if missing:
+        raise BenchError(f"phasors: no value for {missing[:4]}")
+    return level, swing
+
+
+class Session:
+    """One ngspice in pipe mode, holding the quasi-static circuit."""
+
+    def __init__(self, env, level, swing):
+        self.names = list(swing)
+        lines = ["* miota floating nodes, quasi-static"] + circuit(env, True)
+        for index, name in enumerate(self.names):
+            real, imaginary = swing[name]
+            lines += [f"vdc{index} dc{index} 0 {level[name]:.6f}",
+                      f"bforce{index} force{index} 0 v=v(dc{index}) + {real:.6g}*cos(v(th)) "
+                      f"- {imaginary:.6g}*sin(v(th))",
+                      f"vsense{index} force{index} {name} 0"]
+        lines.append(".end")
+        deck = env["run"] / "forced.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        self.log = (env["run"] / "forced.log").open("w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=env["run"], stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.count = 0
+        self.command(f"source {deck.name}\noption gmin=1e-18 abstol=1e-20 reltol=1e-5")
+
+    def command(self, text):
+        self.count += 1
+        marker = f"END{self.count}"
+        self.process.stdin.write(f"{text}\necho {marker}\n")
+        self.process.stdin.flush()
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                return output
+            output.append(line)
+        raise BenchError(f"ngspice ended early; see {self.log.name}")
+
+    def currents(self, values):
+        # average current each forced node draws, at the given DC levels
+        commands = [f"alter vdc{index} dc={values[name]:.7f}" for index, name in enumerate(self.names)]
+        step = 6.283185307 / PHASES
+        commands.append(f"dc vth 0 {step * (PHASES - 1):.7f} {step:.7f}")
+        commands += [f"print mean(i(vsense{index}))" for index in range(len(self.names))]
+        commands.append("destroy all")
+        result = {}
+        for line in self.command("\n".join(commands)):
+            found = re.match(r"\s*mean\(i\(vsense(\d+)\)\)\s*=\s*(\S+)", line)
+            if found:
+                result[self.names[int(found.group(1))]] = float(found.group(2))
+            elif re.search(r"error|singular|too small|failed", line, re.I) and not line.lstrip().startswith("Warning"):
+                raise BenchError(f"quasi-static run: {line.strip()}")
+        if len(result) != len(self.names):
+            raise BenchError(f"quasi-static run: {len(result)} currents read, expected {len(self.names)}")
+        return result
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        self.process.wait(timeout=60)
+        self.log.close()
+
+
+def settle(session, values, group):
+    # bisect every node of the group at once; the current a node draws rises with its level
+    low = {name: values[name] - BRACKET for name in group}
+    high = {name: values[name] + BRACKET for name in group}
+    for bound in (low, high):
+        trial = dict(values, **bound)
+        drawn = session.currents(trial)
+        for name in group:
+            wanted = drawn[name] < 0 if bound is low else drawn[name] > 0
+            if not wanted:
+                raise BenchError(f"{name}: no zero of its average current within {BRACKET} V")
+    for _ in range(BISECTIONS):
+        middle = {name: (low[name] + high[name]) / 2 for name in group}
+        drawn = session.currents(dict(values, **middle))
+        for name in group:
+            if drawn[name] > 0:
+                high[name] = middle[name]
+            else:
+                low[name] = middle[name]
+    values.update({name: (low[name] + high[name]) / 2 for name in group})
+
+
+def main():
+    env = environment()
+    level, swing = phasors(env)
+    vcm = env["vdd"] / 2
+    values = {name: level[name] for name in swing}
+    session = Session(env, level, swing)
+    try:
+        wells = [node(role, well) for role in ROLES for well in WELLS]
+        gates = [node(role, gate) for role in ROLES for gate in GATES]
+        history = {}
+        for sweep in range(SWEEPS):
+            before = dict(values)
+            settle(session, values, wells)
+            settle(session, values, gates)
+            # the outR loop sets fb so that the gates keep the pair's own offset: a secant
+            # step on each OTA's residual, starting from the ideal slope of 1/2
+            for role in ROLES:
+                fb = node(role, "fb")
+                offset = level[node(role, "g1")] - level[node(role, "g2")]
+                residual = values[node(role, "g1")] - values[node(role, "g2")] - offset
+                slope = 0.5
+                if role in history and abs(values[fb] - history[role][0]) > 1e-6:
+                    slope = (residual - history[role][1]) / (values[fb] - history[role][0])
+                    slope = min(max(slope, 0.05), 1.0)
+                history[role] = (values[fb], residual)
+                values[fb] -= residual / slope
+            moved = max(values, key=lambda name: abs(values[name] - before[name]))
+            change = abs(values[moved] - before[moved])
+            print(f"sweep {sweep + 1}: largest change {change * 1e3:.3f} mV at {moved}")
+            if change < TOLERANCE:
+                break
+        else:
+            raise BenchError(f"floating nodes still moving by {change * 1e3:.2f} mV after {SWEEPS} sweeps")
+    finally:
+        session.close()
+
+    # each gate against its capacitive level, the mean DC of the inputs it sums
+    out_error, gate_error, sink_error = [], [], []
+    for role, (inp1, inp2, inn, _) in ROLES.items():
+        outr = values[node(role, "fb")]
+        error1 = values[node(role, "g1")] - (vcm + outr) / 2
+        error2 = values[node(role, "g2")] - vcm
+        vb12 = level[f"x{role}.vb12"]
+        sinks = [values[node(role, "g12")] - vb12, values[node(role, "g12s")] - vb12]
+        print(f"{role}: g1 {error1 * 1e3:+.2f} mV, g2 {error2 * 1e3:+.2f} mV, "
+              f"outR {2 * (error2 - error1) * 1e3:+.2f} mV, sink gates {sinks[0] * 1e3:+.2f} "
+              f"{sinks[1] * 1e3:+.2f} mV, wells "
+              + " ".join(f"{(values[node(role, well)] - vcm) * 1e3:+.0f}" for well in WELLS) + " mV")
+        out_error.append(abs(2 * (error2 - error1)))
+        gate_error += [abs(error1), abs(error2)]
+        sink_error += [abs(value) for value in sinks]
+    print(f"fg_out_mv = {max(out_error) * 1e3:.3f}")
+    print(f"fg_gate_mv = {max(gate_error) * 1e3:.3f}")
+    print(f"fg_sink_mv = {max(sink_error) * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError, subprocess.SubprocessError) as error:
+        print(f"miota_fg bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
