@@ -160,7 +160,11 @@ def thd_pct(t, v, t_start, cycles=10, harmonics=10, points_per_cycle=256):
 
 
 def envelope(t, v, level):
-    """Peak above level in each cycle between rising crossings of level, with its time."""
+    """Peak above level in each cycle between rising crossings of level, with its time.
+
+    This is the highest sample, so a kick near the peak is read as amplitude.
+    Use cycle_amplitudes for the sine itself.
+    """
     t, (v,) = _check_trace(t, v)
     edges = crossings(t, v, level, "rise")
     if edges.size < 2:
@@ -185,6 +189,144 @@ def envelope(t, v, level):
         times.append(time)
         peaks.append(value - level)
     return np.array(times), np.array(peaks)
+
+
+def _trapezoid_weights(t):
+    # each sample stands for half the step on either side of it
+    steps = np.diff(t)
+    weights = np.zeros_like(t)
+    weights[:-1] += steps / 2
+    weights[1:] += steps / 2
+    return weights
+
+
+def _harmonic_basis(t, origin, period, harmonics):
+    phase = 2 * np.pi * (t - origin) / period
+    columns = [np.ones_like(t)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    return np.stack(columns, axis=1)
+
+
+def _harmonic_fit(t, v, weights, origin, period, harmonics):
+    """Weighted least-squares fit of a mean and harmonics 1 to `harmonics`."""
+    if t.size < 2 * (2 * harmonics + 1):
+        raise ValueError(f"{t.size} samples cannot fit {harmonics} harmonics")
+    root = np.sqrt(weights)
+    basis = _harmonic_basis(t, origin, period, harmonics)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis * root[:, None], v * root, rcond=None)
+    if rank < basis.shape[1]:
+        raise ValueError("samples too sparse for the harmonic fit")
+    return coefficients
+
+
+def _harmonics_count(harmonics):
+    if int(harmonics) != harmonics or harmonics < 1:
+        raise ValueError(f"harmonics must be a positive whole number, not {harmonics!r}")
+    return int(harmonics)
+
+
+def cycle_amplitudes(t, v, level, harmonics=5):
+    """Mid time and fundamental amplitude of each whole cycle between rising crossings of level.
+
+    The fundamental is a one-cycle DFT, done as a fit of the mean and the first
+    harmonics with each sample weighted by its share of the time, so uneven
+    simulator steps neither bias it nor leak other harmonics into it. A short
+    kick near the peak moves it only by its area, where the highest sample
+    would take the kick's full height.
+    """
+    harmonics = _harmonics_count(harmonics)
+    t, (v,) = _check_trace(t, v)
+    edges = crossings(t, v, level, "rise")
+    if edges.size < 2:
+        raise ValueError(f"fewer than two rising crossings of {level:g}")
+
+    times, amplitudes = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (t > start) & (t < stop)
+        cycle_t = np.concatenate(([start], t[inside], [stop]))
+        cycle_v = np.concatenate(([level], v[inside], [level]))
+        coefficients = _harmonic_fit(cycle_t, cycle_v, _trapezoid_weights(cycle_t),
+                                     start, stop - start, harmonics)
+        times.append((start + stop) / 2)
+        amplitudes.append(float(np.hypot(coefficients[1], coefficients[2])))
+    return np.array(times), np.array(amplitudes)
+
+
+def kicks(t, v, edges, window, tolerance=1e-3, others=(), period=None, harmonics=5):
+    """Kick height and settling time after each edge, against the undisturbed waveform.
+
+    The undisturbed waveform is a fit of the mean and the first harmonics to the
+    period centred on the edge, leaving out `window` after this edge and after
+    every other edge in `edges` or `others` (the switch's opening edges, say).
+    The height is the deviation of largest size within `window` after the edge,
+    with its sign. The settling time, counted from the edge, is when the
+    deviation enters `tolerance` for good; a kick still outside it at the end of
+    the window raises. The period defaults to the median spacing of the edges.
+    Returns the heights and settling times as arrays, one entry per edge.
+    """
+    harmonics = _harmonics_count(harmonics)
+    t, (v,) = _check_trace(t, v)
+    edges = np.asarray(edges, dtype=float).ravel()
+    others = np.asarray(others, dtype=float).ravel()
+    if edges.size == 0:
+        raise ValueError("no edges")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(others))):
+        raise ValueError("edge times hold NaN or infinity")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times are not strictly increasing")
+    if not (np.isfinite(window) and window > 0 and np.isfinite(tolerance) and tolerance > 0):
+        raise ValueError(f"window {window!r} and tolerance {tolerance!r} must be positive")
+    if period is None:
+        if edges.size < 2:
+            raise ValueError("one edge gives no period; pass period")
+        period = float(np.median(np.diff(edges)))
+    if not (np.isfinite(period) and period > 2 * window):
+        raise ValueError(f"period {period!r} must exceed twice the window {window:g}")
+
+    disturbances = np.concatenate((edges, others))
+    heights, settles = [], []
+    for edge in edges:
+        first, last = edge - period / 2, edge + period / 2
+        if first < t[0] or last > t[-1]:
+            raise ValueError(f"edge at {edge:g} s has no whole period of samples around it")
+
+        # fit the period around the edge without the disturbed stretches
+        span = (t >= first) & (t <= last)
+        span_t, span_v = t[span], v[span]
+        weights = _trapezoid_weights(span_t)
+        quiet = np.ones(span_t.size, dtype=bool)
+        for time in disturbances:
+            quiet &= ~((span_t >= time) & (span_t <= time + window))
+        coefficients = _harmonic_fit(span_t[quiet], span_v[quiet], weights[quiet],
+                                     edge, period, harmonics)
+
+        after = (t >= edge) & (t <= edge + window)
+        if np.count_nonzero(after) < 2:
+            raise ValueError(f"fewer than two samples in the window after {edge:g} s")
+        after_t = t[after]
+        deviation = v[after] - _harmonic_basis(after_t, edge, period, harmonics) @ coefficients
+        heights.append(float(deviation[np.argmax(np.abs(deviation))]))
+
+        outside = np.nonzero(np.abs(deviation) > tolerance)[0]
+        if outside.size == 0:
+            settles.append(0.0)
+            continue
+        last_out = outside[-1]
+        if last_out == after_t.size - 1:
+            raise ValueError(f"kick after {edge:g} s still outside {tolerance:g} at the end of the window")
+
+        # where the deviation comes back inside the tolerance
+        d0, d1 = abs(deviation[last_out]), abs(deviation[last_out + 1])
+        fraction = (d0 - tolerance) / (d0 - d1)
+        settles.append(float(after_t[last_out] + fraction * (after_t[last_out + 1] - after_t[last_out]) - edge))
+    return np.array(heights), np.array(settles)
+
+
+def worst_kick(t, v, edges, window, tolerance=1e-3, others=(), period=None, harmonics=5):
+    """Largest kick height (with its sign) and longest settling time over all edges."""
+    heights, settles = kicks(t, v, edges, window, tolerance, others, period, harmonics)
+    return float(heights[np.argmax(np.abs(heights))]), largest(settles)
 
 
 def settle_time(times, peaks, tol=0.10, final=None, last=5):

@@ -281,6 +281,177 @@ def test_envelope_needs_two_cycles():
         measure.envelope(t, np.sin(2 * np.pi * F0 * t), 0.0)
 
 
+# cycle_amplitudes
+
+def test_cycle_amplitudes_of_a_steady_sine_on_uneven_steps():
+    t = uneven_time(12.3 * PERIOD, 4000)
+    w = 2 * np.pi * F0 * t
+    v = 0.9 + 0.2 * np.sin(w) + 0.01 * np.sin(3 * w + 0.7)
+    times, amplitudes = measure.cycle_amplitudes(t, v, 0.9)
+    assert times.size == 11
+    assert np.allclose(amplitudes, 0.2, rtol=1e-4)
+    assert np.allclose(np.diff(times), PERIOD, rtol=1e-3)
+
+
+def test_cycle_amplitudes_follow_an_exponential_growth():
+    # crossings of the middle fall at whole periods, so each cycle's answer is its mid-time amplitude
+    rate = 1 / 200e-6
+    t = uneven_time(20.5 * PERIOD, 12000, seed=4)
+    v = 0.9 + 0.01 * np.exp(rate * t) * np.sin(2 * np.pi * F0 * t)
+    times, amplitudes = measure.cycle_amplitudes(t, v, 0.9)
+    middles = PERIOD * (np.arange(1, 20) + 0.5)
+    assert np.allclose(times, middles, atol=1e-3 * PERIOD)
+    assert np.allclose(amplitudes, 0.01 * np.exp(rate * middles), rtol=2e-3)
+
+
+def test_cycle_amplitudes_ignore_a_kick_at_the_peak():
+    # 30 mV for 0.3 us at every positive peak, sampled finely as a simulator would
+    t = np.union1d(uneven_time(12 * PERIOD, 3000, seed=2),
+                   np.concatenate([PERIOD * (k + 0.25) + np.linspace(-0.2e-6, 0.6e-6, 161)
+                                   for k in range(12)]))
+    clean = 0.9 + 0.2 * np.sin(2 * np.pi * F0 * t)
+    after_peak = t % PERIOD - PERIOD / 4
+    kicked = clean + np.where((after_peak >= 0) & (after_peak < 0.3e-6), 0.03, 0.0)
+    _, reference = measure.cycle_amplitudes(t, clean, 0.9)
+    _, amplitudes = measure.cycle_amplitudes(t, kicked, 0.9)
+    assert np.all(np.abs(amplitudes / reference - 1) < 0.005)
+
+    # its area, 2 x 30 mV x 0.3 us / 20 us, is what moves the fundamental
+    assert np.allclose(amplitudes - reference, 2 * 0.03 * 0.3e-6 / PERIOD, rtol=0.05)
+
+    # the highest sample takes the kick whole
+    _, peaks = measure.envelope(t, kicked, 0.9)
+    assert np.all(peaks > 0.225)
+
+
+def test_cycle_amplitudes_tell_half_from_whole():
+    t, v = sine_trace(cycles=6, amplitude=0.1, offset=0.9)
+    _, amplitudes = measure.cycle_amplitudes(t, v, 0.9)
+    assert np.allclose(amplitudes, 0.1, rtol=1e-4)
+
+
+def test_cycle_amplitudes_refuse_bad_input():
+    t = np.linspace(0, 1.5 * PERIOD, 300)
+    with pytest.raises(ValueError):
+        measure.cycle_amplitudes(t, np.sin(2 * np.pi * F0 * t), 0.0)
+    t, v = sine_trace(cycles=4)
+    with pytest.raises(ValueError):
+        measure.cycle_amplitudes(t, np.where(t > 2 * PERIOD, np.nan, v), 0.0)
+    backwards = t.copy()
+    backwards[100] = backwards[99]
+    with pytest.raises(ValueError):
+        measure.cycle_amplitudes(backwards, v, 0.0)
+    with pytest.raises(ValueError):
+        measure.cycle_amplitudes(t, v[:-1], 0.0)
+    with pytest.raises(ValueError):
+        measure.cycle_amplitudes(t, v, 0.0, harmonics=0)
+
+
+def test_cycle_amplitudes_need_samples_in_each_cycle():
+    t = np.linspace(0, 4 * PERIOD, 17)
+    with pytest.raises(ValueError):
+        measure.cycle_amplitudes(t, np.sin(2 * np.pi * F0 * t + 0.3), 0.0)
+
+
+# kicks
+
+KICK_EDGES = PERIOD * (np.arange(2, 10) + 0.25)
+
+
+def kicked_trace(heights, tau=0.1e-6, edges=KICK_EDGES, opening=0.0):
+    """0.2 V sine with a third harmonic and a decaying step at each edge.
+
+    Steps crowd after the edges as a simulator's do. A nonzero `opening` puts a
+    further step of that height half a period after each edge.
+    """
+    starts = np.concatenate((edges, edges + PERIOD / 2)) if opening else np.asarray(edges)
+    sizes = np.concatenate((heights, [opening] * len(edges))) if opening else np.asarray(heights)
+    dense = np.concatenate([start + np.geomspace(1e-9, 3e-6, 300) for start in starts])
+    t = np.union1d(uneven_time(12 * PERIOD, 2400, seed=3), np.concatenate((starts, dense)))
+    w = 2 * np.pi * F0 * t
+    v = 0.9 + 0.2 * np.sin(w) + 0.004 * np.sin(3 * w + 0.5)
+    for start, size in zip(starts, sizes):
+        after = t > start
+        v[after] += size * np.exp(-(t[after] - start) / tau)
+    return t, v
+
+
+def test_kick_height_and_settling():
+    tau = 0.1e-6
+    t, v = kicked_trace([0.025] * KICK_EDGES.size, tau)
+    heights, settles = measure.kicks(t, v, KICK_EDGES, 2e-6, tolerance=1e-3)
+    assert heights.size == KICK_EDGES.size
+    assert np.allclose(heights, 0.025, rtol=0.02)
+    assert np.allclose(settles, tau * np.log(25), rtol=0.03)
+
+
+def test_kick_downwards_keeps_its_sign():
+    t, v = kicked_trace([-0.02] * KICK_EDGES.size)
+    heights, _ = measure.kicks(t, v, KICK_EDGES, 2e-6)
+    assert np.allclose(heights, -0.02, rtol=0.02)
+
+
+def test_no_kick_reads_near_zero():
+    t, v = kicked_trace([0.0] * KICK_EDGES.size)
+    heights, settles = measure.kicks(t, v, KICK_EDGES, 2e-6)
+    assert np.all(np.abs(heights) < 1e-5)
+    assert np.all(settles == 0.0)
+
+
+def test_kick_fit_leaves_out_the_opening_edges():
+    t, v = kicked_trace([0.02] * KICK_EDGES.size, opening=-0.03)
+    heights, settles = measure.kicks(t, v, KICK_EDGES, 2e-6, others=KICK_EDGES + PERIOD / 2)
+    assert np.allclose(heights, 0.02, rtol=0.02)
+    assert np.allclose(settles, 0.1e-6 * np.log(20), rtol=0.03)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_kick_in_either_order(order):
+    sizes = np.array([0.01, 0.012, 0.03, 0.015, 0.011, 0.01, 0.013, 0.01])[::order]
+    t, v = kicked_trace(sizes)
+    height, settle = measure.worst_kick(t, v, KICK_EDGES, 2e-6)
+    assert height == pytest.approx(0.03, rel=0.02)
+    assert settle == pytest.approx(0.1e-6 * np.log(30), rel=0.03)
+    heights, _ = measure.kicks(t, v, KICK_EDGES, 2e-6)
+    assert np.argmax(heights) == (2 if order == 1 else 5)
+
+
+def test_worst_kick_picks_the_largest_size_of_either_sign():
+    t, v = kicked_trace([0.01, -0.03, 0.02, 0.01, 0.01, 0.01, 0.01, 0.01])
+    height, _ = measure.worst_kick(t, v, KICK_EDGES, 2e-6)
+    assert height == pytest.approx(-0.03, rel=0.02)
+
+
+def test_kick_not_settled_in_the_window_raises():
+    t, v = kicked_trace([0.025] * KICK_EDGES.size, tau=1e-6)
+    with pytest.raises(ValueError):
+        measure.kicks(t, v, KICK_EDGES, 2e-6)
+
+
+def test_kicks_refuse_bad_input():
+    t, v = kicked_trace([0.02] * KICK_EDGES.size)
+    with pytest.raises(ValueError):
+        measure.kicks(t, v, [], 2e-6)
+    with pytest.raises(ValueError):
+        measure.kicks(t, v, KICK_EDGES[:1], 2e-6)
+    with pytest.raises(ValueError):
+        measure.kicks(t, v, KICK_EDGES[::-1], 2e-6)
+    with pytest.raises(ValueError):
+        measure.kicks(t, v, np.append(KICK_EDGES, np.nan), 2e-6)
+    with pytest.raises(ValueError):
+        measure.kicks(t, v, KICK_EDGES, 0.0)
+    with pytest.raises(ValueError):
+        measure.kicks(t, v, KICK_EDGES, 2e-6, tolerance=-1e-3)
+    with pytest.raises(ValueError):
+        measure.kicks(t, np.where(t > 5 * PERIOD, np.nan, v), KICK_EDGES, 2e-6)
+    with pytest.raises(ValueError):
+        measure.kicks(t, v[:-1], KICK_EDGES, 2e-6)
+
+    # an edge without a whole period of samples around it
+    with pytest.raises(ValueError):
+        measure.kicks(t, v, np.append(KICK_EDGES, 11.9 * PERIOD), 2e-6, period=PERIOD)
+
+
 # worst-case pickers
 
 @pytest.mark.parametrize("values", [[0.21, 0.17, 0.19], [0.19, 0.17, 0.21]])
