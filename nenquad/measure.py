@@ -52,6 +52,61 @@ def read_wrdata(path, names, single_scale=False):
     return data
 
 
+def read_raw(path):
+    """Read an ngspice ASCII rawfile of one real plot into {name: values}.
+
+    Names are as ngspice writes them, for example "time", "v(v1)" and
+    "i(vdd)". Write the file with `set filetype=ascii` and `write`.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+
+    fields = {}
+    for number, line in enumerate(lines):
+        if line.strip() == "Variables:":
+            start = number + 1
+            break
+        key, colon, value = line.partition(":")
+        if not colon:
+            raise ValueError(f"{path}:{number + 1}: cannot parse {line.strip()!r}")
+        fields[key.strip()] = value.strip()
+    else:
+        raise ValueError(f"{path}: no Variables section")
+    if fields.get("Flags") != "real":
+        raise ValueError(f"{path}: flags {fields.get('Flags')!r}, only real plots are read")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no usable variable or point count") from None
+    if count < 1 or points < 1:
+        raise ValueError(f"{path}: {count} variables and {points} points")
+
+    names = []
+    for number in range(start, start + count):
+        words = lines[number].split() if number < len(lines) else []
+        if len(words) < 2 or words[0] != str(len(names)):
+            raise ValueError(f"{path}:{number + 1}: bad variable line")
+        names.append(words[1])
+    if start + count >= len(lines) or lines[start + count].strip() != "Values:":
+        raise ValueError(f"{path}: no Values section after the variables")
+
+    words = " ".join(lines[start + count + 1:]).split()
+    if len(words) != points * (count + 1):
+        raise ValueError(f"{path}: {len(words)} values, expected {points * (count + 1)}")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise ValueError(f"{path}: a value cannot be parsed") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise ValueError(f"{path}: points out of order")
+    if not np.all(np.isfinite(table[:, 1:])):
+        raise ValueError(f"{path}: values hold NaN or infinity")
+    return {name: table[:, index + 1] for index, name in enumerate(names)}
+
+
 def _check_trace(t, *signals, minimum=2):
     t = np.asarray(t, dtype=float)
     if t.ndim != 1 or t.size < minimum:

@@ -95,6 +95,66 @@ def test_read_wrdata_nan(tmp_path):
         measure.read_wrdata(path, ["a"])
 
 
+# read_raw
+
+RAW = """Title: * raw test
+Date: Thu Dec 24 10:18:21  2026
+Command: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xcore.outr1)\tvoltage
+\t2\ti(vdd)\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t9.000000000000000e-01
+\t-5.000000000000000e-06
+
+ 1\t3.000000000000000e-10
+\t9.100000000000000e-01
+\t-6.000000000000000e-06
+
+"""
+
+
+def test_read_raw_as_ngspice_writes_it(tmp_path):
+    path = tmp_path / "t.raw"
+    path.write_text(RAW)
+    data = measure.read_raw(path)
+    assert list(data) == ["time", "v(xcore.outr1)", "i(vdd)"]
+    assert np.allclose(data["time"], [0, 3e-10])
+    assert np.allclose(data["v(xcore.outr1)"], [0.9, 0.91])
+    assert np.allclose(data["i(vdd)"], [-5e-6, -6e-6])
+
+
+@pytest.mark.parametrize("change", [
+    ("No. Points: 2", "No. Points: 3"),
+    ("Flags: real", "Flags: complex"),
+    ("9.100000000000000e-01", "garbage"),
+    ("9.100000000000000e-01", "nan"),
+    (" 1\t3.0", " 2\t3.0"),
+    ("Values:", "Numbers:"),
+    ("\t1\tv(xcore.outr1)", "\t5\tv(xcore.outr1)"),
+])
+def test_read_raw_refuses_a_garbled_file(tmp_path, change):
+    path = tmp_path / "t.raw"
+    path.write_text(RAW.replace(*change))
+    with pytest.raises(ValueError):
+        measure.read_raw(path)
+
+
+def test_read_raw_missing_or_truncated(tmp_path):
+    with pytest.raises(ValueError):
+        measure.read_raw(tmp_path / "absent.raw")
+    path = tmp_path / "t.raw"
+    path.write_text(RAW[:RAW.index(" 1\t3.0")])
+    with pytest.raises(ValueError):
+        measure.read_raw(path)
+
+
 # crossings
 
 def test_average_ignores_crowded_samples():
