@@ -34,6 +34,14 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Tuning curve from an open-loop transient was amplitude dependent.** Measured while the amplitude grew, the frequency read 48.4 to 49.7 kHz depending on the window. The trim search now runs the core with its amplitude loop until it settles and measures the last ten cycles, which agrees with the whole circuit within 0.1%.
 
+**Start-up and amplitude read the switch kick.** The envelope took the highest sample of each cycle, and the demodulator switch kicks VOUT2 by 20 to 30 mV for about 0.3 us right at its peak, so the kick was read as amplitude. measure.cycle_amplitudes gives each cycle's fundamental from a time-weighted fit over the cycle, which such a kick moves by only its area (about 0.45% of 200 mV). The kick itself is measured by measure.kicks against a harmonic fit of the same period that leaves out the stretch after each edge.
+
+**ota_loop took its margins at a rail-stuck point.** Nothing set the DC of v2 and v3, the operating point did not converge at gmin = 1e-15, and ngspice fell back to a transient one with v1 at 0.47 V and OTA1's outR stage in triode. The bench now holds v2 and v3 through 1 MH, runs the operating point at the default gmin (the only setting that converges), and fails when ngspice falls back to a transient operating point.
+
+**A DC point off vcm is not a state of the swing.** With v2 and v3 simply held 0.2 V off vcm, the class AB gates of the MI-OTA, which move only through their capacitors, stayed at their DC bias, so the sense stage could sink no more than its quiescent current and sense2 rose by 100 mV. The pseudo-resistors also pulled the gates toward whichever input was furthest above their gate line. ota_loop now drives v2 and v3 along the swing in a transient from the DC point and pins every node at its value of each instant through 1 MH for the AC runs. At tt the centre margins agree with an unpinned run within 0.1 degree, and pins of 100 MH move the margins of OTA4 by under 0.01 degree.
+
+**MI-OTA offset at ff_hot (open).** At ff_hot each MI-OTA's outR sits 17 to 26 mV from inp1 + inp2 - inn, about 11 mV at the input, with the pair's drains at 0.78 and 1.68 V. That is over the 20 mV that ota_loop allows, so the bench gives no margin at ff_hot (the margins it shows there are 68.6 degrees or more).
+
 ## Blocks from the first cut
 
 **bias.** An L = 80 um device has no model (the models stop near L = 20 um), so the 0.1 uA branch is two L = 20 um devices in series. Units at W/L = 1/16 were in strong inversion at 0.15 V of drain, so 3 mV of drain mismatch gave 4% of branch error at ff_hot; W/L = 2/8 near weak inversion and L = 4 cascodes fixed it. A fingered input device (nf = 3) did not match single-finger outputs, so the input is three separate instances. The regulation loop had 21 degrees of margin until a 4 pF capacitor went on the mirror gate.
