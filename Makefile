@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlists test osc signoff clean
+.PHONY: all setup netlists layout test osc signoff clean
 
 all: netlists
 
@@ -23,6 +23,25 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(notdir $@) $< >/dev/null
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "netlist of $* failed"; rm -f $@; exit 1; }
+
+# drawn cells, and the miota schematic that LVS compares without the ideal estimates
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(BUILD)/layout/cint.gds $(BUILD)/layout/miota.gds
+
+layout: $(LAYOUTS) $(BUILD)/lvs/miota.spice
+
+# Magic prints its own DRC count, and a cell with errors must not pass as built
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/$*.log 2>&1
+	@grep -q '^$*: Magic DRC errors 0$$' $(BUILD)/layout/$*.log || { grep -A40 'Magic DRC' $(BUILD)/layout/$*.log; rm -f $@; exit 1; }
+
+$(BUILD)/lvs/miota.spice: scripts/miota_sch.py
+	@mkdir -p $(@D) $(HOME)/.xschem
+	python3 scripts/miota_sch.py estimates=0 >$(BUILD)/lvs/miota.sch
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N miota.spice $(BUILD)/lvs/miota.sch >/dev/null
+	@test -s $@ && grep -q '^\.subckt miota' $@ || { echo "LVS netlist of miota failed"; rm -f $@; exit 1; }
 
 # measurement code and the test-mode logic
 test: setup netlists cosim

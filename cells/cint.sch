@@ -18,9 +18,5 @@ C {lab_pin.sym} 600 30 0 1 {name=l6 lab=bot}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C4 W=35 L=35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l7 lab=top}
 C {lab_pin.sym} 900 30 0 1 {name=l8 lab=bot}
-C {capa.sym} 1200 0 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 -30 0 1 {name=l9 lab=top}
-C {lab_pin.sym} 1200 30 0 1 {name=l10 lab=bot}
-T {estimated wire load of the top plate bus} 1220 40 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=top}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=bot}
