@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlists layout test osc signoff clean
+.PHONY: all setup netlists layout pictures test osc signoff clean
 
 all: netlists
 
@@ -35,6 +35,11 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/$*.log 2>&1
 	@grep -q '^$*: Magic DRC errors 0$$' $(BUILD)/layout/$*.log || { grep -A40 'Magic DRC' $(BUILD)/layout/$*.log; rm -f $@; exit 1; }
+
+# pictures of the drawn cells for doc/
+pictures: $(LAYOUTS)
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/cint.gds doc/layout_cint.png
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/miota.gds doc/layout_miota.png
 
 $(BUILD)/lvs/miota.spice: scripts/miota_sch.py
 	@mkdir -p $(@D) $(HOME)/.xschem

@@ -84,10 +84,11 @@ set mims {
     Cm6b 5    g12s  w6    b
 }
 
-# channel tracks, bottom to top
+# channel tracks, bottom to top. The gates g1 and g2 lie between quiet bias
+# tracks, away from each other and from the gain nodes d1 and d2.
 set nets {
-    vss vcm sensefb xs ds1 ds2 czs sense out g12s x d1 g1 g2 d2 cz outr g12
-    vb12 porb por ib inp1 inp2 inn fb w1 w2 w3 w4 w5 w6 vdd
+    vss sensefb xs ds1 ds2 czs sense out g12s x d1 d2 cz outr g12 porb por
+    inp1 inp2 inn fb vb12 g1 ib g2 vcm w1 w2 w3 w4 w5 w6 vdd
 }
 
 # rows and channel
@@ -140,6 +141,7 @@ proc add_vertical {layer x y net} {
             via2 $x $ty
         }
         m4 {
+            lappend verticals [list m3 $x $ty $ty]
             rect m4 [expr {$x - 0.2}] [expr {min($y, $ty)}] [expr {$x + 0.2}] [expr {max($y, $ty)}]
             via3 $x $ty
             via2 $x $ty
@@ -321,10 +323,12 @@ proc place_mim {x name size top bottom row} {
         add_vertical m4 $xt $bar_y $top
     }
     add_vertical m3 $xb $edge $bottom
+    puts "placed $name at x = $x"
     return [expr {$x + $w}]
 }
-foreach row {b a} {
-    set x [expr {$row eq "a" ? 1.0 : 1.0}]
+# row a goes first, so that the input capacitors keep their even gaps
+foreach row {a b} {
+    set x 1.0
     foreach {name size top bottom mrow} $mims {
         if {$mrow ne $row} continue
         set gap [expr {[string match Ci* $name] || [string match D* $name] ? 3.0 : 3.5}]

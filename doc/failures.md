@@ -61,3 +61,14 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 ## Test-mode logic
 
 **Reset never happened in Icarus.** An asynchronous reset that starts at 0 has no falling edge, so the flops stayed X; the bench drives rst_n from X to 0 as at power-up. Icarus 13's $isunknown on a concatenation returned true for known values, so the check uses an XOR reduction. The adc bridges use one threshold at VDD/2, because a band gives X and 0 to X to 1 counts as two rising edges.
+
+## Layout (miota and cint)
+
+**Magic charged the MIM top plates with a false 0.46 pF.** The extraction adds metal4 to metal3 overlap and fringe capacitance even where the MIM plate lies between them, so a cint with metal4 over each whole plate extracted 461 fF from top to bot on top of its 9.8 pF. The top plates are now contacted through one or two metal4 strips and a bar, which brings the figure to 105 fF. The remaining part is still counted twice, and it is about 1% of cint.
+
+**The poly resistors extracted as res_generic_po.** The first GDS of miota had no RPM implant, because Magic's DRC check switches the CIF output style and the GDS was written after it. The cell scripts now write the GDS before the DRC check.
+
+**g1 and g2 shorted to w3 through a landing pad.** A top plate that leaves on metal4 lands on its track through a metal3 pad, and that pad was not entered in the list of verticals, so a metal3 vertical placed later ran through it. LVS found the short. The pad is now entered with the vertical.
+
+**g2 coupled to the gain node d2.** With the tracks of g2 and d2 side by side, 8.8 fF joined the input gate to the high-impedance node of the first stage. The gate tracks now lie between bias tracks (vb12, ib, vcm), and g2 to d2 is 2.7 fF.
+
