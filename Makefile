@@ -25,6 +25,7 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "netlist of $* failed"; rm -f $@; exit 1; }
 
 # drawn cells, and the miota schematic that LVS compares without the ideal estimates
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(BUILD)/layout/cint.gds $(BUILD)/layout/miota.gds
 
