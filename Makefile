@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlists test osc signoff clean
+.PHONY: all setup netlists test osc trim-reach signoff clean
 
 all: netlists
 
@@ -32,6 +32,10 @@ test: setup netlists cosim
 osc: setup netlists cosim
 	signoff sim signoff/nenquad.toml osc --corner tt --samples 0 --at temp=27 --at vdd=1.8
 	python3 scripts/plot_outputs.py build/signoff/nenquad.sim.osc/spec/osc/tt/whole.txt build/osc_tt.png
+
+# trimmed frequency over every pairing of transistor and passive corners, outside CI
+trim-reach: setup netlists
+	python3 scripts/trim_reach.py --out $(BUILD)/trim_reach.md
 
 # the whole sign-off, as CI runs it
 signoff: netlists cosim
