@@ -18,6 +18,9 @@ R_CODE8 = 286.5e3
 TAPS = 16
 MIDDLE = 8
 STEP_LIMIT = 1.03
+
+# One of the kit's fixed res_high_po widths. At 2 um the worst trimmed point gained about 0.1%
+# for twice the area, and at 0.35 um the poly width term moved the corners by 3.5%.
 WIDTH = 1.41
 BASE_UNITS = 48
 
@@ -121,7 +124,7 @@ def schematic(name, centre, width, units, scale, damp):
                   label(x - 20, 0, "vss", n := n + 1)]
         previous = node
     lines.append(f"T {{{units} equal units for code 15, {centre * scale * STEP ** (MIDDLE - TAPS + 1) / 1e3:.1f} kOhm; "
-                 f"w = {width:g} um holds the ss and ff poly width term to {POLY_CD / effective_width(width):.1%}}} "
+                 f"w = {width:g} um, a fixed kit width, holds the ss and ff poly width term to {POLY_CD / effective_width(width):.1%}}} "
                  f"20 40 0 0 0.2 0.2 {{}}")
     for index, code in enumerate(range(TAPS - 2, -1, -1)):
         x = 300 * (units + index)
@@ -146,8 +149,8 @@ def schematic(name, centre, width, units, scale, damp):
         lines += [label(x + 20, 470, f"t{code}", n := n + 1), label(x - 20, 500, f"selb{code}", n := n + 1),
                   label(x + 20, 530, "b", n := n + 1), label(x + 20, 500, "vdd", n := n + 1)]
     lines.append("T {switches sit at the sense end, so they see vcm and no signal} 0 560 0 0 0.2 0.2 {}")
-    lines.append(f"T {{lvt and {wn:g} um wide: about {0.7 * scale:.1f} kOhm at ss, 1.7 V and -20 C, where a "
-                 f"2 um standard gate gave 11 kOhm and moved f by 2% with the supply}} 0 590 0 0 0.2 0.2 {{}}")
+    lines.append(f"T {{lvt and {wn:g} um wide: about {0.8 * scale:.1f} kOhm at ss, 1.7 V and -20 C, where the "
+                 f"first cut's 2 um standard nfet gave 11 kOhm, 4% of Rset}} 0 590 0 0 0.2 0.2 {{}}")
     if damp:
         lines.append("T {1/1.2 the width of rset_trim's, so Ron keeps the 1.2 ratio} 0 620 0 0 0.2 0.2 {}")
 

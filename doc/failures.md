@@ -18,6 +18,16 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Floating-gate DC drifts at 85 C (open).** At DC the inputs of each MI-OTA reach its gates only through the pseudo-resistors, whose conductance depends exponentially on the voltages across them. Hot, with tt or ss devices, the uneven dividers move the DC operating point of the loop until v1 sits 150 mV and v2 550 mV below vcm, and VOUT2 clips (THD 29 to 37 % in the frequency row's 85 C runs). ff_hot is not affected. It is listed in pending.
 
+## rset_trim and rset_damp
+
+**Trim centred low and short at the crossings.** With the strings at w = 0.35 um and 300 kOhm at the middle code, tt chose code 9 and the passive corners with the opposite transistor corner fell out of codes. The poly width term of the ss and ff corners added about 3% to the spread at that width. The strings are now drawn at w = 1.41 um from 48 equal units plus one segment a step, and the middle code is 286.5 kOhm, which balances the two worst pairings (ss devices with passives low, ff devices with passives high).
+
+**Trim reach still short over every pairing (open).** The middle-code frequency spreads by 1.69 over the nine pairings, and the best centre leaves the two end pairings about 2.8% outside 46.5 to 53.5 kHz (ss with passives low at -20 C and 1.9 V, ff with passives high at 85 C). Two things eat the reach. The core moves the frequency by -4.2 to -6.6% at 85 C, where the OTA with its string alone moves by -3.2 to -4.3%, and the core's reach from code 0 to 15 is 1.50 to 1.54 against 1.555 for the string. The kit has no negative-temperature-coefficient resistor apart from res_xhigh_po, so Rset carries no compensation. The gap must close in the core (its own drift and the compression of its tuning), because 16 steps of at most 3% reach no further.
+
+**Tap switches limited by the supply at ss.** The first cut's 2 um standard nfet with a 2 um lvt pfet measured 11 kOhm at ss, -20 C and 1.7 V, about 4% of Rset. lvt devices 8 um wide (two fingers) give 0.81 kOhm there and 0.23 kOhm at ff and 85 C. The rset_damp switches are 1/1.2 as wide so that their share keeps the 1.2 ratio.
+
+**Lock at -20 C and 1.7 V beyond ss_cold (open).** The trim reach runs of the core latch with v1 near 0 V at -20 C and 1.7 V with ss devices at every passive corner and also with tt devices and passives high. With ss devices and passives low the core does not start at code 15 at 27 C either (about 80 kHz). This is the lock of the MI-OTA input range listed under miota, not a fault of the strings.
+
 ## Amplitude loop
 
 **Triode damping rectified the signal.** With the triode gate tied straight to ctrl, the device conducted far more on the half-cycle that pulls its drain below vcm, so it limited the amplitude near 140 mV by itself and the loop never engaged (THD 1.9%). The gate now follows ctrl plus 0.65 of the drain swing through a 2.6 pF and 1.3 pF divider, with ctrl fed through 10 MOhm, and the device is a 0.42/30 pair so that it works in strong inversion.
