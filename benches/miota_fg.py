@@ -15,6 +15,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches.osc import (BenchError, MIDDLE_CODE, environment, header_text, run_deck,  # noqa: E402
@@ -22,10 +24,11 @@ from benches.osc import (BenchError, MIDDLE_CODE, environment, header_text, run_
 
 AMPLITUDE = 0.2
 PHASES = 16
-BISECTIONS = 13
-SWEEPS = 12
-BRACKET = 0.3
-TOLERANCE = 0.2e-3
+NEWTON_STEPS = 30
+PERTURBATION = 5e-3
+MAX_STEP = 30e-3
+PASSES = 2
+TOLERANCE = 1e-3
 
 # inputs of each OTA as placed in the core, and the node its output drives
 ROLES = {
@@ -46,7 +49,26 @@ def node(role, name):
     return f"x{role}.{name}" if name in GATES + ["d2", "ds2"] else f"{role}_{name}"
 
 
-def circuit(env, forced):
+def role_of(name):
+    return re.match(r"x?(ota\d)", name).group(1)
+
+
+def short(name):
+    return re.split(r"[._]", name)[-1]
+
+
+def reference(role, name):
+    # the capacitive level of a floating node: the mean of the nodes it is coupled to
+    inp1, inp2, inn, _ = ROLES[role]
+    fb, vb12 = node(role, "fb"), f"x{role}.vb12"
+    ends = {"g1": (inn, fb), "g2": (inp1, inp2), "g12": (vb12,), "g12s": (vb12,),
+            "w1": (inp1, node(role, "g2")), "w2": (inp2, node(role, "g2")),
+            "w3": (inn, node(role, "g1")), "w4": (fb, node(role, "g1")),
+            "w5": (vb12, node(role, "g12")), "w6": (vb12, node(role, "g12s"))}[name]
+    return "(" + " + ".join(f"v({end})" for end in ends) + f")/{len(ends)}"
+
+
+def circuit(env, forced, held=None):
     lines = [header_text(env, env["temp"], env["vdd"]),
              f".include {env['netlist']}",
              (ROOT / "spice/core.spice").read_text(),
@@ -68,6 +90,14 @@ def circuit(env, forced):
                   f"{role}_sense {role}_sense {role}_out {wells} miota",
                   f"v{role}_out {role}_out {drive} 0",
                   f"x{role}_wells 0 {wells} well_junctions"]
+        if held:
+            # the floating nodes' DC through inductors that are open at 50 kHz; g1 follows
+            # fb so that the loop still sets outR
+            for name in GATES + WELLS:
+                target = node(role, name)
+                label = target.replace(".", "_")
+                lines += [f"bhold_{label} hold_{label} 0 v={reference(role, name)} + {held[target]:.6f}",
+                          f"lhold_{label} hold_{label} {target} 1e9"]
         if forced:
             lines.append(f"v{role}_outr {role}_outr {role}_fb 0")
         else:
@@ -76,9 +106,9 @@ def circuit(env, forced):
     return lines
 
 
-def phasors(env):
+def phasors(env, held):
     names = [node(role, name) for role in ROLES for name in GATES + WELLS + HELD + ["fb"]]
-    text = "\n".join(["* miota floating nodes: operating point and swing"] + circuit(env, False))
+    text = "\n".join(["* miota floating nodes: operating point and swing"] + circuit(env, False, held))
     text += f"""
 .control
 set num_threads=1
@@ -173,63 +203,85 @@ class Session:
         self.log.close()
 
 
-def settle(session, values, group):
-    # bisect every node of the group at once; the current a node draws rises with its level
-    low = {name: values[name] - BRACKET for name in group}
-    high = {name: values[name] + BRACKET for name in group}
-    for bound in (low, high):
-        trial = dict(values, **bound)
+def evaluate(role, name, values, level):
+    # reference() on the solved levels; the core's inputs sit at vcm for DC
+    inp1, inp2, inn, _ = ROLES[role]
+    known = dict(values, v1=level["vcm"], v2=level["vcm"], v3=level["vcm"], vcm=level["vcm"])
+    known[f"x{role}.vb12"] = level[f"x{role}.vb12"]
+    ends = re.findall(r"v\(([^)]+)\)", reference(role, name))
+    return sum(known[end] for end in ends) / len(ends)
+
+
+def solve(session, values, level):
+    # Newton on each OTA's floating nodes and fb at once (the OTAs don't interact here):
+    # zero average current into every well and gate, and g1 - g2 at the pair's own
+    # offset, which is what the outR loop holds. The currents are exponential in the
+    # levels, so the Jacobian is taken afresh every step and the step is limited.
+    unknowns = {role: [node(role, name) for name in WELLS + GATES + ["fb"]] for role in ROLES}
+    offset = {role: level[node(role, "g1")] - level[node(role, "g2")] for role in ROLES}
+
+    def residuals(trial):
         drawn = session.currents(trial)
-        for name in group:
-            wanted = drawn[name] < 0 if bound is low else drawn[name] > 0
-            if not wanted:
-                raise BenchError(f"{name}: no zero of its average current within {BRACKET} V")
-    for _ in range(BISECTIONS):
-        middle = {name: (low[name] + high[name]) / 2 for name in group}
-        drawn = session.currents(dict(values, **middle))
-        for name in group:
-            if drawn[name] > 0:
-                high[name] = middle[name]
-            else:
-                low[name] = middle[name]
-    values.update({name: (low[name] + high[name]) / 2 for name in group})
+        result = {}
+        for role, names in unknowns.items():
+            gap = trial[node(role, "g1")] - trial[node(role, "g2")] - offset[role]
+            result[role] = numpy.array([drawn[name] for name in names[:-1]] + [gap])
+        return result
+
+    for iteration in range(NEWTON_STEPS):
+        base = residuals(values)
+        jacobian = {role: numpy.zeros((len(names), len(names))) for role, names in unknowns.items()}
+        for column in range(len(WELLS + GATES) + 1):
+            trial = dict(values)
+            for names in unknowns.values():
+                trial[names[column]] += PERTURBATION
+            moved = residuals(trial)
+            for role in ROLES:
+                jacobian[role][:, column] = (moved[role] - base[role]) / PERTURBATION
+        largest = 0.0
+        for role, names in unknowns.items():
+            scale = numpy.abs(jacobian[role]).max(axis=1)
+            if not numpy.all(scale > 0):
+                raise BenchError(f"{role}: a floating node draws no current that depends on the levels")
+            step = numpy.linalg.solve(jacobian[role] / scale[:, None], -base[role] / scale)
+            limit = numpy.abs(step).max()
+            if limit > MAX_STEP:
+                step *= MAX_STEP / limit
+            for name, change in zip(names, step):
+                values[name] += change
+            if numpy.abs(step).max() > largest:
+                largest = numpy.abs(step).max()
+                where = names[int(numpy.abs(step).argmax())]
+        print(f"step {iteration + 1}: largest change {largest * 1e3:.3f} mV at {where}")
+        if largest < TOLERANCE:
+            return
+    raise BenchError(f"floating nodes still moving by {largest * 1e3:.3f} mV after {NEWTON_STEPS} steps")
 
 
 def main():
     env = environment()
-    level, swing = phasors(env)
     vcm = env["vdd"] / 2
-    values = {name: level[name] for name in swing}
-    session = Session(env, level, swing)
-    try:
-        wells = [node(role, well) for role in ROLES for well in WELLS]
-        gates = [node(role, gate) for role in ROLES for gate in GATES]
-        history = {}
-        for sweep in range(SWEEPS):
-            before = dict(values)
-            settle(session, values, wells)
-            settle(session, values, gates)
-            # the outR loop sets fb so that the gates keep the pair's own offset: a secant
-            # step on each OTA's residual, starting from the ideal slope of 1/2
-            for role in ROLES:
-                fb = node(role, "fb")
-                offset = level[node(role, "g1")] - level[node(role, "g2")]
-                residual = values[node(role, "g1")] - values[node(role, "g2")] - offset
-                slope = 0.5
-                if role in history and abs(values[fb] - history[role][0]) > 1e-6:
-                    slope = (residual - history[role][1]) / (values[fb] - history[role][0])
-                    slope = min(max(slope, 0.05), 1.0)
-                history[role] = (values[fb], residual)
-                values[fb] -= residual / slope
-            moved = max(values, key=lambda name: abs(values[name] - before[name]))
-            change = abs(values[moved] - before[moved])
-            print(f"sweep {sweep + 1}: largest change {change * 1e3:.3f} mV at {moved}")
-            if change < TOLERANCE:
-                break
+    floating = [node(role, name) for role in ROLES for name in GATES + WELLS]
+    held = {name: 0.0 for name in floating}
+    values = None
+
+    # the swing depends on the operating point, and that on the settled levels: two passes
+    for attempt in range(PASSES):
+        level, swing = phasors(env, held)
+        level["vcm"] = vcm
+        if values is None:
+            values = {name: level[name] for name in swing}
         else:
-            raise BenchError(f"floating nodes still moving by {change * 1e3:.2f} mV after {SWEEPS} sweeps")
-    finally:
-        session.close()
+            values.update({name: level[name] for name in swing if name not in values or
+                           any(name.endswith(held_name) for held_name in HELD)})
+        print(f"pass {attempt + 1}")
+        session = Session(env, level, swing)
+        try:
+            solve(session, values, level)
+        finally:
+            session.close()
+        held = {name: values[name] - evaluate(role_of(name), short(name), values, level)
+                for name in floating}
 
     # each gate against its capacitive level, the mean DC of the inputs it sums
     out_error, gate_error, sink_error = [], [], []
@@ -242,7 +294,8 @@ def main():
         print(f"{role}: g1 {error1 * 1e3:+.2f} mV, g2 {error2 * 1e3:+.2f} mV, "
               f"outR {2 * (error2 - error1) * 1e3:+.2f} mV, sink gates {sinks[0] * 1e3:+.2f} "
               f"{sinks[1] * 1e3:+.2f} mV, wells "
-              + " ".join(f"{(values[node(role, well)] - vcm) * 1e3:+.0f}" for well in WELLS) + " mV")
+              + " ".join(f"{(values[node(role, well)] - evaluate(role, well, values, level)) * 1e3:+.0f}"
+                       for well in WELLS) + " mV from their ends' mean")
         out_error.append(abs(2 * (error2 - error1)))
         gate_error += [abs(error1), abs(error2)]
         sink_error += [abs(value) for value in sinks]

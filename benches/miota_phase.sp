@@ -5,7 +5,9 @@ vcm vcm 0 {vdd/2}
 ib ib 0 0.5u
 vpor por 0 pwl(0 {vdd} 20u {vdd} 20.1u 0)
 vin inn vcm sin(0 0.2 50k 40u)
-xota vdd 0 ib vcm por vcm vcm inn outr outr sense sense out miota
+xota vdd 0 ib vcm por vcm vcm inn outr outr sense sense out w1 w2 w3 w4 w5 w6 miota
+xwells 0 w1 w2 w3 w4 w5 w6 well_junctions
+.include $ROOT/spice/core.spice
 xrset vdd 0 outr sense
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15  rset_trim

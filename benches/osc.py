@@ -21,6 +21,11 @@ TRIM_VDD = 1.8
 RUN_TIME = 4e-3
 TUNE_TIME = 2e-3
 RAMP_TIME = 20e-6
+RELEASE = 0.5e-3
+KICK_WINDOW = 4e-6
+GRID_STEP = 0.25e-6
+GRID_SPAN = 0.3e-3
+KICK_TOLERANCE = 1e-3
 SETTLED_CYCLES = 10
 NOISE_STEP = 10e-6
 
@@ -45,10 +50,14 @@ def environment():
         raise BenchError(f"{missing} is not set; run this bench through signoff") from None
 
 
-def header_text(env, temp, vdd):
+def header_text(env, temp, vdd, mismatch=True):
     # the corner's models and seed, at our own temperature and supply
     lines = [line for line in env["header"].read_text().splitlines()
              if not re.match(r"\s*\.(temp|param\s+vdd\s*=)", line, re.I)]
+    if not mismatch:
+        # tuning runs: a separate deck of the same seed is another die, so the code is
+        # chosen with mismatch off, as a tester would choose it for the corner
+        lines = [re.sub(r"(MC_MM_SWITCH\s*=\s*)1", r"\g<1>0", line, flags=re.I) for line in lines]
     return "\n".join(lines + [f".temp {temp:g}", f".param vdd={vdd:g}"]) + "\n"
 
 
@@ -95,24 +104,27 @@ def run_deck(env, name, text, outputs):
     return body
 
 
-def ota_block(env, title, temp, vdd):
+def ota_block(env, title, temp, vdd, mismatch=True):
     # OTA1's wiring: the input on inn, Rset from outR into the sense node
     return f"""* {title}
-{header_text(env, temp, vdd)}
+{header_text(env, temp, vdd, mismatch)}
 .include {env['netlist']}
 vdd vdd 0 {{vdd}}
 vcm vcm 0 {{vdd/2}}
 ib ib 0 0.5u
 vpor por 0 0
 vin inn vcm dc 0 ac 1
-xota vdd 0 ib vcm por vcm vcm inn outr outr sense sense out miota
+xota vdd 0 ib vcm por vcm vcm inn outr outr sense sense out w1 w2 w3 w4 w5 w6 miota
+xwells 0 w1 w2 w3 w4 w5 w6 well_junctions
+.include {ROOT / 'spice/core.spice'}
 xrset vdd 0 outr sense {taps('sel')} {taps('selb')} rset_trim
 """
 
 
 # block run: transconductance of one OTA and its string at every code, at 50 kHz
 def gm_curve(env):
-    text = ota_block(env, "miota and rset_trim transconductance at every code", TRIM_TEMP, TRIM_VDD)
+    text = ota_block(env, "miota and rset_trim transconductance at every code", TRIM_TEMP, TRIM_VDD,
+                     mismatch=False)
     text += f""".param code={MIDDLE_CODE}
 vout out vcm 0
 """
@@ -148,7 +160,7 @@ end
 # amplitude has settled; the frequency of the last ten cycles is the tuning point
 def core_frequency(env, name, temp, vdd, code):
     text = f"""* core and amplitude loop at code {code}
-{header_text(env, temp, vdd)}
+{header_text(env, temp, vdd, mismatch=False)}
 .include {env['netlist']}
 {level_text()}
 vdd vdd 0 {{vdd}}
@@ -182,8 +194,8 @@ wrdata {name}.txt v(v1)
     edges = measure.crossings(t, v1, level, "rise")
     if edges.size < SETTLED_CYCLES + 2:
         raise BenchError(f"{name}: {edges.size} cycles of v1, the core did not oscillate")
-    times, peaks = measure.envelope(t, v1, level)
-    last = peaks[times > edges[-SETTLED_CYCLES - 1]]
+    times, amplitudes = measure.cycle_amplitudes(t, v1, level, harmonics=1)
+    last = amplitudes[times > edges[-SETTLED_CYCLES - 1]]
     # the frequency moves by under 1% between 120 and 400 mV; outside that the loop is not in control
     if not 0.12 < float(np.mean(last)) < 0.4:
         raise BenchError(f"{name}: amplitude {np.mean(last) * 1e3:.0f} mV at the end, not settled near 200 mV")
@@ -213,7 +225,26 @@ echo "$&density" > noise.txt
     return value
 
 
-def whole_circuit(env, code, noise):
+def grid():
+    times = np.arange(RUN_TIME - GRID_SPAN, RUN_TIME, GRID_STEP)
+    return " ".join(f"{time:.9g} {index % 2}m" for index, time in enumerate(times))
+
+
+def forcing(start):
+    # the nodes a forced start holds, and where, until RELEASE
+    if start is None:
+        return ""
+    held = {"latched": [("xtop.v1", "0"), ("xtop.v2", "0"), ("xtop.v3", "{vdd-0.12}")],
+            "ea_low": [("xtop.ctrl", "0")], "ea_high": [("xtop.ctrl", "{vdd}")]}[start]
+    lines = [f"* forced start: {start}, released at {RELEASE * 1e3:g} ms",
+             f"vforce force 0 pwl(0 1 {RELEASE:g} 1 {RELEASE + 1e-6:g} 0)",
+             ".model forcing sw vt=0.5 vh=0.1 ron=1k roff=1e15"]
+    for index, (net, level) in enumerate(held):
+        lines += [f"sforce{index} {net} held{index} force 0 forcing", f"vheld{index} held{index} 0 {level}"]
+    return "\n".join(lines)
+
+
+def whole_circuit(env, code, noise, start=None):
     bits = [(code >> bit) & 1 for bit in range(4)]
     trim = "\n".join(
         f"vtrim{bit} trim{bit}_drive 0 {'pwl(0 0 20u {vdd})' if level else '0'}\nrtrim{bit} trim{bit}_drive TRIM{bit} 1k"
@@ -248,6 +279,11 @@ inoise2 0 xtop.v3 dc 0 trrandom(2 {NOISE_STEP:g} 0 {sigma * np.sqrt(2):.4g} 0)
 * CKOUT and the outputs: demodulator switches clocked from CKOUT
 {(ROOT / "benches/pin_loads.spice").read_text()}
 xloads VOUT1 VOUT2 VOUT3 CKOUT bench 0 pin_loads
+{forcing(start)}
+
+* time points every {GRID_STEP * 1e9:g} ns over the settled cycles, so the switch kick is resolved
+vgrid grid 0 pwl({grid()})
+rgrid grid 0 1meg
 
 * ngspice cuts trtol to 1 for any XSPICE device, which quadruples the run time of the
 * analog part; xtrtol puts back the analog default. The run starts unpowered (uic, every
@@ -306,24 +342,50 @@ def figures(env, data):
         "thd2_pct": measure.thd_pct(t, outputs[1], start, SETTLED_CYCLES),
     }
 
-    # amplitudes and start-up from the per-cycle peaks of every output
+    # amplitudes and start-up from each cycle's fundamental on every output
     amplitudes, settles = [], []
     for v, level in zip(outputs, centre):
-        times, peaks = measure.envelope(t, v, level)
-        settled = peaks[(times >= start) & (times <= stop)]
+        times, cycle = measure.cycle_amplitudes(t, v, level, harmonics=1)
+        settled = cycle[(times >= start) & (times <= stop)]
         if settled.size < SETTLED_CYCLES - 1:
-            raise BenchError("whole: too few settled peaks")
+            raise BenchError("whole: too few settled cycles")
         final = float(np.mean(settled))
         amplitudes.append(final)
-        if abs(peaks[-1] - final) > 0.10 * final:
+        if abs(cycle[-1] - final) > 0.10 * final:
             # still moving at the end: the run length stands in, which fails the row as it must
             print("amplitude not settled within the run", file=sys.stderr)
             settles.append(RUN_TIME)
         else:
-            settles.append(measure.settle_time(times, peaks, 0.10, final))
+            settles.append(measure.settle_time(times, cycle, 0.10, final))
     result["amp_min_mv"] = measure.smallest(amplitudes) * 1e3
     result["amp_max_mv"] = measure.largest(amplitudes) * 1e3
     result["startup_ms"] = measure.largest(settles) * 1e3
+
+    # demodulator switch kick: VOUT1 and VOUT3 close on CKOUT's rise, VOUT2 on its fall
+    threshold = env["vdd"] / 2
+    period = 1.0 / result["f_khz"] / 1e3
+    rises = measure.crossings(t, data["ckout"], threshold, "rise")
+    falls = measure.crossings(t, data["ckout"], threshold, "fall")
+    inside = lambda edges: edges[(edges > start + period) & (edges < stop - period)]
+    heights, kick_settles = [], []
+    for v, closing, opening in ((outputs[0], rises, falls), (outputs[1], falls, rises),
+                                (outputs[2], rises, falls)):
+        if inside(closing).size < 3:
+            raise BenchError("whole: too few CKOUT edges in the settled window")
+        try:
+            height, settle = measure.worst_kick(t, v, inside(closing), KICK_WINDOW, KICK_TOLERANCE,
+                                                others=opening, period=period)
+        except ValueError as error:
+            if "still outside" not in str(error):
+                raise
+            # not settled inside the window: the window stands in, which fails the row
+            print(f"kick: {error}", file=sys.stderr)
+            height, settle = measure.worst_kick(t, v, inside(closing), KICK_WINDOW, 1.0,
+                                                others=opening, period=period)[0], KICK_WINDOW
+        heights.append(abs(height))
+        kick_settles.append(settle)
+    result["kick_mv"] = measure.largest(heights) * 1e3
+    result["kick_settle_us"] = measure.largest(kick_settles) * 1e6
 
     # supply power with IBIAS, which the bench draws from VDD
     result["power_uw"] = -env["vdd"] * measure.average(t, data["ivdd"], first, stop) * 1e6
@@ -335,6 +397,11 @@ def figures(env, data):
 
 
 def main():
+    start = None
+    if len(sys.argv) == 3 and sys.argv[1] == "--start" and sys.argv[2] in ("latched", "ea_low", "ea_high"):
+        start = sys.argv[2]
+    elif len(sys.argv) != 1:
+        raise BenchError(f"usage: osc.py [--start latched|ea_low|ea_high], not {sys.argv[1:]}")
     env = environment()
     gm = gm_curve(env)
     f_middle = core_frequency(env, "trim", TRIM_TEMP, TRIM_VDD, MIDDLE_CODE)
@@ -346,6 +413,10 @@ def main():
         for tap in range(TAPS):
             table.write(f"{tap} {gm[tap] * 1e6:.4f} {curve[tap] / 1e3:.3f}\n")
 
+    if code in (0, TAPS - 1):
+        print(f"trim code {code} is at the end of the range, so the target may lie beyond it",
+              file=sys.stderr)
+
     # the untrimmed point is a stretch row; without it the whole circuit is still measured
     try:
         untrimmed = core_frequency(env, "untrimmed", env["temp"], env["vdd"], MIDDLE_CODE)
@@ -353,11 +424,16 @@ def main():
         print(f"untrimmed point not measured: {error}", file=sys.stderr)
         untrimmed = None
     noise = noise_density(env)
-    result = figures(env, whole_circuit(env, code, noise))
+    result = figures(env, whole_circuit(env, code, noise, start))
+    if start is not None:
+        result = {"recover_ms": result["startup_ms"] - RELEASE * 1e3, "f_khz": result["f_khz"],
+                  "amp_min_mv": result["amp_min_mv"]}
 
     print(f"trim code {code}, effective C {capacitance * 1e12:.3f} pF, "
           f"OTA noise {noise:.3g} A/rtHz")
     print(f"code = {code}")
+    print(f"reach_low_khz = {curve[0] / 1e3:.4f}")
+    print(f"reach_high_khz = {curve[TAPS - 1] / 1e3:.4f}")
     if untrimmed is not None:
         print(f"untrimmed_khz = {untrimmed / 1e3:.4f}")
     for name, value in result.items():

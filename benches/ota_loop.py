@@ -30,9 +30,11 @@ DRIVEN = {"vdd", "vcm", "ctrl", "por"} | {f"sel{tap}" for tap in range(TAPS)} | 
 
 def core_otas():
     # nets of every MI-OTA instance in the core, in miota's port order
-    ports = "vdd vss ib vcm por inp1 inp2 inn fb outr sense sensefb out".split()
+    ports = ("vdd vss ib vcm por inp1 inp2 inn fb outr sense sensefb out "
+             "w1 w2 w3 w4 w5 w6").split()
     otas = {}
-    for line in (ROOT / "spice/core.spice").read_text().splitlines():
+    text = re.sub(r"\n\+", " ", (ROOT / "spice/core.spice").read_text())
+    for line in text.splitlines():
         words = line.split()
         if words and words[0].startswith("x") and words[-1] == "miota":
             if len(words) != len(ports) + 2:

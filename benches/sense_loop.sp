@@ -4,7 +4,9 @@ vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 ib ib 0 0.5u
 vpor por 0 0
-xota vdd 0 ib vcm por vcm vcm vcm outr outr sense sensefb out miota
+xota vdd 0 ib vcm por vcm vcm vcm outr outr sense sensefb out w1 w2 w3 w4 w5 w6 miota
+xwells 0 w1 w2 w3 w4 w5 w6 well_junctions
+.include $ROOT/spice/core.spice
 xrset outr sense 0 sky130_fd_pr__res_high_po W=0.35 L=300.9
 vout out vcm 0
 vinj sensefb sense dc 0 ac 0

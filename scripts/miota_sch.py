@@ -25,7 +25,7 @@ def capa(x,y,name,val,p,note=None):
     lab(x,y-30,p); lab(x,y+30,"vss")
     if note: txt(x+20,y+40,note)
 
-P=dict(prw=0.42, prl=1, ccw=7, inpair="nfet", copyL=8, estimates=1)
+P=dict(prw=0.42, prl=1, ccw=7, inpair="nfet", copyW=8, copyL=2, sinkW=2, estimates=1)
 for a in sys.argv[1:]:
     k,v=a.split("="); P[k]=type(P[k])(v) if not isinstance(P[k],str) else v
 
@@ -39,18 +39,18 @@ mos("plvt",0,y,"Mb",2,4,"ib","ib","vdd","vdd","bias diode, long L for mirror acc
 mos("plvt",X,y,"M10",2,4,"d1","ib","vdd","vdd","0.5 uA into the FVF node")
 mos("plvt",2*X,y,"M11",2,4,"d2","ib","vdd","vdd","0.5 uA load of the gain node")
 mos("plvt",3*X,y,"Mb2",1,4,"vb12","ib","vdd","vdd","0.25 uA class AB reference")
-mos("nfet",4*X,y,"Mnb",0.5,P["copyL"],"vb12","vb12","vss","vss","class AB reference, strong inversion like M12s")
+mos("nfet",4*X,y,"Mnb",P["sinkW"],P["copyL"],"vb12","vb12","vss","vss","class AB reference, same L as the sinks it sets")
 # input pair, FVF, output
 y=240
 mos(P["inpair"],0,y,"M1",8,1,"d1","g1","x","vss","FVF input, large area for offset")
 mos(P["inpair"],X,y,"M2",8,1,"d2","g2","x","vss","matches M1")
 mos("nfet",2*X,y,"M5",0.5,4,"x","d1","vss","vss","FVF tail, narrow so its Vgs keeps M1 saturated at ff_hot")
 mos("plvt",3*X,y,"M6",4,0.5,"outr","d2","vdd","vdd","outR source, short L keeps the output pole high")
-mos("nfet",4*X,y,"M12",1,P["copyL"],"outr","g12","vss","vss","outR sink, twice Mnb, 0.5 uA quiescent")
+mos("nfet",4*X,y,"M12",4*P["sinkW"],P["copyL"],"outr","g12","vss","vss","outR sink, four times Mnb, 1 uA keeps the output pole above the loaded v1 pole")
 y=480
 mim(0,y,"Cab",10,10,"g12","d2","0.2 pF, three times the sink's gate")
-mim(X,y,"Cc",10,10,"outr","cz","Miller, 3.8 MHz unity gain, 60 deg with 1.5 pF load")
-res(2*X,y,"Rz",0.35,60,"cz","d2","nulling resistor, about 1/gm of the output pair")
+mim(X,y,"Cc",12,12,"outr","cz","Miller, 2.1 MHz unity gain on v1 with its 1.5 pF of input capacitors")
+res(2*X,y,"Rz",0.35,100,"cz","d2","nulling resistor, 570 kOhm puts the zero near the unity gain for 70 deg")
 # input capacitors: the gate on the top plate, the driven input on the bottom plate
 y=720
 ends=[("inp1","g2"),("inp2","g2"),("inn","g1"),("fb","g1"),("vb12","g12"),("vb12","g12s")]
@@ -70,16 +70,17 @@ for k,(a,g) in enumerate(ends,1):
 y=1680
 mos("nfet",0,y,"Ms1",4,1,"ds1","sensefb","xs","vss","sense amplifier pair, sense on the diode side; sensefb is tied to sense a level up, so the loop can be broken")
 mos("nfet",X,y,"Ms2",4,1,"ds2","vcm","xs","vss")
-mos("nfet",2*X,y,"Ms5",1,P["copyL"],"xs","vb12","vss","vss","0.5 uA tail, twice Mnb")
-mos("plvt",3*X,y,"Ms3",1,P["copyL"],"ds1","ds1","vdd","vdd","load mirror, density of M6s for low offset")
-mos("plvt",4*X,y,"Ms4",1,P["copyL"],"ds2","ds1","vdd","vdd")
+mos("nfet",2*X,y,"Ms5",2*P["sinkW"],P["copyL"],"xs","vb12","vss","vss","0.5 uA tail, twice Mnb")
+mos("plvt",3*X,y,"Ms3",P["copyW"],P["copyL"],"ds1","ds1","vdd","vdd","load mirror, density of M6s for low offset")
+mos("plvt",4*X,y,"Ms4",P["copyW"],P["copyL"],"ds2","ds1","vdd","vdd")
 y=1920
-mos("plvt",0,y,"M6s",1,P["copyL"],"sense","ds2","vdd","vdd","sense source, strong inversion so that M7s copies it within 1 %")
-mos("nfet",X,y,"M12s",0.5,P["copyL"],"sense","g12s","vss","vss","sense sink, 0.25 uA quiescent, strong inversion")
-mos("plvt",2*X,y,"M7s",1,P["copyL"],"out","ds2","vdd","vdd")
-mos("nfet",3*X,y,"M13s",0.5,P["copyL"],"out","g12s","vss","vss")
+mos("plvt",0,y,"M6s",P["copyW"],P["copyL"],"sense","ds2","vdd","vdd","sense source, 16 um2 so that M7s copies it within 1 %, 1 uA peaks at 0.25 V overdrive")
+mos("nfet",X,y,"M12s",P["sinkW"],P["copyL"],"sense","g12s","vss","vss","sense sink, 0.25 uA quiescent, sized for 1 uA peaks")
+mos("plvt",2*X,y,"M7s",P["copyW"],P["copyL"],"out","ds2","vdd","vdd")
+mos("nfet",3*X,y,"M13s",P["sinkW"],P["copyL"],"out","g12s","vss","vss")
 mim(4*X,y,"Cas",10,10,"g12s","ds2","class AB coupling, as Cab")
 mim(5*X,y,"Ccs",10,10,"sense","czs","sense loop Miller, 0.2 pF")
+mim(5*X,y+240,"Cco",10,10,"out","czs","copy of Ccs onto out, so that its current reaches out as well and the copy keeps its phase")
 res(6*X,y,"Rzs",0.35,100,"czs","ds2","about 100 kOhm, moves the zero of Ccs into the left half plane")
 # por inverter
 y=2160
