@@ -283,20 +283,25 @@ def main():
         held = {name: values[name] - evaluate(role_of(name), short(name), values, level)
                 for name in floating}
 
-    # each gate against its capacitive level, the mean DC of the inputs it sums
+    # each gate against its capacitive level; an input reaches a gate by the share of OTA2's
+    # g2 in v1's swing, so a gate error is outR's times that share
+    share = abs(complex(*swing[node("ota2", "g2")])) / AMPLITUDE
+    print(f"share of an input on its gate {share:.4f}")
+    if not 0.2 < share < 0.55:
+        raise BenchError(f"share of an input on its gate {share:.3f}, outside 0.2 to 0.55")
     out_error, gate_error, sink_error = [], [], []
     for role, (inp1, inp2, inn, _) in ROLES.items():
         outr = values[node(role, "fb")]
-        error1 = values[node(role, "g1")] - (vcm + outr) / 2
+        error1 = values[node(role, "g1")] - (vcm + share * (outr - vcm))
         error2 = values[node(role, "g2")] - vcm
         vb12 = level[f"x{role}.vb12"]
         sinks = [values[node(role, "g12")] - vb12, values[node(role, "g12s")] - vb12]
         print(f"{role}: g1 {error1 * 1e3:+.2f} mV, g2 {error2 * 1e3:+.2f} mV, "
-              f"outR {2 * (error2 - error1) * 1e3:+.2f} mV, sink gates {sinks[0] * 1e3:+.2f} "
+              f"outR {(error2 - error1) / share * 1e3:+.2f} mV, sink gates {sinks[0] * 1e3:+.2f} "
               f"{sinks[1] * 1e3:+.2f} mV, wells "
               + " ".join(f"{(values[node(role, well)] - evaluate(role, well, values, level)) * 1e3:+.0f}"
                        for well in WELLS) + " mV from their ends' mean")
-        out_error.append(abs(2 * (error2 - error1)))
+        out_error.append(abs((error2 - error1) / share))
         gate_error += [abs(error1), abs(error2)]
         sink_error += [abs(value) for value in sinks]
     print(f"fg_out_mv = {max(out_error) * 1e3:.3f}")

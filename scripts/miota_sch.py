@@ -25,7 +25,7 @@ def capa(x,y,name,val,p,note=None):
     lab(x,y-30,p); lab(x,y+30,"vss")
     if note: txt(x+20,y+40,note)
 
-P=dict(prw=0.42, prl=1, ccw=7, inpair="nfet", copyW=8, copyL=2, sinkW=2, estimates=1)
+P=dict(prw=0.42, prl=1, ccw=7, inpair="nlvt", pairw=16, pairl=2, tailw=0.5, taill=8, attw=19, copyW=8, copyL=2, sinkW=2, estimates=1)
 for a in sys.argv[1:]:
     k,v=a.split("="); P[k]=type(P[k])(v) if not isinstance(P[k],str) else v
 
@@ -42,20 +42,22 @@ mos("plvt",3*X,y,"Mb2",1,4,"vb12","ib","vdd","vdd","0.25 uA class AB reference")
 mos("nfet",4*X,y,"Mnb",P["sinkW"],P["copyL"],"vb12","vb12","vss","vss","class AB reference, same L as the sinks it sets")
 # input pair, FVF, output
 y=240
-mos(P["inpair"],0,y,"M1",8,1,"d1","g1","x","vss","FVF input, large area for offset")
-mos(P["inpair"],X,y,"M2",8,1,"d2","g2","x","vss","matches M1")
-mos("nfet",2*X,y,"M5",0.5,4,"x","d1","vss","vss","FVF tail, narrow so its Vgs keeps M1 saturated at ff_hot")
-mos("plvt",3*X,y,"M6",4,0.5,"outr","d2","vdd","vdd","outR source, short L keeps the output pole high")
+mos(P["inpair"],0,y,"M1",P["pairw"],P["pairl"],"d1","g1","x","vss","FVF input, lvt for the low end of the gate range, large area for offset")
+mos(P["inpair"],X,y,"M2",P["pairw"],P["pairl"],"d2","g2","x","vss","matches M1")
+mos("nfet",2*X,y,"M5",P["tailw"],P["taill"],"x","d1","vss","vss","FVF tail, narrow so its Vgs keeps M1 saturated at ff_hot")
+mos("plvt",3*X,y,"M6",1,1,"outr","d2","vdd","vdd","outR source, small so its Vsg keeps M11 out of triode at ff_hot")
 mos("nfet",4*X,y,"M12",4*P["sinkW"],P["copyL"],"outr","g12","vss","vss","outR sink, four times Mnb, 1 uA keeps the output pole above the loaded v1 pole")
 y=480
 mim(0,y,"Cab",10,10,"g12","d2","0.2 pF, three times the sink's gate")
-mim(X,y,"Cc",12,12,"outr","cz","Miller, 2.1 MHz unity gain on v1 with its 1.5 pF of input capacitors")
+mim(X,y,"Cc",13,13,"outr","cz","Miller, 2.1 MHz unity gain on v1 with its 1.5 pF of input capacitors")
 res(2*X,y,"Rz",0.35,100,"cz","d2","nulling resistor, 570 kOhm puts the zero near the unity gain for 70 deg")
 # input capacitors: the gate on the top plate, the driven input on the bottom plate
 y=720
 ends=[("inp1","g2"),("inp2","g2"),("inn","g1"),("fb","g1"),("vb12","g12"),("vb12","g12s")]
 for k,(a,g) in enumerate(ends[:4],1):
     mim((k-1)*X,y,f"Ci{k}",15.8,15.8,g,a,"0.5 pF, all four inputs alike" if k==1 else None)
+mim(4*X,y,"Cat1",P["attw"],P["attw"],"g1","vcm","0.72 pF to vcm: the gates swing 0.58 of their inputs, so a rail on v1 keeps them in the lvt pair's range")
+mim(5*X,y,"Cat2",P["attw"],P["attw"],"g2","vcm")
 # bridges
 y=960
 for k,(a,g) in enumerate(ends,1):
