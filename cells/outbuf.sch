@@ -148,10 +148,10 @@ C {lab_pin.sym} 1860 980 0 0 {name=l90 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1900 1010 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 980 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {output pull-down, sized with M14 for equal quiescent current} 1940 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1240 0 0 {name=C4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1240 0 0 {name=C4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1210 0 0 {name=l93 sig_type=std_logic lab=out}
 C {lab_pin.sym} 200 1270 0 0 {name=l94 sig_type=std_logic lab=dp}
-T {main compensation into the M4c source (no right-half-plane zero)} 260 1260 0 0 0.2 0.2 {}
+T {main compensation into the M4c source, no right-half-plane zero; 12 um holds 60 degrees at ff and -20 C} 260 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1240 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 620 1210 0 0 {name=l95 sig_type=std_logic lab=out}
 C {lab_pin.sym} 620 1270 0 0 {name=l96 sig_type=std_logic lab=gn}
