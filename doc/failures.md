@@ -50,9 +50,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **outbuf kick.** When the demodulator switch closes, its hold capacitor arrives 400 mV away and shares charge with the 2 pF pin in a few nanoseconds, so the pin steps by 50 to 110 mV before any buffer of this current can act. What the buffer controls is the recovery, and buf_kick now measures it against a run with the switch held open: the pin is back within 1 mV 0.19 to 0.58 us after the edge at every corner and point we ran.
 
-**outbuf THD with the switch clocked, hot (open).** The kick pulls about 27 fC out of gp through C4 and M4c, five times the charge its own capacitance needs, so gp drops about 0.45 V and the pull-up overshoots by up to 70 mV. M4c cannot return that charge faster than its 0.2 uA of bias, so each kick leaves net area that lands in every harmonic: 0.33% at ff_hot, 0.26% at ff, 85 C and 1.7 V and 0.15% at tt, 85 C and 1.9 V, against 0.05% with the switch open. Below 85 C it stays under 0.1%. Tried without success: a direct Miller capacitor on gp (0.10% at ff_hot but 47 to 55 degrees of margin), a 1 MOhm res_high_po nulling resistor (its substrate capacitance on gp cost more margin than it gave), a pfet cascode above gp to return the charge (an lvt gate sits only 0.24 V below VDD at ff_hot, too little for two devices), and twice the tail and output current (0.14% at ff_hot and 3.8 uA). A compensation path that conducts both ways with the headroom of ff_hot is still needed.
+**outbuf THD with the switch clocked, hot (open).** The kick pulls about 27 fC out of gp through C4 and M4c. Against the 60 fF or so on gp that is a drop of about 0.45 V, and the pull-up then overshoots by up to 90 mV. M4c cannot return that charge faster than its 0.2 uA of bias, so each kick leaves net area that lands in every harmonic: 0.33% at ff_hot, 0.26% at ff, 85 C and 1.7 V and 0.15% at tt, 85 C and 1.9 V, against about 0.06% with the switch open. Below 85 C it stays under 0.1%. Tried without success: a direct Miller capacitor on gp (0.10% at ff_hot but 47 to 55 degrees of margin), a 1 MOhm res_high_po nulling resistor (its substrate capacitance on gp cost more margin than it gave), a pfet cascode above gp to return the charge (an lvt gate sits only 0.24 V below VDD at ff_hot, too little for two devices), twice the tail and output current (0.14% at ff_hot and 3.8 uA), 1.8 pF more on the output (0.28%, and 55 degrees at ff and -20 C), and a small diode-connected copy of M14 on gp (worse, with offset). A compensation path that conducts both ways with the headroom of ff_hot is still needed.
 
-**buf_loop missed a wrong loop sign.** With the input pair swapped, the operating point still converged with 0.3 mV of offset and the margin read 255 degrees. The bench now requires the loop phase at 1 kHz to lie between -100 and 10 degrees, checks the class AB currents and the bias mirror, and adds the follower error over VDD/2 +- 0.3 V and the settled error after a 20 us supply ramp.
+**buf_loop missed a wrong loop sign.** With the input pair swapped, the operating point still converged with 0.3 mV of offset and the margin read 255 degrees. The bench now requires the loop phase at 1 kHz to lie between -100 and 10 degrees, checks the bias of both output gates and of the bench's ib mirror, and adds the follower error over VDD/2 +- 0.3 V and the settled error after a 20 us supply ramp.
 
 **erramp.** A sub-nA mirror at L = 1 was out of saturation and gave 10 mV of offset (L = 20 fixed it). Level-shift and follower bodies at VSS starved the clamp at ss_cold; they sit in their own p-wells. A preset ratio set by L gave 0.79 instead of 0.6 at ff_hot; a width ratio fixed it.
 
