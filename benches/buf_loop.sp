@@ -143,7 +143,7 @@ if out_end = -1
 end
 let startup_err = 1000*(out_end - in_end)
 
-echo "op_errors = $&errors"
+echo "check_errors = $&errors"
 if errors = 0
   echo "iq_ua = $iq_text"
   echo "offset_op_mv = $offset_text"
