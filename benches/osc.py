@@ -27,6 +27,8 @@ GRID_STEP = 0.25e-6
 GRID_SPAN = 0.3e-3
 KICK_TOLERANCE = 1e-3
 SETTLED_CYCLES = 10
+# noise at the start crosses the mid level more than once a cycle; no trim code runs above 70 kHz
+SHORTEST_CYCLE = 1 / 70e3
 NOISE_STEP = 10e-6
 
 # levels above the leaf cells, in the order ngspice must read them
@@ -194,7 +196,7 @@ wrdata {name}.txt v(v1)
     edges = measure.crossings(t, v1, level, "rise")
     if edges.size < SETTLED_CYCLES + 2:
         raise BenchError(f"{name}: {edges.size} cycles of v1, the core did not oscillate")
-    times, amplitudes = measure.cycle_amplitudes(t, v1, level, harmonics=1)
+    times, amplitudes = measure.cycle_amplitudes(t, v1, level, harmonics=1, shortest=SHORTEST_CYCLE)
     last = amplitudes[times > edges[-SETTLED_CYCLES - 1]]
     # the frequency moves by under 1% between 120 and 400 mV; outside that the loop is not in control
     if not 0.12 < float(np.mean(last)) < 0.4:
@@ -345,7 +347,7 @@ def figures(env, data):
     # amplitudes and start-up from each cycle's fundamental on every output
     amplitudes, settles = [], []
     for v, level in zip(outputs, centre):
-        times, cycle = measure.cycle_amplitudes(t, v, level, harmonics=1)
+        times, cycle = measure.cycle_amplitudes(t, v, level, harmonics=1, shortest=SHORTEST_CYCLE)
         settled = cycle[(times >= start) & (times <= stop)]
         if settled.size < SETTLED_CYCLES - 1:
             raise BenchError("whole: too few settled cycles")

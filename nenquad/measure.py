@@ -281,18 +281,28 @@ def _harmonics_count(harmonics):
     return int(harmonics)
 
 
-def cycle_amplitudes(t, v, level, harmonics=5):
+def cycle_amplitudes(t, v, level, harmonics=5, shortest=0.0):
     """Mid time and fundamental amplitude of each whole cycle between rising crossings of level.
 
     The fundamental is a one-cycle DFT, done as a fit of the mean and the first
     harmonics with each sample weighted by its share of the time, so uneven
     simulator steps neither bias it nor leak other harmonics into it. A short
     kick near the peak moves it only by its area, where the highest sample
-    would take the kick's full height.
+    would take the kick's full height. Crossings closer than `shortest` to the
+    last one kept are dropped, so noise at the level does not split a cycle.
     """
     harmonics = _harmonics_count(harmonics)
     t, (v,) = _check_trace(t, v)
     edges = crossings(t, v, level, "rise")
+    if not (np.isfinite(shortest) and shortest >= 0):
+        raise ValueError(f"shortest cycle {shortest!r} must be zero or positive")
+    if shortest > 0 and edges.size:
+        # noise near the level crosses it more than once a cycle: keep the first of each burst
+        kept = [edges[0]]
+        for edge in edges[1:]:
+            if edge - kept[-1] >= shortest:
+                kept.append(edge)
+        edges = np.array(kept)
     if edges.size < 2:
         raise ValueError(f"fewer than two rising crossings of {level:g}")
 

@@ -25,7 +25,7 @@ def capa(x,y,name,val,p,note=None):
     lab(x,y-30,p); lab(x,y+30,"vss")
     if note: txt(x+20,y+40,note)
 
-P=dict(prw=0.42, prl=1, ccw=7, inpair="nlvt", pairw=16, pairl=2, tailw=0.5, taill=8, attw=19, copyW=8, copyL=2, sinkW=2, estimates=1)
+P=dict(prw=0.42, prl=1, ccw=10, inpair="nlvt", pairw=16, pairl=2, tailw=0.5, taill=8, attw=19, copyW=8, copyL=2, sinkW=2, estimates=1)
 for a in sys.argv[1:]:
     k,v=a.split("="); P[k]=type(P[k])(v) if not isinstance(P[k],str) else v
 
@@ -66,7 +66,7 @@ for k,(a,g) in enumerate(ends,1):
     mos("plvt",x0,y,f"Mpr{k}a",P["prw"],P["prl"],a,w,w,w,"pseudo-resistor pair, gates and well on the middle node, so it conducts alike both ways" if k==1 else None)
     mos("plvt",x0+X,y+0,f"Mpr{k}b",P["prw"],P["prl"],g,w,w,w)
     mos("plvt",x0,y+240,f"Msw{k}",0.42,0.5,a,"porb",g,w,"por switch in the same well, off at Vgs = -VDD/2" if k==1 else None)
-    cw=P["ccw"] if k<=4 else 5
+    cw=P["ccw"] if k<=4 else 7
     mim(x0+X,y+240,f"Cm{k}a",cw,cw,w,a,"ties the well to the middle of the swing, so it cannot rectify" if k==1 else None)
     mim(x0+X,y+480,f"Cm{k}b",cw,cw,g,w)
 y=1680

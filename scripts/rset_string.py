@@ -13,7 +13,7 @@ GRID = 0.005
 
 # Rset at the middle code. Move this one figure to recentre the trim: every tap and both
 # strings follow it.
-R_CODE8 = 262e3
+R_CODE8 = 280e3
 
 TAPS = 16
 MIDDLE = 8
@@ -158,11 +158,11 @@ def schematic(name, centre, width, units, scale, damp):
         # triode pair across the whole string, bodies in their own p-well at vcm
         for index, (drain, source) in enumerate((("a", "tm"), ("tm", "b"))):
             x = 300 * index
-            lines.append(f"C {{sky130_fd_pr/nfet_01v8_lvt.sym}} {x} 800 0 0 {{name=Mtri{index} W=0.42 L=15 nf=1 "
+            lines.append(f"C {{sky130_fd_pr/nfet_01v8_lvt.sym}} {x} 800 0 0 {{name=Mtri{index} W=0.42 L=8 nf=1 "
                          f"mult=1 model=nfet_01v8_lvt spiceprefix=X}}")
             lines += [label(x + 20, 770, drain, n := n + 1), label(x - 20, 800, "gt", n := n + 1),
                       label(x + 20, 830, source, n := n + 1), label(x + 20, 800, "vcm", n := n + 1)]
-        lines.append("T {triode damping, W/L = 0.42/30 for about 0.15 V of overdrive at 1.8 MOhm} 40 840 0 0 0.2 0.2 {}")
+        lines.append("T {triode damping, W/L = 0.42/16, twice the first cut, so that ss_cold keeps the error amplifier off its rail} 40 840 0 0 0.2 0.2 {}")
 
         # gate at ctrl plus 0.65 of the drain swing, the channel midpoint scaled for the slope factor
         lines.append("C {sky130_fd_pr/cap_mim_m3_1.sym} 700 800 0 0 {name=Cga W=36 L=36 MF=1 model=cap_mim_m3_1 spiceprefix=X}")

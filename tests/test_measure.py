@@ -407,6 +407,20 @@ def test_cycle_amplitudes_refuse_bad_input():
         measure.cycle_amplitudes(t, v, 0.0, harmonics=0)
 
 
+def test_cycle_amplitudes_drop_noise_crossings():
+    # a 5 mV, 2 MHz ripple makes extra crossings at every rising zero of a 10 mV sine
+    t = np.linspace(0, 8 * PERIOD, 40001)
+    v = 0.01 * np.sin(2 * np.pi * F0 * t) + 0.005 * np.sin(2 * np.pi * 2e6 * t)
+    split, _ = measure.cycle_amplitudes(t, v, 0.0, harmonics=1)
+    assert split.size > 7
+    times, amplitudes = measure.cycle_amplitudes(t, v, 0.0, harmonics=1, shortest=0.7 * PERIOD)
+    assert times.size in (7, 8)
+    assert np.allclose(np.diff(times), PERIOD, rtol=0.05)
+    assert np.allclose(amplitudes, 0.01, rtol=0.05)
+    with pytest.raises(ValueError):
+        measure.cycle_amplitudes(t, v, 0.0, shortest=-1.0)
+
+
 def test_cycle_amplitudes_need_samples_in_each_cycle():
     t = np.linspace(0, 4 * PERIOD, 17)
     with pytest.raises(ValueError):
