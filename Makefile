@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlists layout pictures test osc trim-reach signoff clean
+.PHONY: all setup netlists layout extract pictures test osc trim-reach signoff clean
 
 all: netlists
 
@@ -24,12 +24,14 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	  -o $(abspath $(@D)) -N $(notdir $@) $< >/dev/null
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "netlist of $* failed"; rm -f $@; exit 1; }
 
-# drawn cells, and the miota schematic that LVS compares without the ideal estimates
+# drawn cells
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(BUILD)/layout/cint.gds $(BUILD)/layout/miota.gds
+DRAWN := cint miota
+LAYOUTS := $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
+EXTRACTED := $(patsubst %,$(BUILD)/extracted/%.spice,$(DRAWN))
 
-layout: $(LAYOUTS) $(BUILD)/lvs/miota.spice
+layout: $(LAYOUTS)
 
 # Magic prints its own DRC count, and a cell with errors must not pass as built
 $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
@@ -42,19 +44,19 @@ pictures: $(LAYOUTS)
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/cint.gds doc/layout_cint.png
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/miota.gds doc/layout_miota.png
 
-$(BUILD)/lvs/miota.spice: scripts/miota_sch.py
-	@mkdir -p $(@D) $(HOME)/.xschem
-	python3 scripts/miota_sch.py estimates=0 >$(BUILD)/lvs/miota.sch
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
-	  -o $(abspath $(@D)) -N miota.spice $(BUILD)/lvs/miota.sch >/dev/null
-	@test -s $@ && grep -q '^\.subckt miota' $@ || { echo "LVS netlist of miota failed"; rm -f $@; exit 1; }
+# extracted netlists of the drawn cells, which the benches simulate
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(LAYOUTS) $(patsubst %,$(BUILD)/netlist/%.spice,$(DRAWN)) signoff/core.toml
+	signoff extract signoff/core.toml $(DRAWN)
+	@for cell in $(DRAWN); do test -s $(BUILD)/extracted/$$cell.spice || { echo "extraction of $$cell failed"; exit 1; }; done
 
 # measurement code and the test-mode logic
-test: setup netlists cosim
+test: setup netlists cosim extract
 	python3 -m pytest -q tests
 
 # the oscillator bench once, at typical, with a plot of the three outputs
-osc: setup netlists cosim
+osc: setup netlists cosim extract
 	signoff sim signoff/nenquad.toml osc --corner tt --samples 0 --at temp=27 --at vdd=1.8
 	python3 scripts/plot_outputs.py build/signoff/nenquad.sim.osc/spec/osc/tt/whole.txt build/osc_tt.png
 
@@ -63,7 +65,7 @@ trim-reach: setup netlists
 	python3 scripts/trim_reach.py --out $(BUILD)/trim_reach.md
 
 # the whole sign-off, as CI runs it
-signoff: netlists cosim
+signoff: netlists cosim extract
 	signoff run signoff/nenquad.toml
 
 clean:

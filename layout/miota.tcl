@@ -8,8 +8,8 @@ start_cell miota
 # ring within the NMOS row, and b1 to b6 are the floating bridge wells.
 set transistors {
     Minvn  nfet    0.42 0.15 porb  por     vss   vss  n
-    Mnb    nfet    0.5  8    vb12  vb12    vss   vss  n
-    Ms5    nfet    1    8    xs    vb12    vss   vss  n
+    Mnb    nfet    2    2    vb12  vb12    vss   vss  n
+    Ms5    nfet    4    2    xs    vb12    vss   vss  n
     Ms1    nfet    4    1    ds1   sensefb xs    vss  n
     Ms2    nfet    4    1    ds2   vcm     xs    vss  n
     M1a    nfet    4    1    d1    g1      x     vss  pair
@@ -17,18 +17,18 @@ set transistors {
     M2b    nfet    4    1    d2    g2      x     vss  pair
     M1b    nfet    4    1    d1    g1      x     vss  pair
     M5     nfet    0.5  4    x     d1      vss   vss  n
-    M12    nfet    1    8    outr  g12     vss   vss  n
-    M12s   nfet    0.5  8    sense g12s    vss   vss  n
-    M13s   nfet    0.5  8    out   g12s    vss   vss  n
+    M12    nfet    8    2    outr  g12     vss   vss  n
+    M12s   nfet    2    2    sense g12s    vss   vss  n
+    M13s   nfet    2    2    out   g12s    vss   vss  n
     Minvp  pfetlvt 0.42 0.35 porb  por     vdd   vdd  p
     Mb     pfetlvt 2    4    ib    ib      vdd   vdd  p
     M10    pfetlvt 2    4    d1    ib      vdd   vdd  p
     M11    pfetlvt 2    4    d2    ib      vdd   vdd  p
     Mb2    pfetlvt 1    4    vb12  ib      vdd   vdd  p
-    Ms3    pfetlvt 1    8    ds1   ds1     vdd   vdd  p
-    Ms4    pfetlvt 1    8    ds2   ds1     vdd   vdd  p
-    M6s    pfetlvt 1    8    sense ds2     vdd   vdd  p
-    M7s    pfetlvt 1    8    out   ds2     vdd   vdd  p
+    Ms3    pfetlvt 8    2    ds1   ds1     vdd   vdd  p
+    Ms4    pfetlvt 8    2    ds2   ds1     vdd   vdd  p
+    M6s    pfetlvt 8    2    sense ds2     vdd   vdd  p
+    M7s    pfetlvt 8    2    out   ds2     vdd   vdd  p
     M6     pfetlvt 4    0.5  outr  d2      vdd   vdd  p
     Mpr1a  pfetlvt 0.42 1    inp1  w1      w1    w1   b1
     Mpr1b  pfetlvt 0.42 1    g2    w1      w1    w1   b1
@@ -53,7 +53,7 @@ set transistors {
 # res_high_po in the NMOS row, 0.35 um wide, split into an even number of
 # segments so that both ends face the channel: name length segments ends
 set resistors {
-    Rz   60  8  d2  cz
+    Rz   100 12 d2  cz
     Rzs  100 12 ds2 czs
 }
 
@@ -67,9 +67,10 @@ set mims {
     Ci2  15.8 g2    inp2  a
     D2   0    vss   vss   a
     Cab  10   g12   d2    a
-    Cc   10   outr  cz    a
+    Cc   12   outr  cz    a
     Cas  10   g12s  ds2   a
     Ccs  10   sense czs   a
+    Cco  10   out   czs   a
     Cm1a 7    w1    inp1  b
     Cm1b 7    g2    w1    b
     Cm2a 7    w2    inp2  b
@@ -91,11 +92,20 @@ set nets {
     inp1 inp2 inn fb vb12 g1 ib g2 vcm w1 w2 w3 w4 w5 w6 vdd
 }
 
+# widest device of each row, and the tallest resistor
+foreach {name kind w l d g s b row} $transistors {
+    if {![info exists widest($row)] || $w > $widest($row)} { set widest($row) $w }
+}
+set res_height 0
+foreach {name length segments plus minus} $resistors {
+    set res_height [expr {max($res_height, $length / double($segments) + 4.16)}]
+}
+
 # rows and channel
 set n_rail 0.0
 set n_y0 1.3
-set res_top [expr {$n_y0 + 100.0 / 12 + 4.16}]
-set n_top [expr {max($n_y0 + 4 + 1.6, $res_top) + 1.0}]
+set res_top [expr {$n_y0 + $res_height}]
+set n_top [expr {max($n_y0 + max($widest(n), $widest(pair)) + 1.6, $res_top) + 1.0}]
 set track_pitch 0.8
 set k 0
 foreach net $nets {
@@ -104,7 +114,7 @@ foreach net $nets {
 }
 set p_base [expr {$n_top + 0.6 + $k * $track_pitch + 1.0}]
 set p_y0 [expr {$p_base + 1.6}]
-set p_rail [expr {$p_y0 + 4 + 0.5}]
+set p_rail [expr {$p_y0 + $widest(p) + 0.5}]
 set a_y0 [expr {$p_rail + 4.0}]
 set b_y1 -3.0
 
@@ -202,7 +212,7 @@ foreach {name kind w l d g s b row} $transistors {
 }
 
 # guard ring of the input pair, its bottom side on the rail
-set ring_top [expr {$n_y0 + 4 + 1.0}]
+set ring_top [expr {$n_y0 + $widest(pair) + 1.0}]
 tap p $pair_x1 $n_rail [expr {$pair_x1 + 0.5}] [expr {$ring_top + 0.5}]
 tap p [expr {$pair_x2 - 0.5}] $n_rail $pair_x2 [expr {$ring_top + 0.5}]
 tap p $pair_x1 $ring_top $pair_x2 [expr {$ring_top + 0.5}]

@@ -20,12 +20,8 @@ def res(x,y,name,W,Lg,p,m,note=None):
     L.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name} W={W} L={Lg} mult=1 model=res_high_po spiceprefix=X}}")
     lab(x,y-30,p); lab(x,y+30,m); lab(x-20,y,"vss",0)
     if note: txt(x+20,y+40,note)
-def capa(x,y,name,val,p,note=None):
-    L.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={val} footprint=1206 device=\"parasitic estimate\"}}")
-    lab(x,y-30,p); lab(x,y+30,"vss")
-    if note: txt(x+20,y+40,note)
 
-P=dict(prw=0.42, prl=1, ccw=7, inpair="nfet", copyW=8, copyL=2, sinkW=2, estimates=1)
+P=dict(prw=0.42, prl=1, ccw=7, inpair="nfet", copyW=8, copyL=2, sinkW=2)
 for a in sys.argv[1:]:
     k,v=a.split("="); P[k]=type(P[k])(v) if not isinstance(P[k],str) else v
 
@@ -86,16 +82,6 @@ res(6*X,y,"Rzs",0.35,100,"czs","ds2","about 100 kOhm, moves the zero of Ccs into
 y=2160
 mos("plvt",0,y,"Minvp",0.42,0.35,"porb","por","vdd","vdd","por inverter for the switches")
 mos("nfet",X,y,"Minvn",0.42,0.15,"porb","por","vss","vss")
-# parasitic estimates until the layout is extracted
-y=2400
-if P["estimates"]:
-    capa(0,y,"Cw1","5f","outr","wire and plate estimates, replaced by extraction once drawn")
-    capa(X,y,"Cw2","5f","sense"); capa(2*X,y,"Cw3","5f","out")
-    capa(3*X,y,"Cw4","3f","g1"); capa(4*X,y,"Cw5","3f","g2"); capa(5*X,y,"Cw6","2f","d2")
-    y=2640
-    for k,(a,g) in enumerate(ends[:4],1):
-        capa((k-1)*X,y,f"Cbp{k}","6f",a,"bottom plates of Ci, 250 um2 and 63 um of metal3" if k==1 else None)
-    capa(4*X,y,"Cbp5","3f","d2","bottom plate of Cab"); capa(5*X,y,"Cbp6","3f","ds2","bottom plate of Cas"); capa(6*X,y,"Cbp7","3f","cz","bottom plate of Cc")
 ports=["vdd","vss","ib","vcm","por","inp1","inp2","inn","fb","outr","sense","sensefb","out","w1","w2","w3","w4","w5","w6"]
 for i,p in enumerate(ports):
     kind="ipin" if p=="por" else "iopin"
