@@ -58,7 +58,7 @@ test: setup netlists cosim extract
 # the oscillator bench once, at typical, with a plot of the three outputs
 osc: setup netlists cosim extract
 	signoff sim signoff/nenquad.toml osc --corner tt --samples 0 --at temp=27 --at vdd=1.8
-	python3 scripts/plot_outputs.py build/signoff/nenquad.sim.osc/spec/osc/tt/whole.txt build/osc_tt.png
+	python3 scripts/plot_outputs.py build/signoff/nenquad.sim.osc/spec/osc/tt_temp_27.0_vdd_1.8/whole.txt build/osc_tt.png
 
 # trimmed frequency over every pairing of transistor and passive corners, outside CI
 trim-reach: setup netlists

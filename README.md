@@ -75,8 +75,9 @@ list. Python packages come from `requirements.txt`, and both commands install th
 
 | Command | What it does |
 |---|---|
-| `make osc` | netlists the schematics, builds the test-mode logic for co-simulation, runs the osc bench once at tt (1.8 V, 27 C), prints its figures and writes `build/osc_tt.png` |
+| `make osc` | netlists the schematics, draws and extracts miota and cint, builds the test-mode logic for co-simulation, runs the osc bench once at tt (1.8 V, 27 C), prints its figures and writes `build/osc_tt.png` |
 | `make test` | the tests of the measurement code and the Icarus self-check of the test-mode logic |
+| `make extract` | draws miota and cint (`make layout`) and writes their extracted netlists to `build/extracted/`, which every bench simulates in place of their schematics |
 
 `make signoff` runs the whole sign-off, as `.ci/run` does after `make test`.
 
