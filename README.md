@@ -68,7 +68,7 @@ The osc bench at tt from `make osc` (schematic):
 
 ## Running it
 
-The project needs these tools on the PATH: ngspice 45, xschem, Icarus Verilog (iverilog
+The project needs these tools on the PATH: ngspice 45, xschem, Magic, Icarus Verilog (iverilog
 and vvp) and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on the pending
 list. Python packages come from `requirements.txt`, and both commands install them.
