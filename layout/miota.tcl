@@ -59,6 +59,8 @@ set resistors {
 
 # MIMs: name size top bottom row. Row a is above the PMOS row, row b below the
 # NMOS row. The input capacitors form D A B B A D, with 5 um dummies (size 0).
+# Each bridge well sits under its own pair of coupling capacitors, because the
+# well node must swing at the mean of its ends and every fF on it moves the gate.
 set mims {
     D1   0    vss   vss   a
     Ci1  15.8 g2    inp1  a
@@ -66,23 +68,23 @@ set mims {
     Ci4  15.8 g1    fb    a
     Ci2  15.8 g2    inp2  a
     D2   0    vss   vss   a
-    Cab  10   g12   d2    a
-    Cc   12   outr  cz    a
-    Cas  10   g12s  ds2   a
-    Ccs  10   sense czs   a
-    Cco  10   out   czs   a
-    Cm1a 7    w1    inp1  b
-    Cm1b 7    g2    w1    b
-    Cm2a 7    w2    inp2  b
-    Cm2b 7    g2    w2    b
-    Cm3a 7    w3    inn   b
-    Cm3b 7    g1    w3    b
-    Cm4a 7    w4    fb    b
-    Cm4b 7    g1    w4    b
-    Cm5a 5    w5    vb12  b
-    Cm5b 5    g12   w5    b
-    Cm6a 5    w6    vb12  b
-    Cm6b 5    g12s  w6    b
+    Cm1a 7    w1    inp1  a
+    Cm1b 7    g2    w1    a
+    Cm2a 7    w2    inp2  a
+    Cm2b 7    g2    w2    a
+    Cm3a 7    w3    inn   a
+    Cm3b 7    g1    w3    a
+    Cm4a 7    w4    fb    a
+    Cm4b 7    g1    w4    a
+    Cm5a 5    w5    vb12  a
+    Cm5b 5    g12   w5    a
+    Cm6a 5    w6    vb12  a
+    Cm6b 5    g12s  w6    a
+    Cab  10   g12   d2    b
+    Cc   12   outr  cz    b
+    Cas  10   g12s  ds2   b
+    Ccs  10   sense czs   b
+    Cco  10   out   czs   b
 }
 
 # channel tracks, bottom to top. The gates g1 and g2 lie between quiet bias
@@ -270,40 +272,10 @@ rect mcon 0.165 [expr {$p_rail + 0.165}] 0.335 [expr {$p_rail + 0.335}]
 rect m1 0.1 [expr {$p_rail + 0.1}] 0.4 [expr {$p_rail + 0.4}]
 add_vertical m1 0.25 [expr {$p_rail + 0.1}] vdd
 
-# bridge wells, each ringed by its own n-tap on its well node
-set x [expr {$main_x2 + 1.5}]
-foreach well {b1 b2 b3 b4 b5 b6} {
-    set node "w[string index $well 1]"
-    set x1 [expr {$x + 0.2}]
-    while {![fits m1 [expr {$x1 + 0.25}] [expr {$p_base + 0.25}] $node]} { set x1 [expr {$x1 + 0.1}] }
-    set x [expr {$x1 + 0.9}]
-    set wmax 0
-    foreach {name kind w l d g s b row} $transistors {
-        if {$row ne $well} continue
-        if {$b ne $node} { error "$name: body must be $node" }
-        set x [expr {[place_mos $x $name $kind $w $l $d $g $s down] + 0.6}]
-        set wmax [expr {max($wmax, $w)}]
-    }
-    set x2 [expr {$x + 0.3}]
-    set top [expr {$p_y0 + $wmax + 0.4}]
-    tap n $x1 $p_base $x2 [expr {$p_base + 0.5}]
-    tap n $x1 $top $x2 [expr {$top + 0.5}]
-    tap n $x1 $p_base [expr {$x1 + 0.5}] [expr {$top + 0.5}]
-    tap n [expr {$x2 - 0.5}] $p_base $x2 [expr {$top + 0.5}]
-    rect nwell [expr {$x1 - 0.2}] [expr {$p_base - 0.2}] [expr {$x2 + 0.2}] [expr {$top + 0.7}]
-    set xt [expr {$x1 + 0.25}]
-    set yt [expr {$p_base + 0.25}]
-    rect mcon [expr {$xt - 0.085}] [expr {$yt - 0.085}] [expr {$xt + 0.085}] [expr {$yt + 0.085}]
-    rect m1 [expr {$xt - 0.15}] [expr {$yt - 0.15}] [expr {$xt + 0.15}] [expr {$yt + 0.15}]
-    add_vertical m1 $xt [expr {$yt - 0.15}] $node
-    set x [expr {$x2 + 1.7}]
-}
-set p_x2 $x
-
 # MIM rows: plates face the channel with the metal4 bar, the bottom plate
 # leaves on metal3 at the left and the top plate on metal4 at the right
 proc place_mim {x name size top bottom row} {
-    global a_y0 b_y1
+    global a_y0 b_y1 mim_x
     set dummy [expr {$size == 0}]
     set w [expr {$dummy ? 5.0 : $size}]
     set h [expr {$dummy ? 15.8 : $size}]
@@ -334,10 +306,11 @@ proc place_mim {x name size top bottom row} {
     }
     add_vertical m3 $xb $edge $bottom
     puts "placed $name at x = $x"
+    set mim_x($name) $x
     return [expr {$x + $w}]
 }
-# row a goes first, so that the input capacitors keep their even gaps
-foreach row {a b} {
+proc place_mim_row {row} {
+    global mims
     set x 1.0
     foreach {name size top bottom mrow} $mims {
         if {$mrow ne $row} continue
@@ -345,6 +318,41 @@ foreach row {a b} {
         set x [expr {[place_mim $x $name $size $top $bottom $row] + $gap}]
     }
 }
+
+# row a goes first, so that the input capacitors keep their even gaps, and the
+# bridge wells then follow their capacitors
+place_mim_row a
+place_mim_row b
+
+# bridge wells, each ringed by its own n-tap on its well node
+set x [expr {$main_x2 + 1.5}]
+foreach well {b1 b2 b3 b4 b5 b6} {
+    set node "w[string index $well 1]"
+    set x1 [expr {max($x + 0.2, $mim_x(Cm[string index $well 1]a))}]
+    while {![fits m1 [expr {$x1 + 0.25}] [expr {$p_base + 0.25}] $node]} { set x1 [expr {$x1 + 0.1}] }
+    set x [expr {$x1 + 0.9}]
+    set wmax 0
+    foreach {name kind w l d g s b row} $transistors {
+        if {$row ne $well} continue
+        if {$b ne $node} { error "$name: body must be $node" }
+        set x [expr {[place_mos $x $name $kind $w $l $d $g $s down] + 0.6}]
+        set wmax [expr {max($wmax, $w)}]
+    }
+    set x2 [expr {$x + 0.3}]
+    set top [expr {$p_y0 + $wmax + 0.4}]
+    tap n $x1 $p_base $x2 [expr {$p_base + 0.5}]
+    tap n $x1 $top $x2 [expr {$top + 0.5}]
+    tap n $x1 $p_base [expr {$x1 + 0.5}] [expr {$top + 0.5}]
+    tap n [expr {$x2 - 0.5}] $p_base $x2 [expr {$top + 0.5}]
+    rect nwell [expr {$x1 - 0.2}] [expr {$p_base - 0.2}] [expr {$x2 + 0.2}] [expr {$top + 0.7}]
+    set xt [expr {$x1 + 0.25}]
+    set yt [expr {$p_base + 0.25}]
+    rect mcon [expr {$xt - 0.085}] [expr {$yt - 0.085}] [expr {$xt + 0.085}] [expr {$yt + 0.085}]
+    rect m1 [expr {$xt - 0.15}] [expr {$yt - 0.15}] [expr {$xt + 0.15}] [expr {$yt + 0.15}]
+    add_vertical m1 $xt [expr {$yt - 0.15}] $node
+    set x [expr {$x2 + 1.7}]
+}
+set p_x2 $x
 
 # channel tracks, and the ports on them
 foreach net $nets {
