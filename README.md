@@ -32,8 +32,8 @@ opens or closes.
 
 ## Results
 
-Figures from `signoff run signoff/nenquad.toml` on the schematics (no layout is drawn yet, so
-none of them is extracted),
+Figures from `signoff run signoff/nenquad.toml` on the schematics, from a run made before
+miota and cint were drawn (the benches now simulate those two as extracted),
 at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, passives high, 1.7 V, -20 C)
 and ff_hot (ff, passives low, 1.9 V, 85 C). The frequency row also runs at -20 and 85 C and at
 1.7 and 1.9 V at every corner. Rows that are not met are listed, with their best figure and
