@@ -8,8 +8,8 @@ start_cell miota
 # ring within the NMOS row, and b1 to b6 are the floating bridge wells.
 set transistors {
     Minvn  nfet    0.42 0.15 porb  por     vss   vss  n
-    Mnb    nfet    0.5  8    vb12  vb12    vss   vss  n
-    Ms5    nfet    1    8    xs    vb12    vss   vss  n
+    Mnb    nfet    2    2    vb12  vb12    vss   vss  n
+    Ms5    nfet    4    2    xs    vb12    vss   vss  n
     Ms1    nfet    4    1    ds1   sensefb xs    vss  n
     Ms2    nfet    4    1    ds2   vcm     xs    vss  n
     M1a    nfet    4    1    d1    g1      x     vss  pair
@@ -17,18 +17,18 @@ set transistors {
     M2b    nfet    4    1    d2    g2      x     vss  pair
     M1b    nfet    4    1    d1    g1      x     vss  pair
     M5     nfet    0.5  4    x     d1      vss   vss  n
-    M12    nfet    1    8    outr  g12     vss   vss  n
-    M12s   nfet    0.5  8    sense g12s    vss   vss  n
-    M13s   nfet    0.5  8    out   g12s    vss   vss  n
+    M12    nfet    8    2    outr  g12     vss   vss  n
+    M12s   nfet    2    2    sense g12s    vss   vss  n
+    M13s   nfet    2    2    out   g12s    vss   vss  n
     Minvp  pfetlvt 0.42 0.35 porb  por     vdd   vdd  p
     Mb     pfetlvt 2    4    ib    ib      vdd   vdd  p
     M10    pfetlvt 2    4    d1    ib      vdd   vdd  p
     M11    pfetlvt 2    4    d2    ib      vdd   vdd  p
     Mb2    pfetlvt 1    4    vb12  ib      vdd   vdd  p
-    Ms3    pfetlvt 1    8    ds1   ds1     vdd   vdd  p
-    Ms4    pfetlvt 1    8    ds2   ds1     vdd   vdd  p
-    M6s    pfetlvt 1    8    sense ds2     vdd   vdd  p
-    M7s    pfetlvt 1    8    out   ds2     vdd   vdd  p
+    Ms3    pfetlvt 8    2    ds1   ds1     vdd   vdd  p
+    Ms4    pfetlvt 8    2    ds2   ds1     vdd   vdd  p
+    M6s    pfetlvt 8    2    sense ds2     vdd   vdd  p
+    M7s    pfetlvt 8    2    out   ds2     vdd   vdd  p
     M6     pfetlvt 4    0.5  outr  d2      vdd   vdd  p
     Mpr1a  pfetlvt 0.42 1    inp1  w1      w1    w1   b1
     Mpr1b  pfetlvt 0.42 1    g2    w1      w1    w1   b1
@@ -53,12 +53,14 @@ set transistors {
 # res_high_po in the NMOS row, 0.35 um wide, split into an even number of
 # segments so that both ends face the channel: name length segments ends
 set resistors {
-    Rz   60  8  d2  cz
+    Rz   100 12 d2  cz
     Rzs  100 12 ds2 czs
 }
 
 # MIMs: name size top bottom row. Row a is above the PMOS row, row b below the
 # NMOS row. The input capacitors form D A B B A D, with 5 um dummies (size 0).
+# Each bridge well sits under its own pair of coupling capacitors, because the
+# well node must swing at the mean of its ends and every fF on it moves the gate.
 set mims {
     D1   0    vss   vss   a
     Ci1  15.8 g2    inp1  a
@@ -66,22 +68,23 @@ set mims {
     Ci4  15.8 g1    fb    a
     Ci2  15.8 g2    inp2  a
     D2   0    vss   vss   a
-    Cab  10   g12   d2    a
-    Cc   10   outr  cz    a
-    Cas  10   g12s  ds2   a
-    Ccs  10   sense czs   a
-    Cm1a 7    w1    inp1  b
-    Cm1b 7    g2    w1    b
-    Cm2a 7    w2    inp2  b
-    Cm2b 7    g2    w2    b
-    Cm3a 7    w3    inn   b
-    Cm3b 7    g1    w3    b
-    Cm4a 7    w4    fb    b
-    Cm4b 7    g1    w4    b
-    Cm5a 5    w5    vb12  b
-    Cm5b 5    g12   w5    b
-    Cm6a 5    w6    vb12  b
-    Cm6b 5    g12s  w6    b
+    Cm1a 7    w1    inp1  a
+    Cm1b 7    g2    w1    a
+    Cm2a 7    w2    inp2  a
+    Cm2b 7    g2    w2    a
+    Cm3a 7    w3    inn   a
+    Cm3b 7    g1    w3    a
+    Cm4a 7    w4    fb    a
+    Cm4b 7    g1    w4    a
+    Cm5a 5    w5    vb12  a
+    Cm5b 5    g12   w5    a
+    Cm6a 5    w6    vb12  a
+    Cm6b 5    g12s  w6    a
+    Cab  10   g12   d2    b
+    Cc   12   outr  cz    b
+    Cas  10   g12s  ds2   b
+    Ccs  10   sense czs   b
+    Cco  10   out   czs   b
 }
 
 # channel tracks, bottom to top. The gates g1 and g2 lie between quiet bias
@@ -91,11 +94,20 @@ set nets {
     inp1 inp2 inn fb vb12 g1 ib g2 vcm w1 w2 w3 w4 w5 w6 vdd
 }
 
+# widest device of each row, and the tallest resistor
+foreach {name kind w l d g s b row} $transistors {
+    if {![info exists widest($row)] || $w > $widest($row)} { set widest($row) $w }
+}
+set res_height 0
+foreach {name length segments plus minus} $resistors {
+    set res_height [expr {max($res_height, $length / double($segments) + 4.16)}]
+}
+
 # rows and channel
 set n_rail 0.0
 set n_y0 1.3
-set res_top [expr {$n_y0 + 100.0 / 12 + 4.16}]
-set n_top [expr {max($n_y0 + 4 + 1.6, $res_top) + 1.0}]
+set res_top [expr {$n_y0 + $res_height}]
+set n_top [expr {max($n_y0 + max($widest(n), $widest(pair)) + 1.6, $res_top) + 1.0}]
 set track_pitch 0.8
 set k 0
 foreach net $nets {
@@ -104,7 +116,7 @@ foreach net $nets {
 }
 set p_base [expr {$n_top + 0.6 + $k * $track_pitch + 1.0}]
 set p_y0 [expr {$p_base + 1.6}]
-set p_rail [expr {$p_y0 + 4 + 0.5}]
+set p_rail [expr {$p_y0 + $widest(p) + 0.5}]
 set a_y0 [expr {$p_rail + 4.0}]
 set b_y1 -3.0
 
@@ -202,7 +214,7 @@ foreach {name kind w l d g s b row} $transistors {
 }
 
 # guard ring of the input pair, its bottom side on the rail
-set ring_top [expr {$n_y0 + 4 + 1.0}]
+set ring_top [expr {$n_y0 + $widest(pair) + 1.0}]
 tap p $pair_x1 $n_rail [expr {$pair_x1 + 0.5}] [expr {$ring_top + 0.5}]
 tap p [expr {$pair_x2 - 0.5}] $n_rail $pair_x2 [expr {$ring_top + 0.5}]
 tap p $pair_x1 $ring_top $pair_x2 [expr {$ring_top + 0.5}]
@@ -260,40 +272,10 @@ rect mcon 0.165 [expr {$p_rail + 0.165}] 0.335 [expr {$p_rail + 0.335}]
 rect m1 0.1 [expr {$p_rail + 0.1}] 0.4 [expr {$p_rail + 0.4}]
 add_vertical m1 0.25 [expr {$p_rail + 0.1}] vdd
 
-# bridge wells, each ringed by its own n-tap on its well node
-set x [expr {$main_x2 + 1.5}]
-foreach well {b1 b2 b3 b4 b5 b6} {
-    set node "w[string index $well 1]"
-    set x1 [expr {$x + 0.2}]
-    while {![fits m1 [expr {$x1 + 0.25}] [expr {$p_base + 0.25}] $node]} { set x1 [expr {$x1 + 0.1}] }
-    set x [expr {$x1 + 0.9}]
-    set wmax 0
-    foreach {name kind w l d g s b row} $transistors {
-        if {$row ne $well} continue
-        if {$b ne $node} { error "$name: body must be $node" }
-        set x [expr {[place_mos $x $name $kind $w $l $d $g $s down] + 0.6}]
-        set wmax [expr {max($wmax, $w)}]
-    }
-    set x2 [expr {$x + 0.3}]
-    set top [expr {$p_y0 + $wmax + 0.4}]
-    tap n $x1 $p_base $x2 [expr {$p_base + 0.5}]
-    tap n $x1 $top $x2 [expr {$top + 0.5}]
-    tap n $x1 $p_base [expr {$x1 + 0.5}] [expr {$top + 0.5}]
-    tap n [expr {$x2 - 0.5}] $p_base $x2 [expr {$top + 0.5}]
-    rect nwell [expr {$x1 - 0.2}] [expr {$p_base - 0.2}] [expr {$x2 + 0.2}] [expr {$top + 0.7}]
-    set xt [expr {$x1 + 0.25}]
-    set yt [expr {$p_base + 0.25}]
-    rect mcon [expr {$xt - 0.085}] [expr {$yt - 0.085}] [expr {$xt + 0.085}] [expr {$yt + 0.085}]
-    rect m1 [expr {$xt - 0.15}] [expr {$yt - 0.15}] [expr {$xt + 0.15}] [expr {$yt + 0.15}]
-    add_vertical m1 $xt [expr {$yt - 0.15}] $node
-    set x [expr {$x2 + 1.7}]
-}
-set p_x2 $x
-
 # MIM rows: plates face the channel with the metal4 bar, the bottom plate
 # leaves on metal3 at the left and the top plate on metal4 at the right
 proc place_mim {x name size top bottom row} {
-    global a_y0 b_y1
+    global a_y0 b_y1 mim_x
     set dummy [expr {$size == 0}]
     set w [expr {$dummy ? 5.0 : $size}]
     set h [expr {$dummy ? 15.8 : $size}]
@@ -324,10 +306,11 @@ proc place_mim {x name size top bottom row} {
     }
     add_vertical m3 $xb $edge $bottom
     puts "placed $name at x = $x"
+    set mim_x($name) $x
     return [expr {$x + $w}]
 }
-# row a goes first, so that the input capacitors keep their even gaps
-foreach row {a b} {
+proc place_mim_row {row} {
+    global mims
     set x 1.0
     foreach {name size top bottom mrow} $mims {
         if {$mrow ne $row} continue
@@ -335,6 +318,41 @@ foreach row {a b} {
         set x [expr {[place_mim $x $name $size $top $bottom $row] + $gap}]
     }
 }
+
+# row a goes first, so that the input capacitors keep their even gaps, and the
+# bridge wells then follow their capacitors
+place_mim_row a
+place_mim_row b
+
+# bridge wells, each ringed by its own n-tap on its well node
+set x [expr {$main_x2 + 1.5}]
+foreach well {b1 b2 b3 b4 b5 b6} {
+    set node "w[string index $well 1]"
+    set x1 [expr {max($x + 0.2, $mim_x(Cm[string index $well 1]a))}]
+    while {![fits m1 [expr {$x1 + 0.25}] [expr {$p_base + 0.25}] $node]} { set x1 [expr {$x1 + 0.1}] }
+    set x [expr {$x1 + 0.9}]
+    set wmax 0
+    foreach {name kind w l d g s b row} $transistors {
+        if {$row ne $well} continue
+        if {$b ne $node} { error "$name: body must be $node" }
+        set x [expr {[place_mos $x $name $kind $w $l $d $g $s down] + 0.6}]
+        set wmax [expr {max($wmax, $w)}]
+    }
+    set x2 [expr {$x + 0.3}]
+    set top [expr {$p_y0 + $wmax + 0.4}]
+    tap n $x1 $p_base $x2 [expr {$p_base + 0.5}]
+    tap n $x1 $top $x2 [expr {$top + 0.5}]
+    tap n $x1 $p_base [expr {$x1 + 0.5}] [expr {$top + 0.5}]
+    tap n [expr {$x2 - 0.5}] $p_base $x2 [expr {$top + 0.5}]
+    rect nwell [expr {$x1 - 0.2}] [expr {$p_base - 0.2}] [expr {$x2 + 0.2}] [expr {$top + 0.7}]
+    set xt [expr {$x1 + 0.25}]
+    set yt [expr {$p_base + 0.25}]
+    rect mcon [expr {$xt - 0.085}] [expr {$yt - 0.085}] [expr {$xt + 0.085}] [expr {$yt + 0.085}]
+    rect m1 [expr {$xt - 0.15}] [expr {$yt - 0.15}] [expr {$xt + 0.15}] [expr {$yt + 0.15}]
+    add_vertical m1 $xt [expr {$yt - 0.15}] $node
+    set x [expr {$x2 + 1.7}]
+}
+set p_x2 $x
 
 # channel tracks, and the ports on them
 foreach net $nets {

@@ -32,8 +32,8 @@ opens or closes.
 
 ## Results
 
-Figures from `signoff run signoff/nenquad.toml` on the schematics (no layout is drawn yet, so
-none of them is extracted),
+Figures from `signoff run signoff/nenquad.toml` on the schematics, from a run made before
+miota and cint were drawn (the benches now simulate those two as extracted),
 at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, passives high, 1.7 V, -20 C)
 and ff_hot (ff, passives low, 1.9 V, 85 C). The frequency row also runs at -20 and 85 C and at
 1.7 and 1.9 V at every corner. Rows that are not met are listed, with their best figure and
@@ -68,15 +68,16 @@ The osc bench at tt from `make osc` (schematic):
 
 ## Running it
 
-The project needs these tools on the PATH: ngspice 45, xschem, Icarus Verilog (iverilog
+The project needs these tools on the PATH: ngspice 45, xschem, Magic, Icarus Verilog (iverilog
 and vvp) and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on the pending
 list. Python packages come from `requirements.txt`, and both commands install them.
 
 | Command | What it does |
 |---|---|
-| `make osc` | netlists the schematics, builds the test-mode logic for co-simulation, runs the osc bench once at tt (1.8 V, 27 C), prints its figures and writes `build/osc_tt.png` |
+| `make osc` | netlists the schematics, draws and extracts miota and cint, builds the test-mode logic for co-simulation, runs the osc bench once at tt (1.8 V, 27 C), prints its figures and writes `build/osc_tt.png` |
 | `make test` | the tests of the measurement code and the Icarus self-check of the test-mode logic |
+| `make extract` | draws miota and cint (`make layout`) and writes their extracted netlists to `build/extracted/`, which every bench simulates in place of their schematics |
 
 `make signoff` runs the whole sign-off, as `.ci/run` does after `make test`.
 
