@@ -21,7 +21,7 @@ def res(x,y,name,W,Lg,p,m,note=None):
     lab(x,y-30,p); lab(x,y+30,m); lab(x-20,y,"vss",0)
     if note: txt(x+20,y+40,note)
 
-P=dict(prw=0.42, prl=1, ccw=10, inpair="nlvt", pairw=16, pairl=2, tailw=0.5, taill=8, attw=19, copyW=8, copyL=2, sinkW=2)
+P=dict(prw=0.42, prl=1, ccw=13, inpair="nlvt", pairw=16, pairl=2, tailw=0.5, taill=8, attw=19, copyW=8, copyL=2, sinkW=2)
 for a in sys.argv[1:]:
     k,v=a.split("="); P[k]=type(P[k])(v) if not isinstance(P[k],str) else v
 

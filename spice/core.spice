@@ -4,15 +4,15 @@
 * and OTA4 outR = -v3 = v1.
 
 * The kit models no n-well to substrate diode, so its deep n-well diode stands in, with the
-* area and perimeter of one pseudo-resistor well (8 um2, 12 um). At 85 C its leakage is what
+* area and perimeter of one drawn pseudo-resistor well (33.5 um2, 26.8 um). At 85 C its leakage is what
 * moves the floating gates' DC.
 .subckt well_junctions vss w1 w2 w3 w4 w5 w6
-xd1 vss w1 sky130_fd_pr__model__parasitic__diode_ps2dn area=8 perim=12
-xd2 vss w2 sky130_fd_pr__model__parasitic__diode_ps2dn area=8 perim=12
-xd3 vss w3 sky130_fd_pr__model__parasitic__diode_ps2dn area=8 perim=12
-xd4 vss w4 sky130_fd_pr__model__parasitic__diode_ps2dn area=8 perim=12
-xd5 vss w5 sky130_fd_pr__model__parasitic__diode_ps2dn area=8 perim=12
-xd6 vss w6 sky130_fd_pr__model__parasitic__diode_ps2dn area=8 perim=12
+xd1 vss w1 sky130_fd_pr__model__parasitic__diode_ps2dn area=33.5 perim=26.8
+xd2 vss w2 sky130_fd_pr__model__parasitic__diode_ps2dn area=33.5 perim=26.8
+xd3 vss w3 sky130_fd_pr__model__parasitic__diode_ps2dn area=33.5 perim=26.8
+xd4 vss w4 sky130_fd_pr__model__parasitic__diode_ps2dn area=33.5 perim=26.8
+xd5 vss w5 sky130_fd_pr__model__parasitic__diode_ps2dn area=33.5 perim=26.8
+xd6 vss w6 sky130_fd_pr__model__parasitic__diode_ps2dn area=33.5 perim=26.8
 .ends well_junctions
 
 .subckt core vdd vss vcm por ib1 ib2 ib3 ib4 ctrl
