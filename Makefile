@@ -6,7 +6,8 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlists layout pictures test osc trim-reach signoff clean
+.PHONY: all setup netlists layout pictures test osc trim-reach crossings d1-switch-clock d4-settled-start \
+  d10-neighbours signoff clean
 
 all: netlists
 
@@ -61,6 +62,14 @@ osc: setup netlists cosim
 # trimmed frequency over every pairing of transistor and passive corners, outside CI
 trim-reach: setup netlists
 	python3 scripts/trim_reach.py --out $(BUILD)/trim_reach.md
+
+# block benches at the crossings of the specification's ranges, outside CI; rewrites doc/crossings.md
+crossings: setup netlists cosim
+	python3 scripts/crossings.py --out doc/crossings.md
+
+# review runs on the whole circuit and the core, outside CI, into build/review/
+d1-switch-clock d4-settled-start d10-neighbours: setup netlists cosim
+	python3 scripts/review_runs.py $@ --out $(BUILD)/review/$@.md
 
 # the whole sign-off, as CI runs it
 signoff: netlists cosim

@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+"""Block benches at the crossings of the specification's ranges, and doc/crossings.md from them."""
+
+import argparse
+import re
+import shlex
+import subprocess
+import sys
+import threading
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/crossings/nenquad_crossings.toml"
+BASE = "signoff/nenquad.toml"
+WHOLE_CIRCUIT = {"osc", "osc_latched", "osc_ea_low", "osc_ea_high", "testmode"}
+WORKERS = 2
+
+# crossing: corner of the crossings configuration, its point, and the extra osc points
+CROSSINGS = [
+    ("ss_cold_typical", "ss devices at -20 C and 1.7 V, passives typical", (-20, 1.7), []),
+    ("ff_hot_low_supply", "ff devices at 85 C and 1.7 V, passives typical", (85, 1.7), []),
+    ("ss_passives_low", "ss devices with resistors and capacitors low, 27 C and 1.8 V", (27, 1.8),
+     [(27, 1.8), (-20, 1.8), (85, 1.8)]),
+    ("ff_passives_high", "ff devices with resistors and capacitors high, 27 C and 1.8 V", (27, 1.8),
+     [(27, 1.8), (-20, 1.8), (85, 1.8)]),
+]
+
+ROW = re.compile(r"^row (?P<name>[A-Za-z0-9_]+), (?P<status>[^:]+): (?P<value>\S+) (?P<rest>.*)$")
+
+
+class CrossingError(Exception):
+    pass
+
+
+def spec_figures():
+    """Row name to figure, over the base configuration and what it includes."""
+    rows, queue, seen = {}, [BASE], set()
+    while queue:
+        name = queue.pop()
+        if name in seen:
+            continue
+        seen.add(name)
+        path = ROOT / name
+        if not path.is_file():
+            raise CrossingError(f"{name} is missing")
+        data = tomllib.loads(path.read_text())
+        include = data.get("include", [])
+        queue += [include] if isinstance(include, str) else list(include)
+        for spec in data.get("spec", []):
+            rows[spec["name"]] = spec["figure"]
+    return rows
+
+
+def block_benches():
+    data = tomllib.loads((ROOT / BASE).read_text())
+    names = [bench["name"] for bench in data.get("bench", [])]
+    if not names:
+        raise CrossingError(f"{BASE} lists no benches")
+    return [name for name in names if name not in WHOLE_CIRCUIT]
+
+
+def command(bench, corner, point):
+    temp, vdd = point
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+            "--at", f"temp={temp:g}", "--at", f"vdd={vdd:g}"]
+
+
+def parse(bench, corner, text, rows):
+    """Figures and judged rows from one signoff sim's output; anything unread is an error."""
+    figures, judged, unread = {}, [], []
+    prefix = f"{bench} {corner} "
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("Not a sign-off.") or line.startswith("note:"):
+            continue
+        if line.startswith(prefix) and ": " in line:
+            for item in line.split(": ", 1)[1].split(", "):
+                name, equals, value = item.partition("=")
+                try:
+                    figures[name.strip()] = float(value)
+                except ValueError:
+                    unread.append(line)
+                    break
+                if not equals:
+                    unread.append(line)
+                    break
+            continue
+        match = ROW.match(line)
+        if match is None:
+            unread.append(line)
+            continue
+        status = match["status"]
+        if status.startswith("met"):
+            result = "pass"
+        elif re.search(r"miss|not met|fail", status):
+            result = "miss"
+        else:
+            unread.append(line)
+            continue
+        if match["name"] not in rows:
+            unread.append(line)
+            continue
+        judged.append({"row": match["name"], "figure": rows[match["name"]], "status": status,
+                       "result": result, "text": f"{match['value']} {match['rest']}"})
+    return figures, judged, unread
+
+
+def run(job, rows, logs, lock):
+    bench, corner, point = job
+    argv = command(bench, corner, point)
+    log = log_path(logs, job)
+    result = subprocess.run(argv, cwd=ROOT, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    log.write_text(f"$ {shlex.join(argv)}\nexit {result.returncode}\n{text}")
+    return outcome(job, log, rows, lock)
+
+
+def outcome(job, log, rows, lock):
+    bench, corner, point = job
+    argv, status, text = log.read_text().split("\n", 2)
+    if not argv.startswith("$ ") or not status.startswith("exit "):
+        raise CrossingError(f"{log}: not a log of this script")
+    figures, judged, unread = parse(bench, corner, text, rows)
+    error = None
+    if status != "exit 0":
+        error = f"signoff sim {status}"
+    elif not figures:
+        error = "no figures printed"
+    elif unread:
+        error = f"{len(unread)} unread line(s), first: {unread[0][:120]}"
+    with lock:
+        print(f"{corner} {bench} {point[0]:g} C {point[1]:g} V: {error or 'done'}", flush=True)
+    return {"bench": bench, "corner": corner, "point": point, "command": argv[2:],
+            "figures": figures, "rows": judged, "error": error, "log": log}
+
+
+def jobs():
+    benches = block_benches()
+    per_bench = {"osc": [("osc", corner, point) for corner, _, _, extra in CROSSINGS for point in extra]}
+    for bench in benches:
+        per_bench[bench] = [(bench, corner, point) for corner, _, point, _ in CROSSINGS]
+    return per_bench
+
+
+def log_path(logs, job):
+    bench, corner, (temp, vdd) = job
+    return logs / f"{corner}_{bench}_temp{temp:g}_vdd{vdd:g}.log"
+
+
+def run_all(logs, reread):
+    rows = spec_figures()
+    lock = threading.Lock()
+
+    # one bench's runs share its sim folder, so they go in turn on one worker
+    def bench_runs(runs):
+        if reread:
+            return [outcome(job, log_path(logs, job), rows, lock) for job in runs]
+        return [run(job, rows, logs, lock) for job in runs]
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        batches = list(pool.map(bench_runs, jobs().values()))
+    return [result for batch in batches for result in batch]
+
+
+def cell(text):
+    return str(text).replace("|", "\\|")
+
+
+def table(results):
+    lines = ["| Bench | Figure | Value | Row | Judged by signoff | Result |",
+             "|---|---|---|---|---|---|"]
+    for result in results:
+        if result["error"]:
+            lines.append(f"| {result['bench']} | | | | run failed: {cell(result['error'])} | miss |")
+        for figure, value in result["figures"].items():
+            judged = [row for row in result["rows"] if row["figure"].split(".", 1)[1] == figure
+                      and row["figure"].split(".", 1)[0] == result["bench"]]
+            if not judged:
+                lines.append(f"| {result['bench']} | {figure} | {value:.5g} | | no row | |")
+            for row in judged:
+                lines.append(f"| {result['bench']} | {figure} | {value:.5g} | {row['row']} | "
+                             f"{cell(row['status'])}: {cell(row['text'])} | {row['result']} |")
+    return lines
+
+
+def report(results, path):
+    text = ["# Crossings", "",
+            "Generated by `make crossings` (scripts/crossings.py) from the signoff sim runs listed "
+            "under each table. Do not edit by hand.", "",
+            "Each block bench of the nenquad configuration ran once at each crossing of the "
+            "specification's ranges that the locked corners leave out, on the schematic with mismatch "
+            "off. The whole-circuit osc bench ran only at the two passive crossings, at 27 C and also "
+            "at -20 and 85 C with 1.8 V. Pass or miss is signoff's verdict on each row of "
+            "signoff/nenquad.toml that it judged at that point. A figure with no row there is printed "
+            "for reference.", ""]
+    misses = 0
+    for corner, about, _, _ in CROSSINGS:
+        mine = [result for result in results if result["corner"] == corner]
+        text += [f"## {corner}", "", f"{about[0].upper()}{about[1:]}.", ""]
+        text += table(mine)
+        text += ["", "Commands:", "", "```"] + [result["command"] for result in mine] + ["```", ""]
+        misses += sum(1 for result in mine if result["error"])
+        misses += sum(1 for result in mine for row in result["rows"] if row["result"] == "miss")
+    text += ["## Summary", "", f"{len(results)} runs, {misses} misses (rows missed and runs that "
+             "failed).", ""]
+    path.write_text("\n".join(text))
+    return misses
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=ROOT / "doc/crossings.md")
+    parser.add_argument("--logs", type=Path, default=ROOT / "build/crossings")
+    parser.add_argument("--reread", action="store_true",
+                        help="write the table again from the logs of the last run, running nothing")
+    options = parser.parse_args()
+    options.logs.mkdir(parents=True, exist_ok=True)
+    results = run_all(options.logs, options.reread)
+    misses = report(results, options.out)
+    failed = [result for result in results if result["error"]]
+    print(f"{options.out}: {len(results)} runs, {misses} misses, {len(failed)} failed runs")
+
+    # misses are findings and go in the table; a run that could not be read is not
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (CrossingError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"crossings failed: {error}", file=sys.stderr)
+        sys.exit(1)
