@@ -244,11 +244,44 @@ def forcing(start):
     return "\n".join(lines)
 
 
-def whole_circuit(env, code, noise, start=None):
+def whole_circuit(env, code, noise, start=None, *, switches=True, switch_clock_hz=None,
+                  supply_ramp=True):
     bits = [(code >> bit) & 1 for bit in range(4)]
+    high = "pwl(0 0 20u {vdd})" if supply_ramp else "{vdd}"
     trim = "\n".join(
-        f"vtrim{bit} trim{bit}_drive 0 {'pwl(0 0 20u {vdd})' if level else '0'}\nrtrim{bit} trim{bit}_drive TRIM{bit} 1k"
+        f"vtrim{bit} trim{bit}_drive 0 {high if level else '0'}\nrtrim{bit} trim{bit}_drive TRIM{bit} 1k"
         for bit, level in enumerate(bits))
+    supply = f"""vvdd VDD 0 pwl(0 0 {RAMP_TIME:g} {{vdd}})
+vbench bench 0 {{vdd}}
+ibias VDD IBIAS pwl(0 0 {RAMP_TIME:g} 1u)"""
+    analysis = f"tran 1u {RUN_TIME:g} uic"
+    if not supply_ramp:
+        # settled start from the operating point, with the tuning runs' kick into C1,
+        # because noise alone grows too slowly from rest
+        supply = """* settled start: supply and IBIAS up at t = 0, no ramp
+vvdd VDD 0 {vdd}
+vbench bench 0 {vdd}
+ibias VDD IBIAS 1u
+ikick 0 xtop.v2 pwl(0 0 30u 0 30.1u 30n 31u 30n 31.1u 0)"""
+        analysis = f"tran 1u {RUN_TIME:g}"
+    pins = (ROOT / "benches/pin_loads.spice").read_text()
+    loads = f"""* CKOUT and the outputs: demodulator switches clocked from CKOUT
+{pins}
+xloads VOUT1 VOUT2 VOUT3 CKOUT bench 0 pin_loads"""
+    if not switches:
+        loads = """* outputs with their 2 pF alone, no demodulator switches
+cout1 VOUT1 0 2p
+cout2 VOUT2 0 2p
+cout3 VOUT3 0 2p
+cckout CKOUT 0 1p"""
+    elif switch_clock_hz is not None:
+        period = 1 / switch_clock_hz
+        loads = f"""* demodulator switches clocked from a bench clock at {switch_clock_hz / 1e3:g} kHz, CKOUT loaded alone
+vswclk swclk_drive 0 pulse(0 {{vdd}} 0 2n 2n {period / 2 - 2e-9:.6g} {period:.6g})
+rswclk swclk_drive swclk 1k
+{pins}
+xloads VOUT1 VOUT2 VOUT3 swclk bench 0 pin_loads
+cckout CKOUT 0 1p"""
     # white current noise with the density of .noise, held for NOISE_STEP: one OTA's worth
     # into C1 and two into C2; the hold's sinc droop at 50 kHz is made up, and the long
     # step keeps breakpoints few
@@ -257,9 +290,7 @@ def whole_circuit(env, code, noise, start=None):
 {header_text(env, env['temp'], env['vdd'])}
 .include {env['netlist']}
 {level_text()}
-vvdd VDD 0 pwl(0 0 {RAMP_TIME:g} {{vdd}})
-vbench bench 0 {{vdd}}
-ibias VDD IBIAS pwl(0 0 {RAMP_TIME:g} 1u)
+{supply}
 ribias IBIAS 0 10meg
 cibias IBIAS 0 1p
 {trim}
@@ -276,9 +307,7 @@ xtop VDD 0 IBIAS TRIM0 TRIM1 TRIM2 TRIM3 VOUT1 VOUT2 VOUT3 CKOUT TM_CLK TM_RSTN 
 inoise1 0 xtop.v2 dc 0 trrandom(2 {NOISE_STEP:g} 0 {sigma:.4g} 0)
 inoise2 0 xtop.v3 dc 0 trrandom(2 {NOISE_STEP:g} 0 {sigma * np.sqrt(2):.4g} 0)
 
-* CKOUT and the outputs: demodulator switches clocked from CKOUT
-{(ROOT / "benches/pin_loads.spice").read_text()}
-xloads VOUT1 VOUT2 VOUT3 CKOUT bench 0 pin_loads
+{loads}
 {forcing(start)}
 
 * time points every {GRID_STEP * 1e9:g} ns over the settled cycles, so the switch kick is resolved
@@ -293,7 +322,7 @@ set num_threads=1
 set xtrtol=7
 option gmin=1e-15 klu abstol=1e-11 vntol=1e-5
 save v(VOUT1) v(VOUT2) v(VOUT3) v(CKOUT) i(vvdd) v(xtop.ctrl) v(xtop.v1) v(xtop.v2) v(xtop.v3)
-tran 1u {RUN_TIME:g} uic
+{analysis}
 wrdata whole.txt v(VOUT1) v(VOUT2) v(VOUT3) v(CKOUT) i(vvdd) v(xtop.ctrl) v(xtop.v1) v(xtop.v2) v(xtop.v3)
 .endc
 .end
@@ -321,7 +350,7 @@ def stopped(env, data, cycles):
     }
 
 
-def figures(env, data):
+def figures(env, data, *, kick=True):
     t = data["time"]
     outputs = [data["vout1"], data["vout2"], data["vout3"]]
 
@@ -361,31 +390,32 @@ def figures(env, data):
     result["amp_max_mv"] = measure.largest(amplitudes) * 1e3
     result["startup_ms"] = measure.largest(settles) * 1e3
 
-    # demodulator switch kick: VOUT1 and VOUT3 close on CKOUT's rise, VOUT2 on its fall
-    threshold = env["vdd"] / 2
-    period = 1.0 / result["f_khz"] / 1e3
-    rises = measure.crossings(t, data["ckout"], threshold, "rise")
-    falls = measure.crossings(t, data["ckout"], threshold, "fall")
-    inside = lambda edges: edges[(edges > start + period) & (edges < stop - period)]
-    heights, kick_settles = [], []
-    for v, closing, opening in ((outputs[0], rises, falls), (outputs[1], falls, rises),
-                                (outputs[2], rises, falls)):
-        if inside(closing).size < 3:
-            raise BenchError("whole: too few CKOUT edges in the settled window")
-        try:
-            height, settle = measure.worst_kick(t, v, inside(closing), KICK_WINDOW, KICK_TOLERANCE,
-                                                others=opening, period=period)
-        except ValueError as error:
-            if "still outside" not in str(error):
-                raise
-            # not settled inside the window: the window stands in, which fails the row
-            print(f"kick: {error}", file=sys.stderr)
-            height, settle = measure.worst_kick(t, v, inside(closing), KICK_WINDOW, 1.0,
-                                                others=opening, period=period)[0], KICK_WINDOW
-        heights.append(abs(height))
-        kick_settles.append(settle)
-    result["kick_mv"] = measure.largest(heights) * 1e3
-    result["kick_settle_us"] = measure.largest(kick_settles) * 1e6
+    if kick:
+        # demodulator switch kick: VOUT1 and VOUT3 close on CKOUT's rise, VOUT2 on its fall
+        threshold = env["vdd"] / 2
+        period = 1.0 / result["f_khz"] / 1e3
+        rises = measure.crossings(t, data["ckout"], threshold, "rise")
+        falls = measure.crossings(t, data["ckout"], threshold, "fall")
+        inside = lambda edges: edges[(edges > start + period) & (edges < stop - period)]
+        heights, kick_settles = [], []
+        for v, closing, opening in ((outputs[0], rises, falls), (outputs[1], falls, rises),
+                                    (outputs[2], rises, falls)):
+            if inside(closing).size < 3:
+                raise BenchError("whole: too few CKOUT edges in the settled window")
+            try:
+                height, settle = measure.worst_kick(t, v, inside(closing), KICK_WINDOW, KICK_TOLERANCE,
+                                                    others=opening, period=period)
+            except ValueError as error:
+                if "still outside" not in str(error):
+                    raise
+                # not settled inside the window: the window stands in, which fails the row
+                print(f"kick: {error}", file=sys.stderr)
+                height, settle = measure.worst_kick(t, v, inside(closing), KICK_WINDOW, 1.0,
+                                                    others=opening, period=period)[0], KICK_WINDOW
+            heights.append(abs(height))
+            kick_settles.append(settle)
+        result["kick_mv"] = measure.largest(heights) * 1e3
+        result["kick_settle_us"] = measure.largest(kick_settles) * 1e6
 
     # supply power with IBIAS, which the bench draws from VDD
     result["power_uw"] = -env["vdd"] * measure.average(t, data["ivdd"], first, stop) * 1e6
