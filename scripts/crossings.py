@@ -35,7 +35,7 @@ class CrossingError(Exception):
 
 
 def spec_figures():
-    """Row name to figure, over the base configuration and what it includes."""
+    """Row name to (figure, stretch), over the base configuration and what it includes."""
     rows, queue, seen = {}, [BASE], set()
     while queue:
         name = queue.pop()
@@ -49,7 +49,7 @@ def spec_figures():
         include = data.get("include", [])
         queue += [include] if isinstance(include, str) else list(include)
         for spec in data.get("spec", []):
-            rows[spec["name"]] = spec["figure"]
+            rows[spec["name"]] = (spec["figure"], spec.get("stretch", False))
     return rows
 
 
@@ -67,24 +67,41 @@ def command(bench, corner, point):
             "--at", f"temp={temp:g}", "--at", f"vdd={vdd:g}"]
 
 
+def number(text):
+    """A figure, or the range signoff prints for a figure printed more than once (low..high)."""
+    low, dots, high = text.partition("..")
+    if dots:
+        return (float(low), float(high))
+    return float(text)
+
+
+def shown(value):
+    if value is None:
+        return ""
+    if isinstance(value, tuple):
+        return f"{value[0]:.5g} to {value[1]:.5g}"
+    return f"{value:.5g}"
+
+
 def parse(bench, corner, text, rows):
     """Figures and judged rows from one signoff sim's output; anything unread is an error."""
-    figures, judged, unread = {}, [], []
+    figures, judged, unread, messages = {}, [], [], []
     prefix = f"{bench} {corner} "
     for line in text.splitlines():
         if not line.strip() or line.startswith("Not a sign-off.") or line.startswith("note:"):
             continue
         if line.startswith(prefix) and ": " in line:
-            for item in line.split(": ", 1)[1].split(", "):
-                name, equals, value = item.partition("=")
-                try:
-                    figures[name.strip()] = float(value)
-                except ValueError:
-                    unread.append(line)
-                    break
-                if not equals:
-                    unread.append(line)
-                    break
+            body = line.split(": ", 1)[1]
+            pairs = [item.partition("=") for item in body.split(", ")]
+            try:
+                values = {name.strip(): number(value) for name, equals, value in pairs if equals}
+            except ValueError:
+                values = {}
+            if values and len(values) == len(pairs):
+                figures.update(values)
+            else:
+                # signoff's account of a run that gave no figures
+                messages.append(body)
             continue
         match = ROW.match(line)
         if match is None:
@@ -93,7 +110,7 @@ def parse(bench, corner, text, rows):
         status = match["status"]
         if status.startswith("met"):
             result = "pass"
-        elif re.search(r"miss|not met|fail", status):
+        elif re.search(r"miss|not met|not measured|fail", status):
             result = "miss"
         else:
             unread.append(line)
@@ -101,9 +118,12 @@ def parse(bench, corner, text, rows):
         if match["name"] not in rows:
             unread.append(line)
             continue
-        judged.append({"row": match["name"], "figure": rows[match["name"]], "status": status,
+        figure, stretch = rows[match["name"]]
+        if stretch:
+            result += " (stretch)"
+        judged.append({"row": match["name"], "figure": figure, "status": status,
                        "result": result, "text": f"{match['value']} {match['rest']}"})
-    return figures, judged, unread
+    return figures, judged, unread, messages
 
 
 def run(job, rows, logs, lock):
@@ -121,10 +141,14 @@ def outcome(job, log, rows, lock):
     argv, status, text = log.read_text().split("\n", 2)
     if not argv.startswith("$ ") or not status.startswith("exit "):
         raise CrossingError(f"{log}: not a log of this script")
-    figures, judged, unread = parse(bench, corner, text, rows)
+    figures, judged, unread, messages = parse(bench, corner, text, rows)
+    # signoff exits 1 on a missed row too, which the table shows as a miss
     error = None
-    if status != "exit 0":
-        error = f"signoff sim {status}"
+    missed = any(row["result"].startswith("miss") for row in judged)
+    if messages:
+        error = messages[0]
+    elif status != "exit 0" and not missed:
+        error = f"signoff sim {status} with no row missed"
     elif not figures:
         error = "no figures printed"
     elif unread:
@@ -170,18 +194,43 @@ def cell(text):
 def table(results):
     lines = ["| Bench | Figure | Value | Row | Judged by signoff | Result |",
              "|---|---|---|---|---|---|"]
+    benches = [result["bench"] for result in results]
     for result in results:
+        bench = result["bench"]
+        label = bench
+        if benches.count(bench) > 1:
+            label = f"{bench} at {result['point'][0]:g} C"
+        rows = result["rows"]
         if result["error"]:
-            lines.append(f"| {result['bench']} | | | | run failed: {cell(result['error'])} | miss |")
-        for figure, value in result["figures"].items():
-            judged = [row for row in result["rows"] if row["figure"].split(".", 1)[1] == figure
-                      and row["figure"].split(".", 1)[0] == result["bench"]]
+            unmeasured = [row for row in rows if row["status"].startswith("not measured")]
+            rows = [row for row in rows if row not in unmeasured]
+            extra = f" ({len(unmeasured)} rows not measured)" if unmeasured else ""
+            lines.append(f"| {label} | | | | run failed: {cell(shorten(result['error']))}{extra} | miss |")
+        names = list(result["figures"])
+        names += [row["figure"].split(".", 1)[1] for row in rows
+                  if row["figure"].split(".", 1)[1] not in names]
+        for figure in dict.fromkeys(names):
+            value = result["figures"].get(figure)
+            judged = [row for row in rows if row["figure"] == f"{bench}.{figure}"]
             if not judged:
-                lines.append(f"| {result['bench']} | {figure} | {value:.5g} | | no row | |")
+                lines.append(f"| {label} | {figure} | {shown(value)} | | no row | |")
             for row in judged:
-                lines.append(f"| {result['bench']} | {figure} | {value:.5g} | {row['row']} | "
-                             f"{cell(row['status'])}: {cell(row['text'])} | {row['result']} |")
+                verdict = f"{row['status']}" if value is None else f"{row['status']}: {row['text']}"
+                lines.append(f"| {label} | {figure} | {shown(value)} | {row['row']} | "
+                             f"{cell(shorten(verdict))} | {row['result']} |")
     return lines
+
+
+def counted(result):
+    """Binding misses of one run: the run itself when it failed, else each missed row."""
+    if result["error"]:
+        return 1
+    return sum(1 for row in result["rows"] if row["result"] == "miss")
+
+
+def shorten(text, limit=160):
+    text = re.sub(r"; see build/\S+", "", text)
+    return text if len(text) <= limit else text[:limit - 3] + "..."
 
 
 def report(results, path):
@@ -194,16 +243,16 @@ def report(results, path):
             "at -20 and 85 C with 1.8 V. Pass or miss is signoff's verdict on each row of "
             "signoff/nenquad.toml that it judged at that point. A figure with no row there is printed "
             "for reference.", ""]
-    misses = 0
+    misses = stretch = 0
     for corner, about, _, _ in CROSSINGS:
         mine = [result for result in results if result["corner"] == corner]
         text += [f"## {corner}", "", f"{about[0].upper()}{about[1:]}.", ""]
         text += table(mine)
         text += ["", "Commands:", "", "```"] + [result["command"] for result in mine] + ["```", ""]
-        misses += sum(1 for result in mine if result["error"])
-        misses += sum(1 for result in mine for row in result["rows"] if row["result"] == "miss")
-    text += ["## Summary", "", f"{len(results)} runs, {misses} misses (rows missed and runs that "
-             "failed).", ""]
+        misses += sum(counted(result) for result in mine)
+        stretch += sum(1 for result in mine for row in result["rows"] if row["result"] == "miss (stretch)")
+    text += ["## Summary", "", f"{len(results)} runs. {misses} misses of binding rows or failed runs, "
+             f"and {stretch} of stretch rows, which gate nothing.", ""]
     path.write_text("\n".join(text))
     return misses
 
