@@ -254,16 +254,13 @@ def whole_circuit(env, code, noise, start=None, *, switches=True, switch_clock_h
     supply = f"""vvdd VDD 0 pwl(0 0 {RAMP_TIME:g} {{vdd}})
 vbench bench 0 {{vdd}}
 ibias VDD IBIAS pwl(0 0 {RAMP_TIME:g} 1u)"""
-    analysis = f"tran 1u {RUN_TIME:g} uic"
     if not supply_ramp:
-        # settled start from the operating point, with the tuning runs' kick into C1,
-        # because noise alone grows too slowly from rest
-        supply = """* settled start: supply and IBIAS up at t = 0, no ramp
+        # supply and IBIAS up at t = 0, every node still at 0 V: the operating point with the
+        # supply up does not converge, at gmin 1e-15 or at the default
+        supply = """* supply and IBIAS up at t = 0, no ramp
 vvdd VDD 0 {vdd}
 vbench bench 0 {vdd}
-ibias VDD IBIAS 1u
-ikick 0 xtop.v2 pwl(0 0 30u 0 30.1u 30n 31u 30n 31.1u 0)"""
-        analysis = f"tran 1u {RUN_TIME:g}"
+ibias VDD IBIAS 1u"""
     pins = (ROOT / "benches/pin_loads.spice").read_text()
     loads = f"""* CKOUT and the outputs: demodulator switches clocked from CKOUT
 {pins}
@@ -322,7 +319,7 @@ set num_threads=1
 set xtrtol=7
 option gmin=1e-15 klu abstol=1e-11 vntol=1e-5
 save v(VOUT1) v(VOUT2) v(VOUT3) v(CKOUT) i(vvdd) v(xtop.ctrl) v(xtop.v1) v(xtop.v2) v(xtop.v3)
-{analysis}
+tran 1u {RUN_TIME:g} uic
 wrdata whole.txt v(VOUT1) v(VOUT2) v(VOUT3) v(CKOUT) i(vvdd) v(xtop.ctrl) v(xtop.v1) v(xtop.v2) v(xtop.v3)
 .endc
 .end

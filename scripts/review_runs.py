@@ -3,7 +3,6 @@
 
 import argparse
 import json
-import re
 import shlex
 import shutil
 import subprocess
@@ -55,13 +54,6 @@ def whole(env, variant, code, noise, kick=True, **options):
     return osc.figures(env, data, kick=kick)
 
 
-def operating_point_note(env, variant):
-    log = (env["run"] / f"whole_{variant}.log").read_text(errors="replace")
-    if re.search(r"transient op|gmin stepping failed|source stepping failed", log, re.I):
-        return "ngspice fell back to a transient operating point"
-    return "operating point converged"
-
-
 def switch_clock(env):
     code, curve = trim_code(env)
     noise = osc.noise_density(env)
@@ -77,8 +69,8 @@ def settled_start(env):
     code, curve = trim_code(env)
     noise = osc.noise_density(env)
     variants = {"ramp": whole(env, "ramp", code, noise),
-                "settled": whole(env, "settled", code, noise, supply_ramp=False)}
-    return {"code": code, "variants": variants, "settled_note": operating_point_note(env, "settled")}
+                "supply_up": whole(env, "supply_up", code, noise, supply_ramp=False)}
+    return {"code": code, "variants": variants}
 
 
 def neighbours(env):
@@ -148,9 +140,12 @@ def write_up(target, result, argv):
         lines += ["", f"Oscillator frequency against the switch clock: {slope:+.4f} kHz per kHz "
                   "over 49 to 51 kHz.", ""]
     elif target == "d4-settled-start":
-        lines += ["The settled run starts from the operating point with VDD and IBIAS up at t = 0 "
-                  "and a 30 nA, 1 us kick into C1 at 30 us, so its start-up counts from t = 0 "
-                  f"and is not the power-up figure ({result['settled_note']}).", ""]
+        lines += ["A settled operating point could not be found. With the supply up, ngspice's "
+                  "operating point fails at the bench's gmin of 1e-15 S and at its default gmin, "
+                  "also with CKOUT pulled low to keep the test-mode bridge off its threshold. "
+                  "The comparison run therefore has VDD and IBIAS up at t = 0 with every node at "
+                  "0 V (uic), which removes the ramp but does not start the floating gates at "
+                  "their equilibrium.", ""]
         lines += figure_table(result["variants"], "ramp")
         lines.append("")
     else:
