@@ -82,3 +82,17 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **g2 coupled to the gain node d2.** With the tracks of g2 and d2 side by side, 8.8 fF joined the input gate to the high-impedance node of the first stage. The gate tracks now lie between bias tracks (vb12, ib, vcm), and g2 to d2 is 2.7 fF.
 
+
+## Crossings
+
+These come from one run of `make crossings` (every figure and command is in doc/crossings.md), on the schematic with mismatch off. The crossings are ss devices at -20 C and 1.7 V and ff devices at 85 C and 1.7 V, both with typical passives, and ss devices with passives low and ff devices with passives high at 27 C and 1.8 V. The osc bench ran only at the last two, at 27, -20 and 85 C.
+
+**Core latches with ss devices and passives low (open).** The trim search never gets a frequency, so the osc bench stops at all three points. At code 8, 27 C and 1.8 V the core swings from 0.13 to 1.59 V in its first 0.2 ms and then stays with v1 near 0.12 V for the rest of the 2 ms run. This is the latched state listed under miota, reached here at the middle code and at 27 C. The amplitude figures of this crossing are therefore not measured. Its peakdet error of +29.8 mV points to an amplitude below the 160 mV limit even once it starts.
+
+**Amplitude high with ff devices and passives high (open).** The bench picks code 14. At 27 C it gives 49.51 kHz and 244 mV, over the 240 mV limit, and at -20 C 50.81 kHz and 236 mV. The peakdet error there is -32.4 mV, which accounts for the extra amplitude (about 42 mV at the measured slope of 0.77). The followers move with the transistor corner and the replica's res_high_po moves with the passives, so the two add when the corners are opposite, as design review D9 expected. At 85 C the bench stops in measure.cycle_amplitudes ("4 samples cannot fit 1 harmonics") on a 1.5 us cycle of VOUT1 at 27 us, during the supply ramp. The waveform of that run reads 46.44 kHz over its last ten cycles and about 248 mV on VOUT2, which misses both the frequency and amplitude rows. The bench has to skip cycles from before the supply is up before this point can be judged.
+
+**Peak detector error at every crossing (open).** pk_err_mv is +11.4 mV with ss devices at -20 C and 1.7 V, -14.8 mV with ff devices at 85 C and 1.7 V, +29.8 mV with ss devices and passives low and -32.4 mV with ff devices and passives high, against the limit of 10 mV.
+
+**ota_loop refuses its operating point at the low-supply crossings (open).** With ss devices at -20 C and 1.7 V, sense2 sits 171 and 237 mV above vcm at two instants of the swing. With ff devices at 85 C and 1.7 V, v1 and outR sit 21 to 25 mV off, which is the MI-OTA offset listed under benches. The bench gives no margin at either point. With ss devices and passives low it runs and gives 48.7 degrees against 60.
+
+**Other rows missed at the crossings (open).** vcm_loop has 58.75 degrees against 60 with ss devices and passives low. miota_fg reads 20.41 mV with ss devices at -20 C and 1.7 V and 20.06 mV with ss devices and passives low, against 20 mV.
