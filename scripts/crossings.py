@@ -19,11 +19,11 @@ WORKERS = 2
 
 # crossing: corner of the crossings configuration, its point, and the extra osc points
 CROSSINGS = [
-    ("ss_cold_typical", "ss devices at -20 C and 1.7 V, passives typical", (-20, 1.7), []),
-    ("ff_hot_low_supply", "ff devices at 85 C and 1.7 V, passives typical", (85, 1.7), []),
-    ("ss_passives_low", "ss devices with resistors and capacitors low, 27 C and 1.8 V", (27, 1.8),
+    ("ss_cold_typical", "Devices at ss, -20 C and 1.7 V, with typical passives", (-20, 1.7), []),
+    ("ff_hot_low_supply", "Devices at ff, 85 C and 1.7 V, with typical passives", (85, 1.7), []),
+    ("ss_passives_low", "Devices at ss against resistors and capacitors low, 27 C and 1.8 V", (27, 1.8),
      [(27, 1.8), (-20, 1.8), (85, 1.8)]),
-    ("ff_passives_high", "ff devices with resistors and capacitors high, 27 C and 1.8 V", (27, 1.8),
+    ("ff_passives_high", "Devices at ff against resistors and capacitors high, 27 C and 1.8 V", (27, 1.8),
      [(27, 1.8), (-20, 1.8), (85, 1.8)]),
 ]
 
@@ -246,7 +246,7 @@ def report(results, path):
     misses = stretch = 0
     for corner, about, _, _ in CROSSINGS:
         mine = [result for result in results if result["corner"] == corner]
-        text += [f"## {corner}", "", f"{about[0].upper()}{about[1:]}.", ""]
+        text += [f"## {corner}", "", f"{about}.", ""]
         text += table(mine)
         text += ["", "Commands:", "", "```"] + [result["command"] for result in mine] + ["```", ""]
         misses += sum(counted(result) for result in mine)

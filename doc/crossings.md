@@ -6,7 +6,7 @@ Each block bench of the nenquad configuration ran once at each crossing of the s
 
 ## ss_cold_typical
 
-Ss devices at -20 C and 1.7 V, passives typical.
+Devices at ss, -20 C and 1.7 V, with typical passives.
 
 | Bench | Figure | Value | Row | Judged by signoff | Result |
 |---|---|---|---|---|---|
@@ -125,7 +125,7 @@ signoff sim signoff/crossings/nenquad_crossings.toml por --corner ss_cold_typica
 
 ## ff_hot_low_supply
 
-Ff devices at 85 C and 1.7 V, passives typical.
+Devices at ff, 85 C and 1.7 V, with typical passives.
 
 | Bench | Figure | Value | Row | Judged by signoff | Result |
 |---|---|---|---|---|---|
@@ -244,7 +244,7 @@ signoff sim signoff/crossings/nenquad_crossings.toml por --corner ff_hot_low_sup
 
 ## ss_passives_low
 
-Ss devices with resistors and capacitors low, 27 C and 1.8 V.
+Devices at ss against resistors and capacitors low, 27 C and 1.8 V.
 
 | Bench | Figure | Value | Row | Judged by signoff | Result |
 |---|---|---|---|---|---|
@@ -374,7 +374,7 @@ signoff sim signoff/crossings/nenquad_crossings.toml por --corner ss_passives_lo
 
 ## ff_passives_high
 
-Ff devices with resistors and capacitors high, 27 C and 1.8 V.
+Devices at ff against resistors and capacitors high, 27 C and 1.8 V.
 
 | Bench | Figure | Value | Row | Judged by signoff | Result |
 |---|---|---|---|---|---|

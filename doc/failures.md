@@ -96,3 +96,7 @@ These come from one run of `make crossings` (every figure and command is in doc/
 **ota_loop refuses its operating point at the low-supply crossings (open).** With ss devices at -20 C and 1.7 V, sense2 sits 171 and 237 mV above vcm at two instants of the swing. With ff devices at 85 C and 1.7 V, v1 and outR sit 21 to 25 mV off, which is the MI-OTA offset listed under benches. The bench gives no margin at either point. With ss devices and passives low it runs and gives 48.7 degrees against 60.
 
 **Other rows missed at the crossings (open).** vcm_loop has 58.75 degrees against 60 with ss devices and passives low. miota_fg reads 20.41 mV with ss devices at -20 C and 1.7 V and 20.06 mV with ss devices and passives low, against 20 mV.
+
+## Review runs
+
+**Switch kick settles in 2.65 us at tt (open).** The d1 review run (`make d1-switch-clock`) repeats the osc bench's own deck at tt, where code 6 gives 50.58 kHz. There VOUT is kicked by 59 mV when a demodulator switch closes and takes 2.65 us to come back within 1 mV, against the 2.0 us of the switch_kick row. The switches clocked from CKOUT also raise the THD of VOUT2 from 0.25% without switches to 0.35%, because CKOUT closes them at the same point of every cycle. They move the frequency by 0.015 kHz and the phase by under 0.05 degrees.
