@@ -165,14 +165,16 @@ def drive(target, out):
     folder = run_folder(target)
     (folder / "review.json").unlink(missing_ok=True)
     completed = subprocess.run(argv, cwd=ROOT, capture_output=True, text=True)
-    print(completed.stdout + completed.stderr, end="")
-    if completed.returncode != 0:
-        raise ReviewError(f"{shlex.join(argv)} exited {completed.returncode}")
-    path = folder / "review.json"
-    if not path.is_file():
-        raise ReviewError(f"{path} was not written")
-    text = write_up(target, json.loads(path.read_text()), argv)
+    output = completed.stdout + completed.stderr
+    print(output, end="")
     out.parent.mkdir(parents=True, exist_ok=True)
+    path = folder / "review.json"
+    if completed.returncode != 0 or not path.is_file():
+        # the record says so too, because a run that gave nothing must not read as a result
+        out.write_text(f"# {target}\n\nFailed: `{shlex.join(argv)}` exited {completed.returncode} "
+                       "and gave no figures.\n\n```\n" + output + "```\n")
+        raise ReviewError(f"{shlex.join(argv)} exited {completed.returncode}")
+    text = write_up(target, json.loads(path.read_text()), argv)
     out.write_text(text)
     print(text)
 

@@ -100,3 +100,5 @@ These come from one run of `make crossings` (every figure and command is in doc/
 ## Review runs
 
 **Switch kick settles in 2.65 us at tt (open).** The d1 review run (`make d1-switch-clock`) repeats the osc bench's own deck at tt, where code 6 gives 50.58 kHz. There VOUT is kicked by 59 mV when a demodulator switch closes and takes 2.65 us to come back within 1 mV, against the 2.0 us of the switch_kick row. The switches clocked from CKOUT also raise the THD of VOUT2 from 0.25% without switches to 0.35%, because CKOUT closes them at the same point of every cycle. They move the frequency by 0.015 kHz and the phase by under 0.05 degrees.
+
+**No settled start for the whole circuit (open).** The d4 review run (`make d4-settled-start`) is meant to compare the start from the supply ramp at ss_cold with a start from a settled operating point. With the supply up, ngspice finds no operating point for the whole circuit, at gmin 1e-15 or at its default, and also not with CKOUT pulled low to keep the test-mode bridge off its threshold. A run with VDD and IBIAS up at t = 0 and every node at 0 V had not finished after 25 minutes, where the ramp run takes about one. The ramp run itself, which is the osc bench's own deck at ss_cold, latched within 0.5 ms at v1 = 0.1 V, v2 = 0 V and v3 = 1.58 V, with ctrl climbing to 1.68 V. That is the latched state listed under miota.
