@@ -56,9 +56,9 @@ xj4 vss o4w1 o4w2 o4w3 o4w4 o4w5 o4w6 well_junctions
 xc1 v2 vss cint
 xc2 v3 vss cint
 
-* OTA2's inn capacitor ties C1 to a gate that moves with v1/2, and the current it draws
-* from v1 acts on C1 as a loss of Gm Ci/(2 C1), so v2 leads by about 1.3 degrees. Half of
-* Ci from v3 = -v1 cancels the v1 part; the share it puts on C2 is the amplitude loop's.
-xcq v3 v2 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+* OTA2's inn capacitor ties C1 to a gate that moves with v1, and the current it draws from
+* v1 acts on C1 as a loss, so v2 leads. Since the gates are attenuated, that lead about
+* equals the OTAs' own lag, and a small share of Ci from v3 = -v1 takes up the rest.
+xcq v3 v2 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
 .ends core
