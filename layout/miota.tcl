@@ -12,11 +12,11 @@ set transistors {
     Ms5    nfet    4    2    xs    vb12    vss   vss  n
     Ms1    nfet    4    1    ds1   sensefb xs    vss  n
     Ms2    nfet    4    1    ds2   vcm     xs    vss  n
-    M1a    nfet    4    1    d1    g1      x     vss  pair
-    M2a    nfet    4    1    d2    g2      x     vss  pair
-    M2b    nfet    4    1    d2    g2      x     vss  pair
-    M1b    nfet    4    1    d1    g1      x     vss  pair
-    M5     nfet    0.5  4    x     d1      vss   vss  n
+    M1a    nfetlvt 8    2    d1    g1      x     vss  pair
+    M2a    nfetlvt 8    2    d2    g2      x     vss  pair
+    M2b    nfetlvt 8    2    d2    g2      x     vss  pair
+    M1b    nfetlvt 8    2    d1    g1      x     vss  pair
+    M5     nfet    0.5  8    x     d1      vss   vss  n
     M12    nfet    8    2    outr  g12     vss   vss  n
     M12s   nfet    2    2    sense g12s    vss   vss  n
     M13s   nfet    2    2    out   g12s    vss   vss  n
@@ -29,7 +29,7 @@ set transistors {
     Ms4    pfetlvt 8    2    ds2   ds1     vdd   vdd  p
     M6s    pfetlvt 8    2    sense ds2     vdd   vdd  p
     M7s    pfetlvt 8    2    out   ds2     vdd   vdd  p
-    M6     pfetlvt 4    0.5  outr  d2      vdd   vdd  p
+    M6     pfetlvt 1    1    outr  d2      vdd   vdd  p
     Mpr1a  pfetlvt 0.42 1    inp1  w1      w1    w1   b1
     Mpr1b  pfetlvt 0.42 1    g2    w1      w1    w1   b1
     Msw1   pfetlvt 0.42 0.5  inp1  porb    g2    w1   b1
@@ -58,30 +58,33 @@ set resistors {
 }
 
 # MIMs: name size top bottom row. Row a is above the PMOS row, row b below the
-# NMOS row. The input capacitors form D A B B A D, with 5 um dummies (size 0).
+# NMOS row. The input capacitors form D A B B A D, with 5 um dummies (size 0),
+# between the gate attenuation capacitors Cat1 and Cat2 at even gaps.
 # Each bridge well sits under its own pair of coupling capacitors, because the
 # well node must swing at the mean of its ends and every fF on it moves the gate.
 set mims {
+    Cat1 19   g1    vcm   a
     D1   0    vss   vss   a
     Ci1  15.8 g2    inp1  a
     Ci3  15.8 g1    inn   a
     Ci4  15.8 g1    fb    a
     Ci2  15.8 g2    inp2  a
     D2   0    vss   vss   a
-    Cm1a 7    w1    inp1  a
-    Cm1b 7    g2    w1    a
-    Cm2a 7    w2    inp2  a
-    Cm2b 7    g2    w2    a
-    Cm3a 7    w3    inn   a
-    Cm3b 7    g1    w3    a
-    Cm4a 7    w4    fb    a
-    Cm4b 7    g1    w4    a
-    Cm5a 5    w5    vb12  a
-    Cm5b 5    g12   w5    a
-    Cm6a 5    w6    vb12  a
-    Cm6b 5    g12s  w6    a
+    Cat2 19   g2    vcm   a
+    Cm1a 10   w1    inp1  a
+    Cm1b 10   g2    w1    a
+    Cm2a 10   w2    inp2  a
+    Cm2b 10   g2    w2    a
+    Cm3a 10   w3    inn   a
+    Cm3b 10   g1    w3    a
+    Cm4a 10   w4    fb    a
+    Cm4b 10   g1    w4    a
+    Cm5a 7    w5    vb12  a
+    Cm5b 7    g12   w5    a
+    Cm6a 7    w6    vb12  a
+    Cm6b 7    g12s  w6    a
     Cab  10   g12   d2    b
-    Cc   12   outr  cz    b
+    Cc   13   outr  cz    b
     Cas  10   g12s  ds2   b
     Ccs  10   sense czs   b
     Cco  10   out   czs   b
@@ -314,7 +317,7 @@ proc place_mim_row {row} {
     set x 1.0
     foreach {name size top bottom mrow} $mims {
         if {$mrow ne $row} continue
-        set gap [expr {[string match Ci* $name] || [string match D* $name] ? 3.0 : 3.5}]
+        set gap [expr {[regexp {^(Ci|Cat|D)} $name] ? 3.0 : 3.5}]
         set x [expr {[place_mim $x $name $size $top $bottom $row] + $gap}]
     }
 }
