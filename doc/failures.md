@@ -93,4 +93,4 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Well nodes too heavily loaded for the floating gates.** The first extraction at the new sizes put miota_fg's outR error at 46.9 mV at tt, against 13.9 mV for the same netlist with its wire capacitance removed. Each bridge well node carried about 15 fF to vss and another 16 to 20 fF to other nets, because the coupling capacitors sat in row b below the NMOS row, 40 um of vertical away from the channel, and the six well tracks ran side by side from there to the bridge wells at the far end of the PMOS row. Against 98 fF for each Cm, the well then no longer swings at the mean of its ends, and the pseudo-resistor pairs rectify the difference onto g1. With the extracted capacitance kept on w3 and w4 alone the error was 48.4 mV, which located it. The coupling capacitors now sit in row a directly above their bridge wells, the wells are spaced to follow them, and the loop capacitors moved to row b. A well node now has 11 fF to vss and 20 fF in all, and the error is 27.8 mV at tt.
 
-**Floating-gate error still above 20 mV on the extracted cell (open).** About 4 fF of what is left on each well node is the n-well itself (33.5 um2), so no placement brings the 7 um coupling capacitors back to the schematic's figure. Editing the extracted netlist to 10 um coupling capacitors gave 14.8 mV at tt, and 12 um gave 10.6 mV. The schematic has to choose, because larger coupling capacitors also load every input.
+**Floating-gate error still above 20 mV on the extracted cell (open).** About 4 fF of what is left on each well node is the n-well itself (33.5 um2), so no placement brings the 7 um coupling capacitors back to the schematic's figure. Editing the extracted netlist to 10 um coupling capacitors gave 14.8 mV at tt, and 12 um gave 10.6 mV. The schematic has to choose, because larger coupling capacitors also load every input. With 10 um coupling capacitors now in the schematic and drawn, a well node of the four input bridges has 13 fF to vss and 24 fF in all, and the extracted cell gives 19.3 mV at tt, 16.5 mV at ss_cold and 23.7 mV at ff_hot, so the row still misses at ff_hot.
