@@ -94,3 +94,23 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Well nodes too heavily loaded for the floating gates.** The first extraction at the new sizes put miota_fg's outR error at 46.9 mV at tt, against 13.9 mV for the same netlist with its wire capacitance removed. Each bridge well node carried about 15 fF to vss and another 16 to 20 fF to other nets, because the coupling capacitors sat in row b below the NMOS row, 40 um of vertical away from the channel, and the six well tracks ran side by side from there to the bridge wells at the far end of the PMOS row. Against 98 fF for each Cm, the well then no longer swings at the mean of its ends, and the pseudo-resistor pairs rectify the difference onto g1. With the extracted capacitance kept on w3 and w4 alone the error was 48.4 mV, which located it. The coupling capacitors now sit in row a directly above their bridge wells, the wells are spaced to follow them, and the loop capacitors moved to row b. A well node now has 11 fF to vss and 20 fF in all, and the error is 27.8 mV at tt.
 
 **Floating-gate error still above 20 mV on the extracted cell (open).** About 4 fF of what is left on each well node is the n-well itself (33.5 um2), so no placement brings the 7 um coupling capacitors back to the schematic's figure. Editing the extracted netlist to 10 um coupling capacitors gave 14.8 mV at tt, and 12 um gave 10.6 mV. The schematic has to choose, because larger coupling capacitors also load every input. With 10 um coupling capacitors now in the schematic and drawn, a well node of the four input bridges has 13 fF to vss and 24 fF in all, and the extracted cell gives 19.3 mV at tt, 16.5 mV at ss_cold and 23.7 mV at ff_hot, so the row still misses at ff_hot.
+
+## Crossings
+
+These come from one run of `make crossings` (every figure and command is in doc/crossings.md), on the schematic with mismatch off. The crossings are ss devices at -20 C and 1.7 V and ff devices at 85 C and 1.7 V, both with typical passives, and ss devices with passives low and ff devices with passives high at 27 C and 1.8 V. The osc bench ran only at the last two, at 27, -20 and 85 C.
+
+**Core latches with ss devices and passives low (open).** The trim search never gets a frequency, so the osc bench stops at all three points. At code 8, 27 C and 1.8 V the core swings from 0.13 to 1.59 V in its first 0.2 ms and then stays with v1 near 0.12 V for the rest of the 2 ms run. This is the latched state listed under miota, reached here at the middle code and at 27 C. The amplitude figures of this crossing are therefore not measured. Its peakdet error of +29.8 mV points to an amplitude below the 160 mV limit even once it starts.
+
+**Amplitude high with ff devices and passives high (open).** The bench picks code 14. At 27 C it gives 49.51 kHz and 244 mV, over the 240 mV limit, and at -20 C 50.81 kHz and 236 mV. The peakdet error there is -32.4 mV, which accounts for the extra amplitude (about 42 mV at the measured slope of 0.77). The followers move with the transistor corner and the replica's res_high_po moves with the passives, so the two add when the corners are opposite, as design review D9 expected. At 85 C the bench stops in measure.cycle_amplitudes ("4 samples cannot fit 1 harmonics") on a 1.5 us cycle of VOUT1 at 27 us, during the supply ramp. The waveform of that run reads 46.44 kHz over its last ten cycles and about 248 mV on VOUT2, which misses both the frequency and amplitude rows. The bench has to skip cycles from before the supply is up before this point can be judged.
+
+**Peak detector error at every crossing (open).** pk_err_mv is +11.4 mV with ss devices at -20 C and 1.7 V, -14.8 mV with ff devices at 85 C and 1.7 V, +29.8 mV with ss devices and passives low and -32.4 mV with ff devices and passives high, against the limit of 10 mV.
+
+**ota_loop refuses its operating point at the low-supply crossings (open).** With ss devices at -20 C and 1.7 V, sense2 sits 171 and 237 mV above vcm at two instants of the swing. With ff devices at 85 C and 1.7 V, v1 and outR sit 21 to 25 mV off, which is the MI-OTA offset listed under benches. The bench gives no margin at either point. With ss devices and passives low it runs and gives 48.7 degrees against 60.
+
+**Other rows missed at the crossings (open).** vcm_loop has 58.75 degrees against 60 with ss devices and passives low. miota_fg reads 20.41 mV with ss devices at -20 C and 1.7 V and 20.06 mV with ss devices and passives low, against 20 mV.
+
+## Review runs
+
+**Switch kick settles in 2.65 us at tt (open).** The d1 review run (`make d1-switch-clock`) repeats the osc bench's own deck at tt, where code 6 gives 50.58 kHz. There VOUT is kicked by 59 mV when a demodulator switch closes and takes 2.65 us to come back within 1 mV, against the 2.0 us of the switch_kick row. The switches clocked from CKOUT also raise the THD of VOUT2 from 0.25% without switches to 0.35%, because CKOUT closes them at the same point of every cycle. They move the frequency by 0.015 kHz and the phase by under 0.05 degrees.
+
+**No settled start for the whole circuit (open).** The d4 review run (`make d4-settled-start`) is meant to compare the start from the supply ramp at ss_cold with a start from a settled operating point. With the supply up, ngspice finds no operating point for the whole circuit, at gmin 1e-15 or at its default, and also not with CKOUT pulled low to keep the test-mode bridge off its threshold. A run with VDD and IBIAS up at t = 0 and every node at 0 V had not finished after 25 minutes, where the ramp run takes about one. The ramp run itself, which is the osc bench's own deck at ss_cold, latched within 0.5 ms at v1 = 0.1 V, v2 = 0 V and v3 = 1.58 V, with ctrl climbing to 1.68 V. That is the latched state listed under miota.
