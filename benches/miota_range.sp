@@ -36,35 +36,35 @@ echo "gate share of inp1 = $&share"
 * outR = inp1 + inp2 - inn = level while the gates are in range. A DC sweep can't serve,
 * because the gates' DC at -20 C rests on pseudo-resistors as high as gmin, so the level is
 * ramped from vcm in 100 us, which the gates follow through their capacitors as in the core.
-* down to 0.1 V, back, then up to 1.7 V, in one run so that the gates keep their charge
-alter @vlevel[pwl] = [ 0 $start 20u $start 120u 0.1 140u $start 160u $start 260u 1.7 ]
-tran 0.1u 260u
+* up to 1.7 V, back and settled, then down to 0.1 V, in one run so that the gates keep their charge
+alter @vlevel[pwl] = [ 0 $start 20u $start 120u 1.7 140u $start 200u $start 300u 0.1 ]
+tran 0.1u 300u
 let limit = abs(v(outr) - v(level) - op1.offset)
 let low = $start
 let high = $start
 let index = 0
 let count = length(limit)
-let falling = 1
-let rising = 0
+let rising = 1
+let falling = 0
 while index < count
   if time[index] > 20u
-    if falling
+    if rising
       if limit[index] > 0.01
-        let falling = 0
+        let rising = 0
       else
-        let low = v(xota.g2)[index]
+        let high = v(xota.g2)[index]
       end
     end
   end
-  if time[index] > 160u
-    if rising = 0
-      let rising = 1
+  if time[index] > 200u
+    if falling = 0
+      let falling = 1
     end
-    if rising = 1
+    if falling = 1
       if limit[index] > 0.01
-        let rising = 2
+        let falling = 2
       else
-        let high = v(xota.g2)[index]
+        let low = v(xota.g2)[index]
       end
     end
   end

@@ -71,14 +71,14 @@ set mims {
     Ci2  15.8 g2    inp2  a
     D2   0    vss   vss   a
     Cat2 19   g2    vcm   a
-    Cm1a 10   w1    inp1  a
-    Cm1b 10   g2    w1    a
-    Cm2a 10   w2    inp2  a
-    Cm2b 10   g2    w2    a
-    Cm3a 10   w3    inn   a
-    Cm3b 10   g1    w3    a
-    Cm4a 10   w4    fb    a
-    Cm4b 10   g1    w4    a
+    Cm1a 13   w1    inp1  a
+    Cm1b 13   g2    w1    a
+    Cm2a 13   w2    inp2  a
+    Cm2b 13   g2    w2    a
+    Cm3a 13   w3    inn   a
+    Cm3b 13   g1    w3    a
+    Cm4a 13   w4    fb    a
+    Cm4b 13   g1    w4    a
     Cm5a 7    w5    vb12  a
     Cm5b 7    g12   w5    a
     Cm6a 7    w6    vb12  a
