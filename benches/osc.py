@@ -446,12 +446,18 @@ def main():
         print(f"trim code {code} is at the end of the range, so the target may lie beyond it",
               file=sys.stderr)
 
-    # the untrimmed point is a stretch row; without it the whole circuit is still measured
-    try:
-        untrimmed = core_frequency(env, "untrimmed", env["temp"], env["vdd"], MIDDLE_CODE)
-    except BenchError as error:
-        print(f"untrimmed point not measured: {error}", file=sys.stderr)
-        untrimmed = None
+    # the untrimmed point is a stretch row of the plain corners and points; without it the
+    # whole circuit is still measured
+    sampled = re.search(r"MC_MM_SWITCH\s*=\s*1", env["header"].read_text(), re.I)
+    untrimmed = None
+    if start is not None or sampled:
+        print("untrimmed point not run: no row reads it under mismatch or a forced start",
+              file=sys.stderr)
+    else:
+        try:
+            untrimmed = core_frequency(env, "untrimmed", env["temp"], env["vdd"], MIDDLE_CODE)
+        except BenchError as error:
+            print(f"untrimmed point not measured: {error}", file=sys.stderr)
     noise = noise_density(env)
     result = figures(env, whole_circuit(env, code, noise, start))
     if start is not None:

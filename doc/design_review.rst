@@ -2,7 +2,8 @@ Design review
 =============
 
 The findings below come from a design review of the plan, held before any circuit existed
-(D1 to D10), and from a second reading of the plan and the specification (R1 to R4). Each
+(D1 to D10), from a second reading of the plan and the specification (R1 to R4), and from
+the review of the first cut as it worked at typical (E1 to E11). Each
 has the failing case as it was shown, its severity, what was changed, and the test or run
 that now covers it. Where a covering run needs the other
 corners or the crossings, that is said, and the missing part stands in ``signoff/pending``.
@@ -21,8 +22,11 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
        nodes by up to 34 mV every cycle (THD 4 to 7%, phase 86.7 to 88.5 degrees).
      - high
      - Three class AB unity buffers drive VOUT1 to VOUT3; C1, C2 and v1 stay inside.
-     - osc at every corner, with the switches clocked from CKOUT. The comparison with the
-       switch removed and with a bench clock at 49, 50 and 51 kHz is not built yet.
+     - osc at every corner, with the switches clocked from CKOUT. ``make d1-switch-clock``
+       (once, at tt, on the design before the gate attenuation) compared it with the
+       switches removed and with a bench clock at 49, 50 and 51 kHz: the frequency moved
+       by 0.015 kHz and the phase by under 0.05 degrees, and the switches raised the THD of
+       VOUT2 from 0.25% to 0.35%.
    * - D2
      - One shared MI-OTA at 4.5 uA could not be fast enough for OTA1 and stable as OTA4,
        whose outR drives three OTA inputs, a buffer, the comparator and the peak detector.
@@ -46,8 +50,10 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
      - por turns the pseudo-resistors on, and lvt switches across every input capacitor
        equalise the gates in por, because the standard pseudo-resistors are too weak at
        ss_cold. Floating-gate simulations use gmin = 1e-15.
-     - miota_ramp (row floating_gates) at every corner. The osc run at ss_cold from a
-       settled operating point, for comparison, is not built yet.
+     - miota_ramp (row floating_gates) at every corner. ``make d4-settled-start`` is built
+       but gave no result: ngspice finds no operating point of the whole circuit with the
+       supply up, and the start with every node at 0 V did not finish in 25 minutes
+       (pending d4-settled-start).
    * - D5
      - Four switched segments reach only 1.465 in range, short of the corner spread.
      - high
@@ -74,8 +80,9 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
        grew.
      - high
      - por presets the integrator and a replica clamp holds it just below conduction.
-     - osc start-up at every corner. The runs with the error amplifier output forced to
-       each rail at t = 0 are not built yet.
+     - osc start-up at every corner; osc_ea_low and osc_ea_high hold the error amplifier at
+       each rail until 0.5 ms and judge the recovery (rows recovery_ea_low and
+       recovery_ea_high).
    * - D9
      - 10 MOhm across an IBIAS pin at 0.57 V lost 5.7% of Iamp.
      - medium
@@ -87,8 +94,9 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
      - medium
      - The osc bench fits the frequency of a short core transient at the middle code and
        scales it by each code's measured transconductance.
-     - osc at every corner. The model bench and the comparison of the chosen code with
-       its neighbours are not built yet.
+     - osc at every corner. ``make d10-neighbours`` (once, at tt, on the design before the
+       gate attenuation) found the chosen code 6 nearest to 50 kHz on the core, with 48.84,
+       50.25 and 51.70 kHz on codes 5, 6 and 7. The model bench is not built yet.
    * - R1
      - With ff transistors against high passives (or ss against low) the poly width term
        adds to the sheet spread and the frequency leaves 46.5 to 53.5 kHz.
@@ -96,7 +104,7 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
      - None yet. A wide Rset removes the width term but leaves a spread of 1.65 at the
        sign-off corners, wider than the 1.558 that 16 taps of 3% can reach, so it would
        move the miss onto ss_cold and ff_hot.
-     - Open, listed in pending. The crossings have not been run.
+     - Open, listed in pending. ``make crossings`` ran the pairings once (doc/crossings.md).
    * - R2
      - The output buffers, the MI-OTA sense loop and the IBIAS regulation had no
        stability check, and a buffer ringing after each switch edge could pass every row.
@@ -116,4 +124,90 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
      - medium
      - No variant was needed: OTA4 is the same miota cell, so all four OTAs are drawn and
        extracted together.
-     - Layout is not built yet (pending).
+     - The drawn miota holds all four OTAs' cell (signoff/core.toml).
+   * - E1
+     - The floating gates had no DC equilibrium: the por switches' wells sat on the gates and
+       the pseudo-resistor gates idled at vcm, so both rectified the swing. The 85 C runs
+       clipped (THD 29 to 37%).
+     - high
+     - Each bridge is a symmetric lvt pseudo-resistor pair with its gates and body on its
+       own n-well, which two MIMs (13 um for the inputs, 7 um for the class AB gates) hold
+       at the middle of the swing; the por switch shares that well. Every well carries a
+       well-to-substrate junction in the simulation (spice/core.spice, at the drawn size).
+     - miota_fg finds each gate's settled DC at full swing from the cycle-averaged current
+       (rows floating_gates_settled at every corner, floating_gates_points,
+       floating_gates_mismatch with 10 samples; core:floating_gates_settled on the drawn
+       cell). The 85 C osc runs show no clipping (rows distortion_points).
+   * - E2
+     - At ss_cold the start-up overshoot took OTA2's gates below its NMOS pair's range and
+       the circuit stayed at v1 = v2 = 0 V, v3 = 1.58 V.
+     - high
+     - lvt input pair (W 16, L 2) and 0.72 pF from each gate to vcm, so that a gate moves
+       0.58 of its inputs' average and v1 at a rail keeps OTA2 inside its range.
+     - miota_range (row input_range) at every corner; osc_latched, osc_ea_low and
+       osc_ea_high release the circuit from the latched state and from the error
+       amplifier at each rail (rows recovery_latched, recovery_ea_low, recovery_ea_high).
+       Still open, see ``signoff/pending``.
+   * - E3
+     - The start-up and amplitude figures measured the buffer's kick after each switch
+       edge, not the sine.
+     - high
+     - Envelope from each cycle's fundamental (measure.cycle_amplitudes, tested with a
+       narrow glitch at the peak); osc prints kick_mv and kick_settle_us after each closing
+       edge; outbuf was redesigned to settle within 0.6 us at 1.65 uA.
+     - osc (row switch_kick) and buf_kick (rows buffer_kick_settling, buffer_supply,
+       buffer_distortion, buffer_offset) at every corner and point.
+   * - E4
+     - ota_loop took its margins at a rail-stuck operating point.
+     - high
+     - v2 and v3 held at vcm for DC only; the bench stops when the operating point strays
+       over 20 mV, and reports margins with outR at the ends of the swing.
+     - ota_loop (row ota_stability) at every corner.
+   * - E5
+     - The trim was centred 3% low and short of the reach over the pairings of transistors
+       and passives.
+     - high
+     - Rset at w = 1.41 um (width term 0.8%), 16 taps of 2.99% recentred on 280 kOhm;
+       osc prints the reach (code 0 and code 15) at 27 C and says when it picks an end
+       code.
+     - osc at every corner and point (row frequency); ``make trim-reach`` over every
+       pairing and ``make crossings``, both outside CI. The pairings against each other
+       remain short of the reach (pending).
+   * - E6
+     - Mismatch moved the amplitude from 96 to 333 mV over 10 samples.
+     - high
+     - Copy and sink devices in strong or moderate inversion at L = 2 (M6s, M7s, Ms3, Ms4 at
+       W 8; sinks at W 2 to 8).
+     - Rows amplitude_mismatch, startup_mismatch and distortion_mismatch with 10 samples.
+   * - E7
+     - A sample's trim decks and its whole circuit were different dies.
+     - high
+     - The trim search runs with mismatch off (MC_MM_SWITCH = 0), as a tester would choose
+       the corner's code; the whole circuit runs with the sample's mismatch.
+     - osc under samples; stretch row frequency_spread prints the spread.
+   * - E8
+     - ff_hot drew 88.4 uW against 80 uW.
+     - high
+     - outbuf from 3.35 to 1.65 uA at tt, OTA output stages at 1 uA from ratioed mirrors.
+     - Rows power_corners and power_points.
+   * - E9
+     - Rows judged only at the corners hid failures at the supply and temperature points.
+     - high
+     - Rows phase_points, distortion_points, amplitude_low_points, amplitude_high_points
+       and startup_points.
+     - osc at -20 and 85 C and 1.7 and 1.9 V at every corner.
+   * - E10
+     - ``make osc`` wrote no plot, and CI never ran it.
+     - medium
+     - The Makefile reads the run folder that signoff writes for the point; .ci/run runs
+       ``make osc`` after ``make test``.
+     - .ci/run.
+   * - E11
+     - The floating-gate design was simulated without MIM bottom plates, well junctions or
+       wire loads.
+     - high
+     - miota and cint are drawn (layout/) and every bench simulates their extracted
+       netlists; the well junctions stay in spice/core.spice because extraction does not
+       give them.
+     - signoff/core.toml (DRC, LVS, extraction) and every nenquad bench that lists miota
+       or cint.
