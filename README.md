@@ -32,39 +32,41 @@ opens or closes.
 
 ## Results
 
-Figures from `signoff run signoff/nenquad.toml` on the schematics, from a run made before
-miota and cint were drawn (the benches now simulate those two as extracted),
-at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, passives high, 1.7 V, -20 C)
-and ff_hot (ff, passives low, 1.9 V, 85 C). The frequency row also runs at -20 and 85 C and at
-1.7 and 1.9 V at every corner. Rows that are not met are listed, with their best figure and
-reason, in `signoff/pending`, which CI prints.
+Figures from `signoff run signoff/nenquad.toml` with miota and cint drawn and extracted (every
+bench simulates their extracted netlists; the rset strings and the other blocks are
+schematics), at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, passives high,
+1.7 V, -20 C) and ff_hot (ff, passives low, 1.9 V, 85 C). The points are -20 and 85 C at 1.7 and
+1.9 V at every corner. Rows that are not met are listed, with their best figure and reason, in
+`signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, function (kHz) | 46.5 to 53.5 | 49.89 (code 9) | 0, locked after start-up | 48.10 (code 1) |
-| frequency at -20 and 85 C, 1.7 and 1.9 V (kHz) | 46.5 to 53.5 | 47.14 to 51.17 | 44.95 to 49.18, and 0 at -20 C 1.7 V | 47.98 to 51.85 |
-| untrimmed, middle code (kHz, stretch) | 46.5 to 53.5 | 48.51 | 39.32 | 58.45 |
-| startup (ms) | at most 2 | 1.29 | not settled | 3.74 |
-| phase (deg) | 88 to 92 | 89.24 | not measured | 89.25 |
-| phase_mismatch, 10 samples at tt (deg) | 88 to 92 | 87.31 to 102.25, 2 outside | | |
-| amplitude_low, amplitude_high (mV) | at least 160, at most 240 | 194.5, 216.9 | 0 | 187.2, 192.1 |
-| distortion, THD of VOUT2 (%) | at most 1 | 0.55 | not measured | 0.37 |
-| power (uW) | at most 80 | 70.9 | | |
-| test_mode, at the middle code (counts) | -2 to 2 | 0.31 | 0.40 | -0.41 |
-| ota_stability (deg) | at least 60 | met | met | 70.5 (smallest) |
-| error_amp_stability (deg) | at least 60 | met | 118.3 (smallest) | met |
-| vcm_stability (deg) | at least 60 | met | 65.5 (smallest) | met |
-| bias_startup (us) | at most 200 | 20.0 | 20.0 | 20.0 |
+| function (kHz) | 46.5 to 53.5 | 50.81 (code 9) | 49.00 (code 15) | 48.95 (code 0) |
+| frequency at the points (kHz) | 46.5 to 53.5 | 48.66 to 52.04 | 45.72 to 49.06, 85 C misses | 48.88 to 52.43 |
+| startup (ms) | at most 2 | 1.24 | 2.55 | 0.87 |
+| phase (deg) | 88 to 92 | 90.57 | 90.04 | 90.71 |
+| phase at the points (deg) | 88 to 92 | 89.90 to 91.70 | 90.04 to 92.23 | 89.59 to 90.76 |
+| phase_mismatch, 10 samples at tt (deg) | 88 to 92 | 89.85 to 91.49 | | |
+| amplitude_low, amplitude_high (mV) | at least 160, at most 240 | 211.0, 216.1 | 216.9, 223.0 | 187.2, 193.5 |
+| amplitude, 10 samples at tt (mV) | at least 160 | 168.6 to 239.2 | | |
+| distortion, THD of VOUT2 (%) | at most 1 | 0.30 | 0.23 | 0.43 |
+| power at every corner and point (uW) | at most 80 | 53.2 to 76.9 | 50.5 to 74.6 | 56.7 to 77.1 |
+| switch_kick, back within 1 mV (us) | at most 2 | 0.74 | 3.59 | 0.75 |
 
-The rows of our own (loop margins of the buffers, the MI-OTA sense loop and the IBIAS input,
-the copy phase, the floating gates, the peak detector, the error amplifier's rail margins,
-the trim decoder and the por width) are met at all three corners except the error
-amplifier's margin to VDD at ss_cold (45 mV), which follows the lock. Stretch rows: power
-70.9 uW against 40, THD 0.55% against 0.4.
+The error amplifier stays at least 238 mV from either rail at every corner
+(rows ea_margin_low and ea_margin_high). The frequency spread over the ten samples at code 9 is
+49.02 to 51.30 kHz. The settled floating-gate error (miota_fg) is 15.6 to 21.8 mV at outR
+against 20 mV, and the forced-state runs recover in 0.52 to 2.06 ms except from the latched
+state at tt and ss_cold. In signoff/core.toml miota (28344 um2) and cint (8100 um2) pass DRC
+in the kit's KLayout deck and Magic's full rules and match in LVS.
 
-The osc bench at tt from `make osc` (schematic):
+The osc bench at tt from `make osc` (extracted core):
 
 ![VOUT1 to VOUT3 at tt](doc/osc_tt.png)
+
+Layouts of miota and cint (doc/layout_miota.png, doc/layout_cint.png):
+
+![miota](doc/layout_miota.png)
 
 ## Running it
 
@@ -78,12 +80,16 @@ list. Python packages come from `requirements.txt`, and both commands install th
 | `make osc` | netlists the schematics, draws and extracts miota and cint, builds the test-mode logic for co-simulation, runs the osc bench once at tt (1.8 V, 27 C), prints its figures and writes `build/osc_tt.png` |
 | `make test` | the tests of the measurement code and the Icarus self-check of the test-mode logic |
 | `make extract` | draws miota and cint (`make layout`) and writes their extracted netlists to `build/extracted/`, which every bench simulates in place of their schematics |
+| `make crossings` | the block benches at the crossings of the specification's ranges, outside CI, written to `doc/crossings.md` |
+| `make trim-reach` | the trimmed frequency over every pairing of transistor and passive corners, outside CI |
+| `make d1-switch-clock`, `make d4-settled-start`, `make d10-neighbours` | the design review's runs, once, outside CI, into `build/review/` |
 
 `make signoff` runs the whole sign-off, as `.ci/run` does after `make test`.
 
-Measured on this 8-core machine: one osc run takes about 2.2 CPU minutes (trim search,
-noise run and a 4 ms transient of the whole circuit), and `.ci/run` on a clean clone took 7 min 47 s and 9 min 9 s in two runs (48 and 57 CPU
-minutes), with 25 osc runs in the sign-off.
+Measured on this 8-core machine: one osc run with the extracted core takes 3.1 CPU minutes
+(186 s: trim search, noise run and a 4 ms transient of the whole circuit), and
+`signoff run signoff/nenquad.toml` took 26 min 16 s (157 CPU minutes) with 25 osc runs, nine
+forced-state runs and one planted fault.
 
 ## Layout of the repository
 
@@ -95,7 +101,8 @@ minutes), with 25 osc runs in the sign-off.
 | `benches/` | ngspice decks, and the osc and ota_loop command benches |
 | `nenquad/` | measurement code (periods, phase, THD, envelope, serial decoding) |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures and plots |
+| `layout/` | Magic scripts that draw miota and cint |
+| `doc/` | design review, design failures, crossings and plots |
 
 ## Pins
 

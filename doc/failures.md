@@ -14,13 +14,27 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Floating-gate charge at ss_cold after por.** With only the standard pseudo-resistors on during por, the gates at ss_cold lagged their inputs by up to 0.25 V, so OTA4 left por with a large offset and the oscillator locked with its integrators at the rails. lvt PMOS switches, each in an n-well on its gate side, now join every input to its gate while por is high, and NMOS switches do the same for the class AB sink gates. In DC the switch bodies must sit on a terminal of the switch, because a junction to a rail outweighs the off pseudo-resistor and moves the operating point.
 
-**Oscillator latches after a large start-up overshoot at ss_cold (open).** At ss_cold the amplitude overshoots to about 0.5 V before the amplitude loop takes hold, v1 reaches the rail, and OTA2, whose inputs are then near 0.4 V, drops below the input range of its NMOS pair. The oscillator then stays at v1 = v2 = 0 and v3 = 1.5 V. The same lock appears in some mismatch samples of a core run without the amplitude loop. It is listed in pending; a wider input range or a faster limit on the overshoot is needed.
+**Oscillator latches after a large start-up overshoot at ss_cold (open).** At ss_cold the amplitude overshoots to about 0.5 V before the amplitude loop takes hold, v1 reaches the rail, and OTA2, whose gates then sit near 0.4 V, drops below the input range of its NMOS pair. The oscillator then stays at v1 = v2 = 0 and v3 = 1.58 V. Three attempts were made, each with an osc run at ss_cold:
 
-**Floating-gate DC drifts at 85 C (open).** At DC the inputs of each MI-OTA reach its gates only through the pseudo-resistors, whose conductance depends exponentially on the voltages across them. Hot, with tt or ss devices, the uneven dividers move the DC operating point of the loop until v1 sits 150 mV and v2 550 mV below vcm, and VOUT2 clips (THD 29 to 37 % in the frequency row's 85 C runs). ff_hot is not affected. It is listed in pending.
+1. An lvt pair and 0.8 pF from each gate to vcm, so that a gate moves 0.56 of its inputs' average. The normal start now oscillates, but released from the latched state (osc_latched) the circuit falls into another one, v1 near 0.25 V with v2 and v3 at VDD.
+2. A W 16, L 2 pair, M5 at L 8, M6 at W 1 and 0.72 pF of attenuation, which gives the miota_range bench 22 to 37 mV of margin on the schematic at ss_cold and ff_hot. The normal start at ss_cold oscillates (49.0 kHz, 217 to 223 mV), but the start-up took 2.55 ms and osc_latched still stays latched at tt and ss_cold. On the extracted cell the range margin is 9.9 mV at tt and -17.7 mV at ss_cold.
+3. The damping triode pair at twice the W/L, so the error amplifier has room at ss_cold (margin to VDD 44 mV before, 238 mV after). The start-up at ss_cold stays at 2.55 ms.
+
+The lock from a forced state remains, and it is listed in pending with the start-up rows.
+
+**Attenuated gates amplified the pair's systematic offset.** With the gates at 0.58 of their inputs, a gate offset reaches outR 1.7 times larger, and ota_loop refused its operating point at ff_hot (outR 30 mV off). The cause was M11, the load of the gain node, pushed into triode: d2 sat at 1.69 V with VDD at 1.9 V because the 4/0.5 output source needed only 0.2 V of gate drive. M6 is now 1/1, which puts d2 at 1.44 V, and the gate offset fell from 15 to 6 mV.
+
+**Sense-loop Miller current left out of the copy.** The Miller capacitor Ccs feeds a current into the sense node that M6s supplies and M7s copies to out, so the copied current led the Rset current by 0.34 to 0.47 degrees (copy_phase row 0.3). A twin, Cco, from out to the same compensation node cancels it, and what it adds to out is a capacitor on the integrating node. copy_phase is now -0.18 to -0.27 degrees on the extracted cell.
+
+**Copy devices at L = 8 could not carry the peaks.** The first redesign used W 1, L 8 copies for matching. At 1 uA of signal current the class AB gate ds2 then swung more than 0.5 V at ss_cold and the settled-gate bench found no equilibrium. The copies are now W 8, L 2 and the sinks W 2 to 8, L 2.
+
+**The settled-gate bench needed its own operating point.** The first miota_fg took its AC operating point at ngspice's default gmin, which at -20 C outweighs the pseudo-resistors and put the class AB gates 140 mV off. The floating nodes are now held at DC through 1e9 H inductors at their capacitive levels, and the bench solves the averaged currents by Newton's method on each OTA, because bisection with a secant step on fb did not converge at -20 C.
+
+**Floating-gate DC drifted at 85 C.** At DC the inputs of each MI-OTA reach its gates only through the pseudo-resistors, whose conductance depends exponentially on the voltages across them. Hot, with tt or ss devices, the uneven dividers moved the DC operating point of the loop until v1 sat 150 mV and v2 550 mV below vcm, and VOUT2 clipped (THD 29 to 37%). Each bridge is now a symmetric pair with its gates and body on a well that two MIMs hold at the middle of the swing, and the por switch shares that well. The 85 C runs give 0.36 to 0.91% THD on the extracted core.
 
 ## rset_trim and rset_damp
 
-**Trim centred low and short at the crossings.** With the strings at w = 0.35 um and 300 kOhm at the middle code, tt chose code 9 and the passive corners with the opposite transistor corner fell out of codes. The poly width term of the ss and ff corners added about 3% to the spread at that width. The strings are now drawn at w = 1.41 um from 48 equal units plus one segment a step, and the middle code is 286.5 kOhm, which balances the two worst pairings (ss devices with passives low, ff devices with passives high).
+**Trim centred low and short at the crossings.** With the strings at w = 0.35 um and 300 kOhm at the middle code, tt chose code 9 and the passive corners with the opposite transistor corner fell out of codes. The poly width term of the ss and ff corners added about 3% to the spread at that width. The strings are now drawn at w = 1.41 um from 48 equal units plus one segment a step, and the middle code was 286.5 kOhm, which balanced the two worst pairings (ss devices with passives low, ff devices with passives high). With the redesigned MI-OTA the centre moved to 280 kOhm, which puts tt on code 9, ss_cold on code 15 and ff_hot on code 0.
 
 **Trim reach still short over every pairing (open).** The middle-code frequency spreads by 1.69 over the nine pairings, and the best centre leaves the two end pairings about 2.8% outside 46.5 to 53.5 kHz (ss with passives low at -20 C and 1.9 V, ff with passives high at 85 C). Two things eat the reach. The core moves the frequency by -4.2 to -6.6% at 85 C, where the OTA with its string alone moves by -3.2 to -4.3%, and the core's reach from code 0 to 15 is 1.50 to 1.54 against 1.555 for the string. The kit has no negative-temperature-coefficient resistor apart from res_xhigh_po, so Rset carries no compensation. The gap must close in the core (its own drift and the compression of its tuning), because 16 steps of at most 3% reach no further.
 
@@ -93,7 +107,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Well nodes too heavily loaded for the floating gates.** The first extraction at the new sizes put miota_fg's outR error at 46.9 mV at tt, against 13.9 mV for the same netlist with its wire capacitance removed. Each bridge well node carried about 15 fF to vss and another 16 to 20 fF to other nets, because the coupling capacitors sat in row b below the NMOS row, 40 um of vertical away from the channel, and the six well tracks ran side by side from there to the bridge wells at the far end of the PMOS row. Against 98 fF for each Cm, the well then no longer swings at the mean of its ends, and the pseudo-resistor pairs rectify the difference onto g1. With the extracted capacitance kept on w3 and w4 alone the error was 48.4 mV, which located it. The coupling capacitors now sit in row a directly above their bridge wells, the wells are spaced to follow them, and the loop capacitors moved to row b. A well node now has 11 fF to vss and 20 fF in all, and the error is 27.8 mV at tt.
 
-**Floating-gate error still above 20 mV on the extracted cell (open).** About 4 fF of what is left on each well node is the n-well itself (33.5 um2), so no placement brings the 7 um coupling capacitors back to the schematic's figure. Editing the extracted netlist to 10 um coupling capacitors gave 14.8 mV at tt, and 12 um gave 10.6 mV. The schematic has to choose, because larger coupling capacitors also load every input. With 10 um coupling capacitors now in the schematic and drawn, a well node of the four input bridges has 13 fF to vss and 24 fF in all, and the extracted cell gives 19.3 mV at tt, 16.5 mV at ss_cold and 23.7 mV at ff_hot, so the row still misses at ff_hot.
+**Floating-gate error still above 20 mV on the extracted cell (open).** About 4 fF of what is left on each well node is the n-well itself (33.5 um2), so no placement brings the 7 um coupling capacitors back to the schematic's figure. Editing the extracted netlist to 10 um coupling capacitors gave 14.8 mV at tt, and 12 um gave 10.6 mV. The schematic has to choose, because larger coupling capacitors also load every input. With 10 um coupling capacitors now in the schematic and drawn, a well node of the four input bridges has 13 fF to vss and 24 fF in all, and the extracted cell gives 19.3 mV at tt, 16.5 mV at ss_cold and 23.7 mV at ff_hot, so the row still misses at ff_hot. With 13 um coupling capacitors for the four input bridges, the extracted cell gives 15.6 mV at tt and ss_cold and 21.8 mV at ff_hot (signoff run signoff/nenquad.toml), so the row is still open at ff_hot after three sizes.
 
 ## Crossings
 
