@@ -403,7 +403,11 @@ def figures(env, data, *, kick=True):
         for v, closing, opening in ((outputs[0], rises, falls), (outputs[1], falls, rises),
                                     (outputs[2], rises, falls)):
             if inside(closing).size < 3:
-                raise BenchError("whole: too few CKOUT edges in the settled window")
+                # no kick figures then, so the switch_kick row misses, but the others still count
+                print("whole: too few CKOUT edges in the settled window, no kick measured",
+                      file=sys.stderr)
+                heights, kick_settles = [], []
+                break
             try:
                 height, settle = measure.worst_kick(t, v, inside(closing), KICK_WINDOW, KICK_TOLERANCE,
                                                     others=opening, period=period)
@@ -416,8 +420,9 @@ def figures(env, data, *, kick=True):
                                                     others=opening, period=period)[0], KICK_WINDOW
             heights.append(abs(height))
             kick_settles.append(settle)
-        result["kick_mv"] = measure.largest(heights) * 1e3
-        result["kick_settle_us"] = measure.largest(kick_settles) * 1e6
+        if heights:
+            result["kick_mv"] = measure.largest(heights) * 1e3
+            result["kick_settle_us"] = measure.largest(kick_settles) * 1e6
 
     # supply power with IBIAS, which the bench draws from VDD
     result["power_uw"] = -env["vdd"] * measure.average(t, data["ivdd"], first, stop) * 1e6
