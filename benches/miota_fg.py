@@ -57,14 +57,18 @@ def short(name):
     return re.split(r"[._]", name)[-1]
 
 
-def reference(role, name):
-    # the capacitive level of a floating node: the mean of the nodes it is coupled to
+def coupled(role, name):
+    # the nodes a floating node is coupled to; its capacitive level is their mean
     inp1, inp2, inn, _ = ROLES[role]
     fb, vb12 = node(role, "fb"), f"x{role}.vb12"
-    ends = {"g1": (inn, fb), "g2": (inp1, inp2), "g12": (vb12,), "g12s": (vb12,),
+    return {"g1": (inn, fb), "g2": (inp1, inp2), "g12": (vb12,), "g12s": (vb12,),
             "w1": (inp1, node(role, "g2")), "w2": (inp2, node(role, "g2")),
             "w3": (inn, node(role, "g1")), "w4": (fb, node(role, "g1")),
             "w5": (vb12, node(role, "g12")), "w6": (vb12, node(role, "g12s"))}[name]
+
+
+def reference(role, name):
+    ends = coupled(role, name)
     return "(" + " + ".join(f"v({end})" for end in ends) + f")/{len(ends)}"
 
 
@@ -204,11 +208,10 @@ class Session:
 
 
 def evaluate(role, name, values, level):
-    # reference() on the solved levels; the core's inputs sit at vcm for DC
-    inp1, inp2, inn, _ = ROLES[role]
+    # the capacitive level on the solved levels; the core's inputs sit at vcm for DC
     known = dict(values, v1=level["vcm"], v2=level["vcm"], v3=level["vcm"], vcm=level["vcm"])
     known[f"x{role}.vb12"] = level[f"x{role}.vb12"]
-    ends = re.findall(r"v\(([^)]+)\)", reference(role, name))
+    ends = coupled(role, name)
     return sum(known[end] for end in ends) / len(ends)
 
 
