@@ -146,7 +146,9 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
        0.58 of its inputs' average and v1 at a rail keeps OTA2 inside its range.
      - miota_range (row input_range) at every corner; osc_latched, osc_ea_low and
        osc_ea_high release the circuit from the latched state and from the error
-       amplifier at each rail (rows recovery_latched, recovery_ea_low, recovery_ea_high).
+       amplifier at each rail (rows recovery_latched, recovery_ea_low, recovery_ea_high,
+       and recovered_frequency and recovered_amplitude for each, so that a recovery into
+       a wrong oscillation fails).
        Still open, see ``signoff/pending``.
    * - E3
      - The start-up and amplitude figures measured the buffer's kick after each switch

@@ -32,7 +32,7 @@ opens or closes.
 
 ## Results
 
-Figures from `signoff run signoff/nenquad.toml` with miota and cint drawn and extracted (every
+Figures from `signoff run signoff/nenquad.toml` in `.ci/run` on a clean clone, with miota and cint drawn and extracted (every
 bench simulates their extracted netlists; the rset strings and the other blocks are
 schematics), at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, passives high,
 1.7 V, -20 C) and ff_hot (ff, passives low, 1.9 V, 85 C). The points are -20 and 85 C at 1.7 and
@@ -56,8 +56,9 @@ schematics), at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, passi
 The error amplifier stays at least 238 mV from either rail at every corner
 (rows ea_margin_low and ea_margin_high). The frequency spread over the ten samples at code 9 is
 49.02 to 51.30 kHz. The settled floating-gate error (miota_fg) is 15.6 to 21.8 mV at outR
-against 20 mV, and the forced-state runs recover in 0.52 to 2.06 ms except from the latched
-state at tt and ss_cold. In signoff/core.toml miota (28344 um2) and cint (8100 um2) pass DRC
+against 20 mV, and the forced-state runs recover in 0.52 to 2.06 ms from the error amplifier at
+either rail. From the latched state only ff_hot recovers (0.84 ms); tt settles into a wrong
+oscillation (34.9 kHz, 101 mV) and ss_cold stays latched. In signoff/core.toml miota (28344 um2) and cint (8100 um2) pass DRC
 in the kit's KLayout deck and Magic's full rules and match in LVS.
 
 The osc bench at tt from `make osc` (extracted core):
