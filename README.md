@@ -89,7 +89,7 @@ list. Python packages come from `requirements.txt`, and both commands install th
 
 Measured on this 8-core machine: one osc run with the extracted core takes 3.1 CPU minutes
 (186 s: trim search, noise run and a 4 ms transient of the whole circuit), and
-`.ci/run` on a clean clone with an empty HOME took 25 min 30 s (165 CPU minutes), with 25 osc
+`.ci/run` on a clean clone with an empty HOME took 27 min 40 s (178 CPU minutes), with 25 osc
 runs, nine forced-state runs and one planted fault in the sign-off.
 
 ## Layout of the repository
