@@ -1,0 +1,194 @@
+// Real-number model of the nenquad quadrature oscillator.
+//
+// Two integrators on the effective capacitance C give C dv2/dt = Gm1 v1 and
+// C dv3/dt = Gm2 (v2 - v1) + Gm3 v1 with v1 = -v3, which is
+// s^2 C1 C2 + s C1 (Gm3 - Gm2) + Gm1 Gm2 = 0. The amplitude loop holds the peak of
+// v1 and v3 at the detector's set point by raising Gm3 with the triode NMOS across
+// Rset3. Every parameter comes from block simulations at one corner, read from PARAMS.
+
+`timescale 1ns / 1ps
+
+module nenquad_model #(
+    parameter string PARAMS = "nenquad_model.params",
+    parameter real   STEP_NS = 100.0
+) (
+    input  logic [3:0] trim,
+    output real        vout1,
+    output real        vout2,
+    output real        vout3,
+    output real        ctrl,
+    output logic       ckout
+);
+
+  localparam int Taps = 16;
+  localparam int TriodePoints = 64;
+  localparam real Pi = 3.14159265358979;
+
+  // block figures
+  real gm_trim[Taps];        // OTA with rset_trim, S at 50 kHz
+  real gm_damp[Taps];        // OTA with rset_damp, triode off
+  real triode_ctrl[TriodePoints];
+  real triode_gm[TriodePoints];  // added Gm3 against ctrl
+  int  triode_count;
+  real c_eff;                // C1 = C2 with their loads
+  real c1_loss;              // conductance on C1 that makes v2 lead, S
+  real lag_trim, lag_damp;   // OTA phase lag at 50 kHz, rad
+  real hd_trim2, hd_trim3;   // i = Gm (v + c2 v^2 + c3 v^3)
+  real hd_damp2, hd_damp3;
+  real pk_gain, pk_offset, pk_droop;
+  real ea_kp, ea_ki, ea_min, ea_max, ea_preset;
+  real por_time, start_level, vdd;
+
+  // state
+  real v1, v2, v3;
+  real lagged1, lagged2, lagged3;
+  real detector, integral;
+  real gm1, gm2, gm3;
+  real tau_trim, tau_damp;
+  int  code;
+
+  function automatic real shaped(input real x, input real c2, input real c3);
+    return x + c2 * x * x + c3 * x * x * x;
+  endfunction
+
+  // the ctrl points are evenly spaced, which read_parameters checks
+  function automatic real triode(input real level);
+    real position;
+    int k;
+    position = (level - triode_ctrl[0]) / (triode_ctrl[1] - triode_ctrl[0]);
+    if (position <= 0.0) return triode_gm[0];
+    k = $rtoi(position);
+    if (k >= triode_count - 1) return triode_gm[triode_count-1];
+    return triode_gm[k] + (triode_gm[k+1] - triode_gm[k]) * (position - k);
+  endfunction
+
+  function automatic real clamp(input real x, input real low, input real high);
+    return (x < low) ? low : (x > high) ? high : x;
+  endfunction
+
+  // parameter file
+  task automatic read_parameters();
+    int fd, fields, seen;
+    bit known;
+    string key, line;
+    real value;
+    fd = $fopen(PARAMS, "r");
+    if (fd == 0) $fatal(1, "nenquad_model: cannot open %s", PARAMS);
+    seen = 0;
+    triode_count = 0;
+    while ($fgets(line, fd)) begin
+      if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
+      fields = $sscanf(line, "%s %f", key, value);
+      if (fields != 2) $fatal(1, "nenquad_model: unreadable line in %s: %s", PARAMS, line);
+      seen++;
+      if (key == "c_eff_f") c_eff = value;
+      else if (key == "c1_loss_s") c1_loss = value;
+      else if (key == "lag_trim_rad") lag_trim = value;
+      else if (key == "lag_damp_rad") lag_damp = value;
+      else if (key == "hd_trim2_per_v") hd_trim2 = value;
+      else if (key == "hd_trim3_per_v2") hd_trim3 = value;
+      else if (key == "hd_damp2_per_v") hd_damp2 = value;
+      else if (key == "hd_damp3_per_v2") hd_damp3 = value;
+      else if (key == "pk_gain") pk_gain = value;
+      else if (key == "pk_offset_v") pk_offset = value;
+      else if (key == "pk_droop_v_per_s") pk_droop = value;
+      else if (key == "ea_kp") ea_kp = value;
+      else if (key == "ea_ki_per_s") ea_ki = value;
+      else if (key == "ea_min_v") ea_min = value;
+      else if (key == "ea_max_v") ea_max = value;
+      else if (key == "ea_preset_v") ea_preset = value;
+      else if (key == "por_s") por_time = value;
+      else if (key == "start_v") start_level = value;
+      else if (key == "vdd_v") vdd = value;
+      else begin
+        known = 0;
+        for (int k = 0; k < Taps; k++) begin
+          if (key == $sformatf("gm_trim_s_%0d", k)) begin gm_trim[k] = value; known = 1; end
+          if (key == $sformatf("gm_damp_s_%0d", k)) begin gm_damp[k] = value; known = 1; end
+        end
+        for (int k = 0; k < TriodePoints; k++) begin
+          if (key == $sformatf("triode_ctrl_v_%0d", k)) begin
+            triode_ctrl[k] = value;
+            known = 1;
+            if (k + 1 > triode_count) triode_count = k + 1;
+          end
+          if (key == $sformatf("triode_gm_s_%0d", k)) begin triode_gm[k] = value; known = 1; end
+        end
+        if (!known) $fatal(1, "nenquad_model: unknown parameter %s", key);
+      end
+    end
+    $fclose(fd);
+    if (seen < 19 + 2 * Taps + 4 || c_eff <= 0.0 || vdd <= 0.0 || triode_count < 2)
+      $fatal(1, "nenquad_model: %s is incomplete (%0d values)", PARAMS, seen);
+    for (int k = 2; k < triode_count; k++)
+      if ((triode_ctrl[k] - triode_ctrl[k-1]) - (triode_ctrl[1] - triode_ctrl[0]) > 1.0e-6 ||
+          (triode_ctrl[k] - triode_ctrl[k-1]) - (triode_ctrl[1] - triode_ctrl[0]) < -1.0e-6)
+        $fatal(1, "nenquad_model: the triode's ctrl points in %s are not evenly spaced", PARAMS);
+  endtask
+
+  // one integration step, the second integrator taking the first one's new value
+  task automatic advance(input real dt, input bit powered);
+    real i1, i2, i3, peak, level;
+
+    code = trim;
+    gm1 = gm_trim[code];
+    gm2 = gm_trim[code];
+    gm3 = gm_damp[code] + triode(ctrl);
+
+    v1 = -v3;
+    lagged1 += (shaped(v1, hd_trim2, hd_trim3) - lagged1) * dt / (tau_trim + dt);
+    lagged2 += (shaped(v2 - v1, hd_trim2, hd_trim3) - lagged2) * dt / (tau_trim + dt);
+    lagged3 += (shaped(v1, hd_damp2, hd_damp3) - lagged3) * dt / (tau_damp + dt);
+
+    if (powered) begin
+      i1 = gm1 * lagged1;
+      v2 += (i1 - c1_loss * v2) * dt / c_eff;
+      i2 = gm2 * lagged2;
+      i3 = gm3 * lagged3;
+      v3 += (i2 + i3) * dt / c_eff;
+    end
+
+    // peak detector on v1 and v3 = -v1, with droop between peaks
+    peak = (v1 > 0.0) ? v1 : -v1;
+    level = pk_gain * peak - pk_offset;
+    detector = (level > detector) ? level : detector - pk_droop * dt;
+
+    // PI error amplifier, clamped, preset while powering up
+    if (powered) integral = clamp(integral + ea_ki * detector * dt, ea_min, ea_max);
+    else integral = ea_preset;
+    ctrl = clamp(integral + (powered ? ea_kp * detector : 0.0), ea_min, ea_max);
+  endtask
+
+  initial begin
+    real dt;
+    bit started;
+    read_parameters();
+    dt = STEP_NS * 1.0e-9;
+
+    // each OTA's lag at 50 kHz as a first-order delay
+    tau_trim = $tan(lag_trim) / (2.0 * Pi * 50.0e3);
+    tau_damp = $tan(lag_damp) / (2.0 * Pi * 50.0e3);
+    v1 = 0.0; v2 = 0.0; v3 = 0.0;
+    lagged1 = 0.0; lagged2 = 0.0; lagged3 = 0.0;
+    detector = -pk_offset;
+    integral = ea_preset;
+    ctrl = ea_preset;
+    ckout = 1'b0;
+    started = 0;
+    forever begin
+      if (!started && $realtime * 1.0e-9 >= por_time) begin
+        // the oscillation grows from the noise level once the power-on pulse ends
+        v3 = start_level;
+        started = 1;
+      end
+      advance(dt, started);
+      vout1 = vdd / 2.0 + v1;
+      vout2 = vdd / 2.0 + v2;
+      vout3 = vdd / 2.0 + v3;
+      if (v1 > 0.0) ckout = 1'b1;
+      else if (v1 < 0.0) ckout = 1'b0;
+      #(STEP_NS);
+    end
+  end
+
+endmodule
