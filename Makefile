@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 
 .PHONY: all setup netlists layout extract pictures test osc trim-reach crossings d1-switch-clock \
-  d4-settled-start d10-neighbours signoff clean
+  d4-settled-start d10-neighbours flow signoff clean
 
 all: netlists
 
@@ -72,6 +72,10 @@ crossings: setup netlists cosim extract
 # review runs on the whole circuit and the core, outside CI, into build/review/
 d1-switch-clock d4-settled-start d10-neighbours: setup netlists cosim extract
 	python3 scripts/review_runs.py $@ --out $(BUILD)/review/$@.md
+
+# OpenROAD flow of the test-mode logic, into build/flow/
+flow:
+	bash flow/run.sh
 
 # the whole sign-off, as CI runs it
 signoff: netlists cosim extract
