@@ -22,13 +22,15 @@ module nenquad_model #(
 
   localparam int Taps = 16;
   localparam int TriodePoints = 64;
+  localparam int Swings = 3;
   localparam real Pi = 3.14159265358979;
 
   // block figures
   real gm_trim[Taps];        // OTA with rset_trim, S at 50 kHz
   real gm_damp[Taps];        // OTA with rset_damp, triode off
   real triode_ctrl[TriodePoints];
-  real triode_gm[TriodePoints];  // added Gm3 against ctrl
+  real triode_swing[Swings];
+  real triode_gm[Swings][TriodePoints];  // added Gm3 against ctrl at each swing
   int  triode_count;
   real c_eff;                // C1 = C2 with their loads
   real c1_loss;              // conductance on C1 that makes v2 lead, S
@@ -38,6 +40,7 @@ module nenquad_model #(
   real pk_gain, pk_offset, pk_droop;
   real ea_kp, ea_ki, ea_min, ea_max, ea_preset;
   real por_time, start_level, vdd;
+  real swing_high, swing_low;  // OTA output compliance about vcm
 
   // state
   real v1, v2, v3;
@@ -51,19 +54,31 @@ module nenquad_model #(
     return x + c2 * x * x + c3 * x * x * x;
   endfunction
 
-  // the ctrl points are evenly spaced, which read_parameters checks
-  function automatic real triode(input real level);
-    real position;
-    int k;
-    position = (level - triode_ctrl[0]) / (triode_ctrl[1] - triode_ctrl[0]);
-    if (position <= 0.0) return triode_gm[0];
-    k = $rtoi(position);
-    if (k >= triode_count - 1) return triode_gm[triode_count-1];
-    return triode_gm[k] + (triode_gm[k+1] - triode_gm[k]) * (position - k);
-  endfunction
-
   function automatic real clamp(input real x, input real low, input real high);
     return (x < low) ? low : (x > high) ? high : x;
+  endfunction
+
+  // The ctrl points are evenly spaced, which read_parameters checks. Between the swings
+  // the triode's Gm is interpolated on the amplitude, and held beyond them.
+  function automatic real triode(input real level, input real amplitude);
+    real position, share, at_swing[Swings];
+    int k, j;
+    position = (level - triode_ctrl[0]) / (triode_ctrl[1] - triode_ctrl[0]);
+    k = (position <= 0.0) ? 0 : $rtoi(position);
+    if (k >= triode_count - 1) begin
+      k = triode_count - 2;
+      position = k + 1.0;
+    end
+    if (position < 0.0) position = 0.0;
+    for (j = 0; j < Swings; j++)
+      at_swing[j] = triode_gm[j][k] + (triode_gm[j][k+1] - triode_gm[j][k]) * (position - k);
+    if (amplitude <= triode_swing[0]) return at_swing[0];
+    for (j = 1; j < Swings; j++)
+      if (amplitude <= triode_swing[j]) begin
+        share = (amplitude - triode_swing[j-1]) / (triode_swing[j] - triode_swing[j-1]);
+        return at_swing[j-1] + (at_swing[j] - at_swing[j-1]) * share;
+      end
+    return at_swing[Swings-1];
   endfunction
 
   // parameter file
@@ -100,6 +115,9 @@ module nenquad_model #(
       else if (key == "por_s") por_time = value;
       else if (key == "start_v") start_level = value;
       else if (key == "vdd_v") vdd = value;
+      else if (key == "swing_high_v") swing_high = value;
+      else if (key == "swing_low_v") swing_low = value;
+
       else begin
         known = 0;
         for (int k = 0; k < Taps; k++) begin
@@ -112,13 +130,16 @@ module nenquad_model #(
             known = 1;
             if (k + 1 > triode_count) triode_count = k + 1;
           end
-          if (key == $sformatf("triode_gm_s_%0d", k)) begin triode_gm[k] = value; known = 1; end
+          for (int j = 0; j < Swings; j++)
+            if (key == $sformatf("triode_s_%0d_%0d", j, k)) begin triode_gm[j][k] = value; known = 1; end
         end
+        for (int j = 0; j < Swings; j++)
+          if (key == $sformatf("triode_swing_v_%0d", j)) begin triode_swing[j] = value; known = 1; end
         if (!known) $fatal(1, "nenquad_model: unknown parameter %s", key);
       end
     end
     $fclose(fd);
-    if (seen < 19 + 2 * Taps + 4 || c_eff <= 0.0 || vdd <= 0.0 || triode_count < 2)
+    if (seen < 21 + Swings + 2 * Taps + 2 * (Swings + 1) || c_eff <= 0.0 || vdd <= 0.0 || triode_count < 2)
       $fatal(1, "nenquad_model: %s is incomplete (%0d values)", PARAMS, seen);
     for (int k = 2; k < triode_count; k++)
       if ((triode_ctrl[k] - triode_ctrl[k-1]) - (triode_ctrl[1] - triode_ctrl[0]) > 1.0e-6 ||
@@ -133,7 +154,7 @@ module nenquad_model #(
     code = trim;
     gm1 = gm_trim[code];
     gm2 = gm_trim[code];
-    gm3 = gm_damp[code] + triode(ctrl);
+    gm3 = gm_damp[code] + triode(ctrl, (detector + pk_offset) / pk_gain);
 
     v1 = -v3;
     lagged1 += (shaped(v1, hd_trim2, hd_trim3) - lagged1) * dt / (tau_trim + dt);
@@ -142,10 +163,10 @@ module nenquad_model #(
 
     if (powered) begin
       i1 = gm1 * lagged1;
-      v2 += (i1 - c1_loss * v2) * dt / c_eff;
+      v2 = clamp(v2 + (i1 - c1_loss * v2) * dt / c_eff, -swing_low, swing_high);
       i2 = gm2 * lagged2;
       i3 = gm3 * lagged3;
-      v3 += (i2 + i3) * dt / c_eff;
+      v3 = clamp(v3 + (i2 + i3) * dt / c_eff, -swing_low, swing_high);
     end
 
     // peak detector on v1 and v3 = -v1, with droop between peaks

@@ -13,7 +13,12 @@ from nenquad.decks import (ROOT, TAPS, MIDDLE_CODE, TARGET_HZ, SETTLED_CYCLES, S
 
 MODEL_SOURCES = [ROOT / "model/nenquad_model.sv", ROOT / "model/model_run.sv"]
 AMPLITUDE = 0.2
-HARMONIC_CYCLES = 3
+HARMONIC_CYCLES = 2
+POR_TIME = 10e-6
+# The triode conducts on the negative swing from well below its threshold, and more so the
+# larger the swing, which is what limits the start-up overshoot. It is read at three swings,
+# and the model interpolates between them.
+TRIODE_SWINGS = [0.02, 0.2, 0.5]
 TUNING_STOP = 2.5e-3
 TUNING_FROM = 2.0e-3
 SAMPLE_STEP = 250e-9
@@ -54,63 +59,99 @@ def read_rows(path, columns, count=None):
     return np.array(rows, dtype=float)
 
 
-# Gm at 50 kHz, magnitude and lag, against the code or against ctrl at the middle code
-def gm_sweep(env, name, temp, vdd, mismatch, string, parameter, values):
+# Gm at 50 kHz with a 200 mV sine against the code or against ctrl at the middle code. A
+# transient after the power-on pulse, because an operating point leaves the floating gates
+# where their leakage puts them, which at -20 C is far from where the pulse sets them.
+def gm_sweep(env, name, temp, vdd, mismatch, string, parameter, values, amplitude=AMPLITUDE):
+    period = 1 / TARGET_HZ
+    stop = POR_TIME + HARMONIC_CYCLES * period
     text = ota_deck(env, f"miota with {string}, Gm at 50 kHz against {parameter}", temp, vdd,
-                    mismatch, string, "dc 0 ac 1")
+                    mismatch, string, f"sin(0 {amplitude} {TARGET_HZ:g} {POR_TIME:g})")
+    text = text.replace("vpor por 0 0", f"vpor por 0 pwl(0 {{vdd}} {POR_TIME / 2:g} {{vdd}} "
+                                        f"{POR_TIME / 2 + 0.1e-6:g} 0)")
     text += f"""
 .control
 set num_threads=1
 option gmin=1e-15
-echo "" > {name}.txt
+let index = 0
 foreach value {' '.join(f'{value:.6g}' for value in values)}
   alterparam {parameter}=$value
   reset
-  ac lin 1 50k 50k
-  let gm = mag(i(vout))
-  let phase = cph(i(vout))
-  echo "$value $&gm $&phase" >> {name}.txt
+  tran 100n {stop:g} 0 100n
+  wrdata {name}_$&index v(inn) i(vout)
+  let index = index + 1
 end
 .endc
 .end
 """
-    run_deck(env, name, text, [f"{name}.txt"])
-    rows = read_rows(env["run"] / f"{name}.txt", 3, len(values))
-    if not np.all(rows[:, 1] > 0):
-        raise BenchError(f"{name}: Gm not positive: {rows[:, 1]}")
-    # the output current is in phase or in antiphase with the input, less the lag
-    lag = -((rows[:, 2] + np.pi / 2) % np.pi - np.pi / 2)
-    return rows[:, 1], lag
+    outputs = [f"{name}_{index}" for index in range(len(values))]
+    run_deck(env, name, text, outputs)
+    fits = np.array([fit_stage(env["run"] / output, stop - period, amplitude)
+                     for output in outputs])
+    if not np.all(fits[:, 0] > 0):
+        raise BenchError(f"{name}: Gm not positive: {fits[:, 0]}")
+    return fits
 
 
-# i = g1 v + g2 v^2 + g3 v^3 of one OTA, fitted over its last cycle of a 200 mV sine
-def harmonics(env, name, temp, vdd, mismatch, string, ctrl):
-    period = 1 / TARGET_HZ
-    text = ota_deck(env, f"miota with {string}, large-signal output current", temp, vdd, mismatch,
-                    string, f"sin(0 {AMPLITUDE} {TARGET_HZ:g})")
+def fit_stage(path, start, amplitude):
+    """Gm, lag in rad and c2, c3 of i = Gm (v + c2 v^2 + c3 v^3) delayed by the lag."""
+    data = measure.read_wrdata(path, ["vin", "iout"])
+    keep = data["time"] >= start
+    t, current = data["time"][keep], data["iout"][keep]
+    if t.size < 80:
+        raise BenchError(f"{path.name}: {t.size} points in the fitted cycle")
+    # harmonics of the sine that starts at the end of the power-on pulse, with a slope for
+    # what is still settling after the pulse
+    angle = 2 * np.pi * TARGET_HZ * (t - POR_TIME)
+    basis = np.column_stack([np.ones_like(t), t - t[0], np.sin(angle), np.cos(angle),
+                             np.cos(2 * angle), np.sin(3 * angle)])
+    _, _, inphase, quad, second, third = np.linalg.lstsq(basis, current, rcond=None)[0]
+    # v(t - lag) = v cos(lag) - quadrature sin(lag); the output is in phase or in antiphase
+    gain = np.hypot(inphase, quad)
+    if not np.isfinite(gain) or gain <= 0:
+        raise BenchError(f"{path.name}: no output current at 50 kHz")
+    lag = np.arctan2(-quad, inphase) if inphase > 0 else np.arctan2(quad, -inphase)
+    signed = np.copysign(gain, inphase)
+    # v^2 = A^2 (1 - cos 2a) / 2 and v^3 = A^3 (3 sin a - sin 3a) / 4
+    return (gain / amplitude, lag, -2 * second / (signed * amplitude ** 2),
+            -4 * third / (signed * amplitude ** 3))
+
+
+# output compliance of the OTA: the output swept from vcm to either rail with the input
+# held 50 mV off after the power-on pulse; the swing is where the current has halved
+def compliance(env, name, temp, vdd, mismatch):
+    text = ota_deck(env, "miota output compliance", temp, vdd, mismatch, "rset_trim",
+                    f"pwl(0 0 {POR_TIME:g} 0 {POR_TIME + 2e-6:g} 0.05)")
+    text = text.replace("vpor por 0 0", f"vpor por 0 pwl(0 {{vdd}} {POR_TIME / 2:g} {{vdd}} "
+                                        f"{POR_TIME / 2 + 0.1e-6:g} 0)")
+    text = text.replace("vout out vcm 0", f"vout out 0 pwl(0 {{vdd/2}} {POR_TIME + 10e-6:g} {{vdd/2}} "
+                                          f"{POR_TIME + 60e-6:g} {{vdd}} {POR_TIME + 70e-6:g} {{vdd/2}} "
+                                          f"{POR_TIME + 80e-6:g} {{vdd/2}} {POR_TIME + 130e-6:g} 0)")
     text += f"""
 .control
 set num_threads=1
 option gmin=1e-15
-alterparam ctrl={ctrl:.6g}
-reset
-tran 50n {HARMONIC_CYCLES * period:g} 0 50n
-wrdata {name}.txt v(inn) i(vout)
+tran 100n {POR_TIME + 130e-6:g} 0 100n
+wrdata {name}.txt v(out) i(vout)
 .endc
 .end
 """
     run_deck(env, name, text, [f"{name}.txt"])
-    data = measure.read_wrdata(env["run"] / f"{name}.txt", ["vin", "iout"])
-    t = data["time"]
-    last = t >= (HARMONIC_CYCLES - 1) * period
-    v = data["vin"][last] - np.mean(data["vin"][last])
-    current = data["iout"][last] - np.mean(data["iout"][last])
-    if v.size < 100:
-        raise BenchError(f"{name}: {v.size} points in the last cycle")
-    g3, g2, g1 = np.polyfit(v, current, 3)[:3]
-    if abs(g1) <= 0:
-        raise BenchError(f"{name}: no linear term")
-    return g2 / g1, g3 / g1
+    data = measure.read_wrdata(env["run"] / f"{name}.txt", ["vout", "iout"])
+    t, v, current = data["time"], data["vout"] - vdd / 2, data["iout"]
+    held = (t > POR_TIME + 5e-6) & (t < POR_TIME + 10e-6)
+    if not held.any():
+        raise BenchError(f"{name}: no samples before the sweep")
+    reference = float(np.mean(current[held]))
+    if abs(reference) <= 0:
+        raise BenchError(f"{name}: no output current at vcm")
+    swings = []
+    for first, last in ((POR_TIME + 10e-6, POR_TIME + 60e-6), (POR_TIME + 80e-6, POR_TIME + 130e-6)):
+        sweep = (t >= first) & (t <= last)
+        lost = np.flatnonzero(current[sweep] / reference < 0.5)
+        # an output that holds its current to the end of the sweep swings to the rail
+        swings.append(abs(float(v[sweep][lost[0]])) if lost.size else vdd / 2)
+    return swings
 
 
 def deck_figures(env, name, deck, temp, vdd, mismatch, wanted):
@@ -131,22 +172,22 @@ def deck_figures(env, name, deck, temp, vdd, mismatch, wanted):
 def block_parameters(env, prefix, temp, vdd, mismatch=False):
     """Every model parameter at one temperature and supply, from block runs in env['run']."""
     codes = np.arange(TAPS)
-    gm_trim, lag_trim = gm_sweep(env, f"{prefix}_gm_trim", temp, vdd, mismatch, "rset_trim",
-                                 "code", codes)
+    trim = gm_sweep(env, f"{prefix}_gm_trim", temp, vdd, mismatch, "rset_trim", "code", codes)
+    gm_trim = trim[:, 0]
     if not np.all(np.diff(gm_trim) > 0):
         raise BenchError(f"{prefix}: Gm not rising with the code: {gm_trim}")
-    gm_damp, _ = gm_sweep(env, f"{prefix}_gm_damp", temp, vdd, mismatch, "rset_damp", "code", codes)
+    damp = gm_sweep(env, f"{prefix}_gm_damp", temp, vdd, mismatch, "rset_damp", "code", codes)
+    gm_damp = damp[:, 0]
 
     # triode across Rset3 at the middle code, from below its clamp to the supply
-    ctrl = np.round(np.arange(vdd / 2, vdd + 1e-6, 0.025), 4)
-    gm_ctrl, lag_ctrl = gm_sweep(env, f"{prefix}_triode", temp, vdd, mismatch, "rset_damp", "ctrl",
-                                 ctrl)
-    triode = gm_ctrl - gm_damp[MIDDLE_CODE]
-    balance = float(np.interp(gm_trim[MIDDLE_CODE], gm_ctrl, ctrl)) \
-        if np.all(np.diff(gm_ctrl) >= 0) else float(ctrl[np.argmin(abs(gm_ctrl - gm_trim[MIDDLE_CODE]))])
+    ctrl = np.round(np.arange(vdd / 2 + 0.2, vdd + 1e-6, 0.05), 4)
+    triode = []
+    for index, swing in enumerate(TRIODE_SWINGS):
+        gm = gm_sweep(env, f"{prefix}_triode{index}", temp, vdd, mismatch, "rset_damp", "ctrl",
+                      np.concatenate([[0.0], ctrl]), swing)[:, 0]
+        triode.append(gm[1:] - gm[0])
 
-    trim2, trim3 = harmonics(env, f"{prefix}_hd_trim", temp, vdd, mismatch, "rset_trim", 0.0)
-    damp2, damp3 = harmonics(env, f"{prefix}_hd_damp", temp, vdd, mismatch, "rset_damp", balance)
+    swing_high, swing_low = compliance(env, f"{prefix}_compliance", temp, vdd, mismatch)
 
     # effective C1 = C2 from a short core transient at the middle code, refined below
     core = core_run(env, f"{prefix}_core", temp, vdd, MIDDLE_CODE)
@@ -175,10 +216,10 @@ def block_parameters(env, prefix, temp, vdd, mismatch=False):
         "vdd_v": vdd,
         "c_eff_f": c_eff,
         "c1_loss_s": 0.0,
-        "lag_trim_rad": float(lag_trim[MIDDLE_CODE]),
-        "lag_damp_rad": float(np.interp(balance, ctrl, lag_ctrl)),
-        "hd_trim2_per_v": trim2, "hd_trim3_per_v2": trim3,
-        "hd_damp2_per_v": damp2, "hd_damp3_per_v2": damp3,
+        "lag_trim_rad": float(trim[MIDDLE_CODE, 1]),
+        "lag_damp_rad": float(damp[MIDDLE_CODE, 1]),
+        "hd_trim2_per_v": float(trim[MIDDLE_CODE, 2]), "hd_trim3_per_v2": float(trim[MIDDLE_CODE, 3]),
+        "hd_damp2_per_v": float(damp[MIDDLE_CODE, 2]), "hd_damp3_per_v2": float(damp[MIDDLE_CODE, 3]),
         "pk_gain": gain,
         "pk_offset_v": gain * set_point - ripple / 2,
         "pk_droop_v_per_s": ripple * 2 * TARGET_HZ,
@@ -188,14 +229,19 @@ def block_parameters(env, prefix, temp, vdd, mismatch=False):
         "ea_max_v": amplifier["out_max_v"],
         "ea_preset_v": amplifier["clamp_preset_v"],
         "por_s": power_on["por_width_us"] * 1e-6,
+        "swing_high_v": swing_high,
+        "swing_low_v": swing_low,
         "start_v": start,
     }
     for code in range(TAPS):
         parameters[f"gm_trim_s_{code}"] = float(gm_trim[code])
         parameters[f"gm_damp_s_{code}"] = float(gm_damp[code])
-    for index, (level, added) in enumerate(zip(ctrl, triode)):
+    for index, level in enumerate(ctrl):
         parameters[f"triode_ctrl_v_{index}"] = float(level)
-        parameters[f"triode_gm_s_{index}"] = float(added)
+    for swing, (amplitude, added) in enumerate(zip(TRIODE_SWINGS, triode)):
+        parameters[f"triode_swing_v_{swing}"] = amplitude
+        for index, value in enumerate(added):
+            parameters[f"triode_s_{swing}_{index}"] = float(value)
     return fit_core(env["run"], prefix, parameters, core)
 
 
