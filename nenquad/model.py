@@ -21,6 +21,8 @@ POR_TIME = 10e-6
 TRIODE_SWINGS = [0.02, 0.2, 0.5]
 TUNING_STOP = 2.5e-3
 TUNING_FROM = 2.0e-3
+# each code is held for eighteen cycles at the lowest frequency of any corner
+TUNING_STEP = 0.6e-3
 SAMPLE_STEP = 250e-9
 
 
@@ -285,8 +287,8 @@ def build(run):
     return target
 
 
-def run_model(run, parameters_path, code, stop, name, start=0.0):
-    """One run of the model at a trim code; the samples of VOUT1..3, CKOUT and ctrl."""
+def run_model(run, parameters_path, code, stop, name, start=0.0, step=0.0):
+    """One run of the model from a trim code; the samples of VOUT1..3, CKOUT, ctrl and the code."""
     run = Path(run).resolve()
     program = run / "model.vvp"
     if not program.is_file():
@@ -297,14 +299,14 @@ def run_model(run, parameters_path, code, stop, name, start=0.0):
     out = folder / "samples.txt"
     out.unlink(missing_ok=True)
     result = subprocess.run(["vvp", "-n", str(program), f"+code={code}", f"+stop_us={stop * 1e6:g}",
-                             f"+from_us={start * 1e6:g}", "+out=samples.txt"],
+                             f"+from_us={start * 1e6:g}", f"+step_us={step * 1e6:g}", "+out=samples.txt"],
                             cwd=folder, capture_output=True, text=True)
     (folder / "vvp.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr or not out.is_file():
         raise BenchError(f"{name}: model run failed: {(result.stdout + result.stderr).strip()[-400:]}")
-    rows = read_rows(out, 6)
+    rows = read_rows(out, 7)
     return {"time": rows[:, 0], "vout1": rows[:, 1], "vout2": rows[:, 2], "vout3": rows[:, 3],
-            "ckout": rows[:, 4], "ctrl": rows[:, 5]}
+            "ckout": rows[:, 4], "ctrl": rows[:, 5], "code": rows[:, 6]}
 
 
 def settled_frequency(data):
@@ -317,11 +319,14 @@ def settled_frequency(data):
 
 
 def tuning_curve(run, parameters_path, prefix="tune"):
-    """Settled frequency of the model at every code."""
+    """Settled frequency of the model at every code, from one run that steps the code up."""
+    stop = TUNING_FROM + TAPS * TUNING_STEP
+    data = run_model(run, parameters_path, 0, stop, prefix, TUNING_FROM, TUNING_STEP)
     curve = []
     for code in range(TAPS):
-        data = run_model(run, parameters_path, code, TUNING_STOP, f"{prefix}_{code}", TUNING_FROM)
-        curve.append(settled_frequency(data))
+        held = data["code"] == code
+        # the last ten cycles of each step, after the amplitude loop has taken up the change
+        curve.append(settled_frequency({key: value[held] for key, value in data.items()}))
     curve = np.array(curve)
     if not np.all(curve > 0):
         raise BenchError(f"{prefix}: the model does not oscillate at codes "

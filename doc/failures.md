@@ -128,3 +128,11 @@ These come from one run of `make crossings` (every figure and command is in doc/
 **Switch kick settles in 2.65 us at tt (open).** The d1 review run (`make d1-switch-clock`) repeats the osc bench's own deck at tt, where code 6 gives 50.58 kHz. There VOUT is kicked by 59 mV when a demodulator switch closes and takes 2.65 us to come back within 1 mV, against the 2.0 us of the switch_kick row. The switches clocked from CKOUT also raise the THD of VOUT2 from 0.25% without switches to 0.35%, because CKOUT closes them at the same point of every cycle. They move the frequency by 0.015 kHz and the phase by under 0.05 degrees.
 
 **No settled start for the whole circuit (open).** The d4 review run (`make d4-settled-start`) is meant to compare the start from the supply ramp at ss_cold with a start from a settled operating point. With the supply up, ngspice finds no operating point for the whole circuit, at gmin 1e-15 or at its default, and also not with CKOUT pulled low to keep the test-mode bridge off its threshold. A run with VDD and IBIAS up at t = 0 and every node at 0 V had not finished after 25 minutes, where the ramp run takes about one. The ramp run itself, which is the osc bench's own deck at ss_cold, latched within 0.5 ms at v1 = 0.1 V, v2 = 0 V and v3 = 1.58 V, with ctrl climbing to 1.68 V. That is the latched state listed under miota.
+
+## Real-number model
+
+**Transconductance from an operating point at -20 C.** The first block runs for the model read each OTA's transconductance from an AC analysis. At ss_cold, -20 C and 1.7 V they gave a lag of 24 degrees and a third-order term of 2.6 per V², and the model, which took them as they stood, ran to NaN. The operating point leaves the floating gates where their leakage puts them, which at -20 C is far from where the power-on pulse sets them in the chip, so the OTA was measured off its operating point. The sweeps are now transients: the power-on pulse, then two cycles of a 200 mV sine at 50 kHz, fitted for the fundamental, the lag and the second and third harmonics. At ss_cold the lag is then 3.1 degrees, as at tt.
+
+**Harmonics from a polynomial fit.** Fitting i = g1 v + g2 v² + g3 v³ over one cycle gave the triode's added transconductance as a wild curve, negative in places and with a peak of 18 uS, when the output current itself rose smoothly with ctrl. A cubic and the fundamental share the sin term, so the settling slope after the pulse leaked into both. The fit now takes the fundamental and each harmonic on its own basis function, with a constant and a slope for what is still settling.
+
+**Model oscillation quenched after the start-up overshoot.** With the triode read at 200 mV alone, the model at ss_cold grew from the noise, overshot to the rails, drove ctrl to its upper clamp and then damped the oscillation to nothing, where nothing restarted it. The core transient at the same corner rises to about 0.55 V and comes back over 1.5 ms. The triode conducts on the negative swing from well below its threshold, more so the larger the swing, and that is what limits the overshoot on transistors. The triode is now read at 20, 200 and 500 mV and the model interpolates on the detected amplitude, and the OTA output compliance (where its current halves) clamps the integrating nodes. The model then settles at ss_cold in 2.1 ms against 2.55 ms on transistors.
