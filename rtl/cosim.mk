@@ -3,7 +3,7 @@
 COSIM := $(BUILD)/cosim
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: cosim testmode-tb
+.PHONY: cosim logic
 
 all: cosim
 
@@ -14,9 +14,6 @@ $(COSIM)/testmode.vvp: rtl/testmode.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -s testmode -o $@ $<
 
-$(BUILD)/logic/testmode_tb.vvp: rtl/testmode.sv rtl/testmode_tb.sv
-	@mkdir -p $(@D)
-	$(IVERILOG) -s testmode_tb -o $@ $^
-
-testmode-tb: $(BUILD)/logic/testmode_tb.vvp
-	vvp -n $<
+# testbench on the real-number model, as the sign-off runs it
+logic:
+	python3 benches/logic.py

@@ -66,9 +66,10 @@ module testmode (
   logic [$clog2(Width)-1:0] bit_index;
   logic osc_meta, osc_sync, osc_last;
 
-  // osc synchroniser and edge
+  // The synchroniser resets high, so that an osc already high when the clock starts after
+  // reset is not taken for a rising edge.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) {osc_meta, osc_sync, osc_last} <= '0;
+    if (!rst_n) {osc_meta, osc_sync, osc_last} <= '1;
     else {osc_meta, osc_sync, osc_last} <= {osc, osc_meta, osc_sync};
 
   wire osc_rise = osc_sync & ~osc_last;

@@ -79,7 +79,8 @@ list. Python packages come from `requirements.txt`, and both commands install th
 | Command | What it does |
 |---|---|
 | `make osc` | netlists the schematics, draws and extracts miota and cint, builds the test-mode logic for co-simulation, runs the osc bench once at tt (1.8 V, 27 C), prints its figures and writes `build/osc_tt.png` |
-| `make test` | the tests of the measurement code and the Icarus self-check of the test-mode logic |
+| `make test` | the tests of the measurement code, and the logic bench through `make logic` |
+| `make logic` | runs the test-mode logic in Icarus on the real-number model at typical, as a tester would, at codes 0, 4, 8 and 15 with window edges, resets and a stopped clock, and prints `failures` and `reset_unknowns` |
 | `make extract` | draws miota and cint (`make layout`) and writes their extracted netlists to `build/extracted/`, which every bench simulates in place of their schematics |
 | `make crossings` | the block benches at the crossings of the specification's ranges, outside CI, written to `doc/crossings.md` |
 | `make trim-reach` | the trimmed frequency over every pairing of transistor and passive corners, outside CI |
@@ -98,8 +99,8 @@ runs, nine forced-state runs and one planted fault in the sign-off.
 |---|---|
 | `cells/` | leaf cells as xschem schematics; `rset_trim` and `rset_damp` are typed out by `scripts/rset_string.py` |
 | `spice/` | `core.spice` and `nenquad.spice`, the levels above the leaves, written by hand |
-| `rtl/` | test-mode logic, its Icarus self-check and its d_cosim wrapper |
-| `benches/` | ngspice decks, and the osc and ota_loop command benches |
+| `rtl/` | test-mode logic and its d_cosim wrapper |
+| `benches/` | ngspice decks, the osc and ota_loop command benches, and the logic testbench on the model |
 | `nenquad/` | measurement code (periods, phase, THD, envelope, serial decoding) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `layout/` | Magic scripts that draw miota and cint |
