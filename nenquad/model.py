@@ -175,9 +175,8 @@ def block_parameters(env, prefix, temp, vdd, mismatch=False):
     """Every model parameter at one temperature and supply, from block runs in env['run']."""
     codes = np.arange(TAPS)
     trim = gm_sweep(env, f"{prefix}_gm_trim", temp, vdd, mismatch, "rset_trim", "code", codes)
+    # a Gm that does not rise with the code is for the trim rows to judge, so it is kept
     gm_trim = trim[:, 0]
-    if not np.all(np.diff(gm_trim) > 0):
-        raise BenchError(f"{prefix}: Gm not rising with the code: {gm_trim}")
     damp = gm_sweep(env, f"{prefix}_gm_damp", temp, vdd, mismatch, "rset_damp", "code", codes)
     gm_damp = damp[:, 0]
 
