@@ -10,6 +10,7 @@ nenquad testmode: serial count of the whole circuit against the frequency measur
 .param tedge=2n
 .csparam tstop={ton+300u}
 .csparam tsave={ton-10u}
+.csparam done_level={0.8*vdd}
 
 * supply and bias
 vvdd VDD 0 pwl(0 0 20u {vdd})
@@ -64,6 +65,8 @@ set xtrtol=7
 option gmin=1e-15 klu abstol=1e-11 vntol=1e-5
 save v(ckout) v(tm_clk) v(tm_load) v(tm_sdo) v(tm_flag) v(tm_done)
 * Store only the measurement window, because a count takes under 300 us.
+* The 4 MHz clock costs most of the run, so it ends once TM_DONE is up.
+stop when v(tm_done) > $&done_level
 tran 1u $&tstop $&tsave uic
 set numdgt=15
 wrdata testmode.txt v(ckout) v(tm_clk) v(tm_load) v(tm_sdo) v(tm_flag) v(tm_done)

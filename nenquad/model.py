@@ -79,7 +79,7 @@ let index = 0
 foreach value {' '.join(f'{value:.6g}' for value in values)}
   alterparam {parameter}=$value
   reset
-  tran 100n {stop:g} 0 100n
+  tran 200n {stop:g} 0 200n
   wrdata {name}_$&index v(inn) i(vout)
   let index = index + 1
 end
@@ -100,7 +100,7 @@ def fit_stage(path, start, amplitude):
     data = measure.read_wrdata(path, ["vin", "iout"])
     keep = data["time"] >= start
     t, current = data["time"][keep], data["iout"][keep]
-    if t.size < 80:
+    if t.size < 40:
         raise BenchError(f"{path.name}: {t.size} points in the fitted cycle")
     # harmonics of the sine that starts at the end of the power-on pulse, with a slope for
     # what is still settling after the pulse
@@ -181,7 +181,7 @@ def block_parameters(env, prefix, temp, vdd, mismatch=False):
     gm_damp = damp[:, 0]
 
     # triode across Rset3 at the middle code, from below its clamp to the supply
-    ctrl = np.round(np.arange(vdd / 2 + 0.2, vdd + 1e-6, 0.05), 4)
+    ctrl = np.round(np.arange(vdd / 2 + 0.2, vdd + 1e-6, 0.1), 4)
     triode = []
     for index, swing in enumerate(TRIODE_SWINGS):
         gm = gm_sweep(env, f"{prefix}_triode{index}", temp, vdd, mismatch, "rset_damp", "ctrl",
