@@ -33,6 +33,7 @@ def main():
     print(f"reach_high_pct = {100 * (curve[-1] / curve[MIDDLE_CODE] - 1):.3f}")
     print(f"step_max_pct = {np.max(steps):.3f}")
     print(f"step_min_pct = {np.min(steps):.3f}")
+    print(f"input_balance_pct = {100 * (parameters['inp1_weight'] - 1):.3f}")
 
 
 if __name__ == "__main__":

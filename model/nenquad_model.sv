@@ -34,6 +34,7 @@ module nenquad_model #(
   int  triode_count;
   real c_eff;                // C1 = C2 with their loads
   real c1_loss;              // conductance on C1 that makes v2 lead, S
+  real inp1_weight;          // OTA2's weight of v2 on inp1 against v1 on inn
   real lag_trim, lag_damp;   // OTA phase lag at 50 kHz, rad
   real hd_trim2, hd_trim3;   // i = Gm (v + c2 v^2 + c3 v^3)
   real hd_damp2, hd_damp3;
@@ -98,6 +99,7 @@ module nenquad_model #(
       seen++;
       if (key == "c_eff_f") c_eff = value;
       else if (key == "c1_loss_s") c1_loss = value;
+      else if (key == "inp1_weight") inp1_weight = value;
       else if (key == "lag_trim_rad") lag_trim = value;
       else if (key == "lag_damp_rad") lag_damp = value;
       else if (key == "hd_trim2_per_v") hd_trim2 = value;
@@ -139,7 +141,7 @@ module nenquad_model #(
       end
     end
     $fclose(fd);
-    if (seen < 21 + Swings + 2 * Taps + 2 * (Swings + 1) || c_eff <= 0.0 || vdd <= 0.0 || triode_count < 2)
+    if (seen < 22 + Swings + 2 * Taps + 2 * (Swings + 1) || c_eff <= 0.0 || vdd <= 0.0 || triode_count < 2)
       $fatal(1, "nenquad_model: %s is incomplete (%0d values)", PARAMS, seen);
     for (int k = 2; k < triode_count; k++)
       if ((triode_ctrl[k] - triode_ctrl[k-1]) - (triode_ctrl[1] - triode_ctrl[0]) > 1.0e-6 ||
@@ -158,7 +160,7 @@ module nenquad_model #(
 
     v1 = -v3;
     lagged1 += (shaped(v1, hd_trim2, hd_trim3) - lagged1) * dt / (tau_trim + dt);
-    lagged2 += (shaped(v2 - v1, hd_trim2, hd_trim3) - lagged2) * dt / (tau_trim + dt);
+    lagged2 += (shaped(inp1_weight * v2 - v1, hd_trim2, hd_trim3) - lagged2) * dt / (tau_trim + dt);
     lagged3 += (shaped(v1, hd_damp2, hd_damp3) - lagged3) * dt / (tau_damp + dt);
 
     if (powered) begin

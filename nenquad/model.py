@@ -27,11 +27,13 @@ SAMPLE_STEP = 250e-9
 
 
 # OTA1's wiring with either string: the input on inn, Rset from outR into the sense node
-def ota_deck(env, title, temp, vdd, mismatch, string, source):
+def ota_deck(env, title, temp, vdd, mismatch, string, source, drive="inn"):
     if string == "rset_trim":
         rset = f"xrset vdd 0 outr sense {taps('sel')} {taps('selb')} rset_trim"
     else:
         rset = f"xrset vdd 0 outr sense ctrl vcm {taps('sel')} {taps('selb')} rset_damp"
+    # the source on inn as in OTA1, or on inp1 as OTA2's v2
+    inputs = "vcm vcm inn" if drive == "inn" else "inn vcm vcm"
     text = f"""* {title}
 {header_text(env, temp, vdd, mismatch)}
 .include {env['netlist']}
@@ -44,7 +46,7 @@ vpor por 0 0
 vctrl ctrl 0 {{ctrl}}
 vin inn vcm {source}
 vout out vcm 0
-xota vdd 0 ib vcm por vcm vcm inn outr outr sense sense out w1 w2 w3 w4 w5 w6 miota
+xota vdd 0 ib vcm por {inputs} outr outr sense sense out w1 w2 w3 w4 w5 w6 miota
 xwells 0 w1 w2 w3 w4 w5 w6 well_junctions
 {rset}
 """
@@ -64,11 +66,12 @@ def read_rows(path, columns, count=None):
 # Gm at 50 kHz with a 200 mV sine against the code or against ctrl at the middle code. A
 # transient after the power-on pulse, because an operating point leaves the floating gates
 # where their leakage puts them, which at -20 C is far from where the pulse sets them.
-def gm_sweep(env, name, temp, vdd, mismatch, string, parameter, values, amplitude=AMPLITUDE):
+def gm_sweep(env, name, temp, vdd, mismatch, string, parameter, values, amplitude=AMPLITUDE,
+             drive="inn"):
     period = 1 / TARGET_HZ
     stop = POR_TIME + HARMONIC_CYCLES * period
     text = ota_deck(env, f"miota with {string}, Gm at 50 kHz against {parameter}", temp, vdd,
-                    mismatch, string, f"sin(0 {amplitude} {TARGET_HZ:g} {POR_TIME:g})")
+                    mismatch, string, f"sin(0 {amplitude} {TARGET_HZ:g} {POR_TIME:g})", drive)
     text = text.replace("vpor por 0 0", f"vpor por 0 pwl(0 {{vdd}} {POR_TIME / 2:g} {{vdd}} "
                                         f"{POR_TIME / 2 + 0.1e-6:g} 0)")
     text += f"""
@@ -177,6 +180,10 @@ def block_parameters(env, prefix, temp, vdd, mismatch=False):
     trim = gm_sweep(env, f"{prefix}_gm_trim", temp, vdd, mismatch, "rset_trim", "code", codes)
     # a Gm that does not rise with the code is for the trim rows to judge, so it is kept
     gm_trim = trim[:, 0]
+    # OTA2 takes v2 on inp1 and v1 on inn, and its weights must match for the damping to be
+    # Gm3 - Gm2 alone
+    inp1 = gm_sweep(env, f"{prefix}_gm_inp1", temp, vdd, mismatch, "rset_trim", "code", [MIDDLE_CODE],
+                    drive="inp1")[0, 0]
     damp = gm_sweep(env, f"{prefix}_gm_damp", temp, vdd, mismatch, "rset_damp", "code", codes)
     gm_damp = damp[:, 0]
 
@@ -217,6 +224,7 @@ def block_parameters(env, prefix, temp, vdd, mismatch=False):
         "vdd_v": vdd,
         "c_eff_f": c_eff,
         "c1_loss_s": 0.0,
+        "inp1_weight": inp1 / gm_trim[MIDDLE_CODE],
         "lag_trim_rad": float(trim[MIDDLE_CODE, 1]),
         "lag_damp_rad": float(damp[MIDDLE_CODE, 1]),
         "hd_trim2_per_v": float(trim[MIDDLE_CODE, 2]), "hd_trim3_per_v2": float(trim[MIDDLE_CODE, 3]),
