@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 
 .PHONY: all setup netlists layout extract pictures test osc trim-reach crossings d1-switch-clock \
-  d4-settled-start d10-neighbours model-params tuning flow signoff clean
+  d4-settled-start d10-neighbours model-params tuning datasheet flow signoff clean
 
 all: netlists
 
@@ -72,6 +72,12 @@ model-params: setup netlists cosim extract
 # supply and temperature; rewrites doc/tuning.md and doc/tuning.png
 tuning: setup netlists cosim extract
 	python3 scripts/tuning_curves.py
+
+# datasheet from a finished signoff run, outside CI; rewrites doc/datasheet.md and doc/datasheet_*.png
+RUN ?= $(BUILD)/signoff/nenquad
+RUN_NAME ?= signoff run signoff/nenquad.toml in $(RUN)
+datasheet: setup
+	python3 scripts/datasheet.py $(RUN) --name "$(RUN_NAME)"
 
 # trimmed frequency over every pairing of transistor and passive corners, outside CI
 trim-reach: setup netlists

@@ -1,0 +1,16 @@
+# tiny configuration for tests/test_datasheet.py
+include = "sheet.limits.toml"
+
+[[spec]]
+name = "gm_copy"
+figure = "miota_phase.copy_phase_deg"
+min = -0.3
+max = 0.3
+unit = "deg"
+about = "own row with a unit"
+
+[[spec]]
+name = "decode"
+figure = "trim_dec.decode_errors"
+max = 0
+about = "own row without a unit, left out of the sheet"
