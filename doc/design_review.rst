@@ -92,11 +92,13 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
    * - D10
      - A tuning curve from the ideal w0 equation misses the oscillator by about 3%.
      - medium
-     - The osc bench fits the frequency of a short core transient at the middle code and
-       scales it by each code's measured transconductance.
-     - osc at every corner. ``make d10-neighbours`` (once, at tt, on the design before the
-       gate attenuation) found the chosen code 6 nearest to 50 kHz on the core, with 48.84,
-       50.25 and 51.70 kHz on codes 5, 6 and 7. The model bench is not built yet.
+     - The real-number model takes its C1 and C2 and the loss on C1 from a short core
+       transient at the middle code, and each code's transconductance from a block run. The
+       osc bench takes its code from the model's tuning curve.
+     - osc, model (model_agreement) and tuning at every corner. ``make d10-neighbours``
+       (once, at tt, on the design before the gate attenuation and before the model) found the
+       chosen code 6 nearest to 50 kHz on the core, with 48.84, 50.25 and 51.70 kHz on codes
+       5, 6 and 7.
    * - R1
      - With ff transistors against high passives (or ss against low) the poly width term
        adds to the sheet spread and the frequency leaves 46.5 to 53.5 kHz.
