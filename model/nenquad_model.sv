@@ -23,6 +23,7 @@ module nenquad_model #(
   localparam int Taps = 16;
   localparam int TriodePoints = 64;
   localparam int Swings = 3;
+  localparam int Scalars = 22;
   localparam real Pi = 3.14159265358979;
 
   // block figures
@@ -84,13 +85,14 @@ module nenquad_model #(
 
   // parameter file
   task automatic read_parameters();
-    int fd, fields, seen;
+    int fd, fields, seen, tables;
     bit known;
     string key, line;
     real value;
     fd = $fopen(PARAMS, "r");
     if (fd == 0) $fatal(1, "nenquad_model: cannot open %s", PARAMS);
     seen = 0;
+    tables = 0;
     triode_count = 0;
     while ($fgets(line, fd)) begin
       if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
@@ -137,12 +139,16 @@ module nenquad_model #(
         end
         for (int j = 0; j < Swings; j++)
           if (key == $sformatf("triode_swing_v_%0d", j)) begin triode_swing[j] = value; known = 1; end
+        if (known) tables++;
         if (!known) $fatal(1, "nenquad_model: unknown parameter %s", key);
       end
     end
     $fclose(fd);
-    if (seen < 22 + Swings + 2 * Taps + 2 * (Swings + 1) || c_eff <= 0.0 || vdd <= 0.0 || triode_count < 2)
-      $fatal(1, "nenquad_model: %s is incomplete (%0d values)", PARAMS, seen);
+    // every scalar once, and every table entry
+    if (seen - tables != Scalars || tables != 2 * Taps + Swings + triode_count * (1 + Swings) ||
+        c_eff <= 0.0 || vdd <= 0.0 || triode_count < 2)
+      $fatal(1, "nenquad_model: %s is incomplete (%0d scalars, %0d table entries)", PARAMS,
+             seen - tables, tables);
     for (int k = 2; k < triode_count; k++)
       if ((triode_ctrl[k] - triode_ctrl[k-1]) - (triode_ctrl[1] - triode_ctrl[0]) > 1.0e-6 ||
           (triode_ctrl[k] - triode_ctrl[k-1]) - (triode_ctrl[1] - triode_ctrl[0]) < -1.0e-6)
