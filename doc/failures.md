@@ -94,6 +94,8 @@ The lock from a forced state remains, and it is listed in pending with the start
 
 **Reset never happened in Icarus.** An asynchronous reset that starts at 0 has no falling edge, so the flops stayed X; the bench drives rst_n from X to 0 as at power-up. Icarus 13's $isunknown on a concatenation returned true for known values, so the check uses an XOR reduction. The adc bridges use one threshold at VDD/2, because a band gives X and 0 to X to 1 counts as two rising edges.
 
+**A count straight after reset came out 4 counts short.** The logic bench on the model read 647 against 651 at code 8 when the tester started TM_CLK after a reset with CKOUT already high. The synchroniser flops reset to 0, so the first clock saw a rising edge of osc that never happened, and the count started at the clock's start instead of at a real CKOUT edge. The synchroniser now resets to 1, so only a real low-to-high change of CKOUT starts a count. The whole-circuit test-mode bench loads a window before it counts, which re-arms the counter, so it did not show the fault.
+
 ## Layout (miota and cint)
 
 **Magic charged the MIM top plates with a false 0.46 pF.** The extraction adds metal4 to metal3 overlap and fringe capacitance even where the MIM plate lies between them, so a cint with metal4 over each whole plate extracted 461 fF from top to bot on top of its 9.8 pF. The top plates are now contacted through one or two metal4 strips and a bar, which brings the figure to 105 fF. The remaining part is still counted twice, and it is about 1% of cint.
