@@ -15,7 +15,19 @@ def main():
     if len(sys.argv) != 1:
         raise BenchError(f"usage: tuning.py, not {sys.argv[1:]}")
     env = environment()
-    code, curve, parameters = model.trim_code(env, env["temp"], env["vdd"], "tuning")
+    model.build(env["run"])
+    parameters, core = model.block_runs(env, "tuning", env["temp"], env["vdd"])
+
+    # The OTA weights come from the block runs alone. They are printed before the model runs,
+    # so that a circuit on which the model cannot oscillate still has them judged; the rows
+    # of the model's figures then have no value and fail.
+    print(f"input_balance_pct = {100 * (parameters['inp1_weight'] - 1):.3f}")
+    try:
+        code, curve, parameters = model.model_code(env, env["temp"], env["vdd"], "tuning",
+                                                   parameters, core)
+    except BenchError as error:
+        print(f"tuning bench: no tuning curve: {error}", file=sys.stderr)
+        return
     steps = 100 * (curve[1:] / curve[:-1] - 1)
 
     with (env["run"] / "tuning.txt").open("w") as table:
@@ -33,7 +45,6 @@ def main():
     print(f"reach_high_pct = {100 * (curve[-1] / curve[MIDDLE_CODE] - 1):.3f}")
     print(f"step_max_pct = {np.max(steps):.3f}")
     print(f"step_min_pct = {np.min(steps):.3f}")
-    print(f"input_balance_pct = {100 * (parameters['inp1_weight'] - 1):.3f}")
 
 
 if __name__ == "__main__":

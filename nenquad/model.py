@@ -21,8 +21,10 @@ POR_TIME = 10e-6
 TRIODE_SWINGS = [0.02, 0.2, 0.5]
 TUNING_STOP = 2.5e-3
 TUNING_FROM = 2.0e-3
-# each code is held for eighteen cycles at the lowest frequency of any corner
-TUNING_STEP = 0.6e-3
+# Each code is held for 1.2 ms, about 37 cycles at the lowest frequency of any corner. After a
+# step the amplitude loop pulls the frequency for about a millisecond at ss_cold, and with 0.6 ms
+# holds the codes after the first read 0.06% high.
+TUNING_STEP = 1.2e-3
 SAMPLE_STEP = 250e-9
 
 
@@ -176,6 +178,12 @@ def deck_figures(env, name, deck, temp, vdd, mismatch, wanted):
 
 def block_parameters(env, prefix, temp, vdd, mismatch=False):
     """Every model parameter at one temperature and supply, from block runs in env['run']."""
+    parameters, core = block_runs(env, prefix, temp, vdd, mismatch)
+    return fit_core(env["run"], prefix, parameters, core)
+
+
+def block_runs(env, prefix, temp, vdd, mismatch=False):
+    """Model parameters from the block runs, and the core transient that fit_core needs."""
     codes = np.arange(TAPS)
     trim = gm_sweep(env, f"{prefix}_gm_trim", temp, vdd, mismatch, "rset_trim", "code", codes)
     # a Gm that does not rise with the code is for the trim rows to judge, so it is kept
@@ -251,7 +259,7 @@ def block_parameters(env, prefix, temp, vdd, mismatch=False):
         parameters[f"triode_swing_v_{swing}"] = amplitude
         for index, value in enumerate(added):
             parameters[f"triode_s_{swing}_{index}"] = float(value)
-    return fit_core(env["run"], prefix, parameters, core)
+    return parameters, core
 
 
 def fit_core(run, prefix, parameters, core):
@@ -381,7 +389,13 @@ def figures(data):
 def trim_code(env, temp, vdd, prefix="trim"):
     """Block runs, the model's tuning curve and the code nearest 50 kHz at one temperature and supply."""
     build(env["run"])
-    parameters = block_parameters(env, prefix, temp, vdd)
+    parameters, core = block_runs(env, prefix, temp, vdd)
+    return model_code(env, temp, vdd, prefix, parameters, core)
+
+
+def model_code(env, temp, vdd, prefix, parameters, core):
+    """The fit to the core transient, the model's tuning curve and the code nearest 50 kHz."""
+    parameters = fit_core(env["run"], prefix, parameters, core)
     path = env["run"] / f"{prefix}.params"
     write_parameters(path, parameters, f"model parameters at {temp:g} C and {vdd:g} V")
     curve = tuning_curve(env["run"], path, prefix)

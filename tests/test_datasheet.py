@@ -174,3 +174,28 @@ def test_envelope_follows_the_growth():
     assert final == pytest.approx(0.2, rel=1e-3)
     early = amplitudes[times < 0.2e-3]
     assert early.max() < 0.125 and early.min() > 0.1
+
+
+# tuning summary from make tuning
+
+def test_tuning_summary_names_its_run():
+    text = datasheet.tuning_summary(CASES / "tuning.md")
+    assert text.startswith("From `make tuning` on abc1234:")
+    assert "| ff_hot 27 C 1.8 V | 0 | 50.31 |" in text
+    assert "| 0 | 38.94 |" not in text
+
+
+def test_tuning_summary_missing_file_fails(tmp_path):
+    with pytest.raises(datasheet.SheetError, match="make tuning"):
+        datasheet.tuning_summary(tmp_path / "tuning.md")
+
+
+@pytest.mark.parametrize("old, new", [(" on abc1234", ""), ("| point |", "| place |"),
+                                      ("| 9 | 50.57 |", "| 9 50.57 |")])
+def test_tuning_summary_garbled_fails(tmp_path, old, new):
+    path = tmp_path / "tuning.md"
+    text = (CASES / "tuning.md").read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(datasheet.SheetError):
+        datasheet.tuning_summary(path)

@@ -168,6 +168,10 @@ next.
 
 ![Tuning curves of the model (make tuning)](tuning.png)
 
+The code nearest 50 kHz and the reach of the trim at each point of the tuning run:
+
+{{tuning}}
+
 The osc bench of the sign-off picks each corner's code from the model's tuning curve at 27 C and
 1.8 V, as a tester would, and then runs the whole circuit at that code. The frequency column is
 the whole circuit on transistors, and the last two columns are the model at the ends of the trim.

@@ -138,3 +138,8 @@ These come from one run of `make crossings` (every figure and command is in doc/
 **Harmonics from a polynomial fit.** Fitting i = g1 v + g2 v² + g3 v³ over one cycle gave the triode's added transconductance as a wild curve, negative in places and with a peak of 18 uS, when the output current itself rose smoothly with ctrl. A cubic and the fundamental share the sin term, so the settling slope after the pulse leaked into both. The fit now takes the fundamental and each harmonic on its own basis function, with a constant and a slope for what is still settling.
 
 **Model oscillation quenched after the start-up overshoot.** With the triode read at 200 mV alone, the model at ss_cold grew from the noise, overshot to the rails, drove ctrl to its upper clamp and then damped the oscillation to nothing, where nothing restarted it. The core transient at the same corner rises to about 0.55 V and comes back over 1.5 ms. The triode conducts on the negative swing from well below its threshold, more so the larger the swing, and that is what limits the overshoot on transistors. The triode is now read at 20, 200 and 500 mV and the model interpolates on the detected amplitude, and the OTA output compliance (where its current halves) clamps the integrating nodes. The model then settles at ss_cold in 2.1 ms against 2.55 ms on transistors.
+
+**The first trim step read 3.01% at ss_cold.** The tuning curve steps the code up every 0.6 ms in one model run. Code 0 had 2.6 ms to settle, but after each step the amplitude loop pulls the frequency for about a millisecond at ss_cold, so codes 1 and up read about 0.06% high and the first step came out at 3.01%, against Gm steps of 2.96%. On the ss_cold parameters of the tuning bench, separate 6 ms model runs of each code gave 2.98% at most. Each code is now held for 1.2 ms, which brings the curve within 0.02% of the separate runs and the largest step at ss_cold to 2.97%.
+
+**The planted gate-attenuation fault was not judged at ff_hot.** With the gate attenuation dropped, the model did not oscillate at ff_hot, the tuning bench stopped before it printed input_balance_pct, and signoff counted the row as not run there instead of failed. The bench now prints the OTA weight from the block runs before the model runs, so a model that cannot oscillate leaves only the model's own rows without a value.
+
