@@ -150,12 +150,12 @@ C {lab_pin.sym} 2340 720 0 0 {name=l86 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 2380 690 0 0 {name=l87 sig_type=std_logic lab=k1}
 C {lab_pin.sym} 2380 720 0 0 {name=l88 sig_type=std_logic lab=vdd}
 T {clamp chain, lower half} 2420 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 720 0 0 {name=M20 L=4 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 720 0 0 {name=M20 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2740 690 0 0 {name=l89 sig_type=std_logic lab=vk}
 C {lab_pin.sym} 2700 720 0 0 {name=l90 sig_type=std_logic lab=vk}
 C {lab_pin.sym} 2740 750 0 0 {name=l91 sig_type=std_logic lab=vcl}
 C {lab_pin.sym} 2740 720 0 0 {name=l92 sig_type=std_logic lab=vcl}
-T {level shift in its own p-well for headroom at ss_cold} 2780 740 0 0 0.2 0.2 {}
+T {level shift in its own p-well for headroom at ss_cold, L = 16 to lift the clamp and preset toward the settled ctrl} 2780 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 980 0 0 {name=M21 L=15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 950 0 0 {name=l93 sig_type=std_logic lab=vcl}
 C {lab_pin.sym} 180 980 0 0 {name=l94 sig_type=std_logic lab=vcl}

@@ -19,6 +19,8 @@ from nenquad.decks import SETTLED_CYCLES, SHORTEST_CYCLE  # noqa: E402
 WAVES = ["vout1", "vout2", "vout3", "ckout", "ivdd", "ctrl", "v1", "v2", "v3"]
 HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE_KEYS = {"temp": float, "vdd": float, "sample": int}
+STATISTIC = re.compile(r"^(?P<corner>[A-Za-z0-9_]+), (?P<name>mean|sigma|sigma/mean|3sigma) "
+                       r"of (?P<count>[0-9]+) samples$")
 TYPICAL = "tt"
 OUTPUT_BUFFERS = 3
 
@@ -27,6 +29,8 @@ OUTPUT_BUFFERS = 3
 EXTRACTED_BENCHES = {"osc", "osc_latched", "osc_ea_low", "osc_ea_high", "ota_loop", "sense_loop",
                      "testmode"}
 MODEL_BENCHES = {"tuning"}
+# the test-mode logic: its bench runs the RTL on the model, and the flow times the routed gates
+LOGIC_BENCHES = {"logic": "RTL on the model", "flow": "routed logic"}
 
 PLOTS = {
     "startup": "datasheet_startup.png",
@@ -100,6 +104,8 @@ def source(row):
         return "extracted core" if figure.startswith("circuit_") else "model"
     if bench in MODEL_BENCHES:
         return "model"
+    if bench in LOGIC_BENCHES:
+        return LOGIC_BENCHES[bench]
     if bench in EXTRACTED_BENCHES or bench.startswith("miota_"):
         return "extracted core"
     return "schematic"
@@ -113,6 +119,14 @@ def in_sheet(row):
 
 def parse_where(text, corners):
     """Corner, temperature, supply and sample of a where field such as 'tt temp=27.0 vdd=1.8'."""
+    statistic = STATISTIC.match(text)
+    if statistic:
+        # a row judged on a statistic over the samples: 'tt, sigma/mean of 10 samples'
+        if statistic["corner"] not in corners:
+            raise SheetError(f"where {text!r}: unknown corner {statistic['corner']!r}")
+        corner = corners[statistic["corner"]]
+        return {"corner": statistic["corner"], "temp": corner["temp"], "vdd": corner["vdd"],
+                "sample": None, "statistic": f"{statistic['name']} of {statistic['count']} samples"}
     words = text.split()
     if not words:
         raise SheetError("empty where field")
@@ -122,7 +136,11 @@ def parse_where(text, corners):
     point = {"corner": corner, "temp": corners[corner]["temp"], "vdd": corners[corner]["vdd"],
              "sample": None}
     seen = set()
-    for word in words[1:]:
+    rest = words[1:]
+    if len(rest) >= 2 and rest[-2] == "sample":
+        # signoff writes a mismatch sample as 'tt sample 3'
+        rest = rest[:-2] + [f"sample={rest[-1]}"]
+    for word in rest:
         key, equals, value = word.partition("=")
         if not equals or key not in WHERE_KEYS:
             raise SheetError(f"where {text!r}: cannot read {word!r} (known keys: {', '.join(WHERE_KEYS)})")
@@ -139,7 +157,8 @@ def parse_where(text, corners):
 
 
 def point_key(point):
-    return (point["corner"], round(point["temp"], 6), round(point["vdd"], 6), point["sample"])
+    return (point["corner"], round(point["temp"], 6), round(point["vdd"], 6), point["sample"],
+            point.get("statistic"))
 
 
 def read_values(path, config):
@@ -184,7 +203,7 @@ def read_values(path, config):
 
 def is_typical(point, corners):
     corner = corners[TYPICAL]
-    return (point["corner"] == TYPICAL and point["sample"] is None
+    return (point["corner"] == TYPICAL and point["sample"] is None and not point.get("statistic")
             and math.isclose(point["temp"], corner["temp"]) and math.isclose(point["vdd"], corner["vdd"]))
 
 
@@ -290,8 +309,10 @@ def key_parameters(config, values, pending):
                           source(row)])
             continue
         low, typical, high = spread(entries, config["corners"])
+        statistics = sorted({point["statistic"] for point, _ in entries.values() if point.get("statistic")})
+        count = ", ".join(statistics) if statistics else len(entries)
         lines.append([name, row["about"], number(low), number(typical), number(high), limit_text(row),
-                      row["unit"], len(entries), source(row)])
+                      row["unit"], count, source(row)])
     return table(["Row", "Description", "Min", "Typ", "Max", "Limit", "Unit", "Values", "Source"], lines)
 
 

@@ -58,6 +58,9 @@ def test_key_parameters_table(run, tmp_path):
     assert lines["spread"][8] == "schematic"
     assert lines["agreement *"][2] == "no figure"
     assert lines["gm_copy"][2:5] == ["-0.18", "–", "-0.18"]
+    # a statistic over the samples is no typical value, and says what it is
+    assert lines["wander"][2:5] == ["0.0139", "–", "0.0139"]
+    assert lines["wander"][7] == "sigma/mean of 10 samples"
     assert "decode" not in lines
 
 
@@ -72,6 +75,7 @@ def test_pending_section(run, tmp_path):
     ("osc.f_khz", "extracted core"), ("miota_fg.fg_out_mv", "extracted core"),
     ("model.circuit_f_khz", "extracted core"), ("model.freq_err_pct", "model"),
     ("model.model_f_khz", "model"), ("tuning.step_max_pct", "model"), ("bias.settle_us", "schematic"),
+    ("logic.failures", "RTL on the model"), ("flow.route_violations", "routed logic"),
 ])
 def test_source(figure, source):
     assert datasheet.source({"figure": figure, "bench": figure.split(".")[0]}) == source
@@ -94,6 +98,12 @@ def test_source(figure, source):
     ("rising,tt temp=27.0 vdd=1.8,50.0", "rinsing,tt temp=27.0 vdd=1.8,50.0"),
     ("rising,tt temp=27.0 vdd=1.8,50.0", "rising,tt temp=27.0 vdd=1.8,50.0\nrising,tt,51.0"),
     ("row,where,value", "row,place,value"),
+    ("spread,tt sample 3,", "spread,tt sample,"),
+    ("spread,tt sample 3,", "spread,tt sample three,"),
+    ("spread,tt sample 3,", "spread,tt sample 3 sample 4,"),
+    ('"tt, sigma/mean of 10 samples"', '"tt, sigma/mean of ten samples"'),
+    ('"tt, sigma/mean of 10 samples"', '"fast_hot, sigma/mean of 10 samples"'),
+    ('"tt, sigma/mean of 10 samples"', '"tt, median of 10 samples"'),
 ])
 def test_garbled_values_fail(run, tmp_path, old, new):
     garble(run, old, new)

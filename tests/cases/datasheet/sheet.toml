@@ -14,3 +14,13 @@ name = "decode"
 figure = "trim_dec.decode_errors"
 max = 0
 about = "own row without a unit, left out of the sheet"
+
+[[spec]]
+name = "wander"
+figure = "osc.f_khz"
+max = 0.02
+unit = "%"
+about = "own row judged on a statistic over the samples"
+samples = 10
+statistic = "sigma/mean"
+stretch = true

@@ -48,6 +48,12 @@ The lock from a forced state remains, and it is listed in pending with the start
 
 **Start-up took 3.2 ms.** The integrator gain of erramp (about 700 per second) left the amplitude 10 to 100% high for over a millisecond after the first overshoot. The integral path ratio was cut from about 27 to about 7, which settles the amplitude by 1.3 ms at tt.
 
+**Start-up at ss_cold over 2 ms (open).** At ss_cold (-20 C, 1.7 V) the amplitude overshoots to about 580 mV peak on VOUT by 0.3 ms, with v1 near the rail, and comes back to 10% of its final value only at 2.55 ms. ctrl has to climb from the preset (1.31 V) to about 1.46 V, and the integral path of erramp, about 1/7 of a 20 nA tail into 9.8 pF, slews it at about 0.13 V/ms in the run, against 0.29 V/ms that the full integral current into 9.8 pF would give. After the decay the envelope at ss_cold still moves by about 5 to 10% around 220 mV with a period near 0.6 ms, on all three outputs, where tt is flat within 1%; that movement is what the start-up and switch_kick rows read at ss_cold, and its cause is not found. Three attempts, each with signoff sim of osc at ss_cold (-20 C, 1.7 V and 85 C, 1.7 V), tt and ff_hot and of osc_ea_high at ss_cold, on the design of commit b2260a8:
+
+1. M10 and M17 at W = 2 (twice the integral current; ea_loop's integrator gain 3572 per s at ss_cold against 1467). The overshoot decayed by 1.1 ms, but the envelope then swung 204 to 249 mV and start-up read 3.70 ms at ss_cold (0.90 ms at tt, 0.71 ms at ff_hot), recovery from ctrl at VDD 3.20 ms. The model's fit of C moved from 11.59 to 12.08 pF, so tt took code 10 and 52.30 kHz. Reverted.
+2. Rp (R2) at twice its length, about 3 MOhm (proportional gain 0.60 against 0.34 at ss_cold, zero at 383 Hz against 689 Hz). Start-up 2.24 ms at ss_cold, but 2.90 ms at ss_cold, 85 C and 1.7 V, 1.40 ms at tt and 1.01 ms at ff_hot, recovery from VDD 2.26 ms, and the envelope movement stayed. Reverted.
+3. The clamp's level shift M20 at L = 16 instead of 4, which lifts the clamp and the preset by 8 mV at ss_cold, 37 mV at tt and 52 mV at ff_hot (ea_loop). Start-up 2.10 ms at ss_cold, 2.58 ms at ss_cold, 85 C and 1.7 V, 1.11 ms at tt, 0.83 ms at ff_hot and 0.73 ms at ff_hot, -20 C and 1.9 V; recovery from VDD 2.06 ms at ss_cold; THD at tt 0.34% against 0.30%. Kept, since every start-up figure it was run at improved; the rows still miss at ss_cold.
+
 ## Benches and measurement
 
 **Sample means biased the phase by 3 degrees.** The simulator crowds its time steps around the CKOUT edges, so the plain mean of the samples missed the centre of VOUT2 by about 10 mV and moved its crossings. Crossing levels and power now come from the time-weighted average (measure.average, with its own tests).
