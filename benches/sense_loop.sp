@@ -14,6 +14,13 @@ iinj 0 sensefb dc 0 ac 0
 .control
 set num_threads=1
 option gmin=1e-15
+* the operating point that the AC runs linearise, printed so that rows can hold sense and outR
+* at vcm (at ss_cold ngspice reaches it only through its transient fallback)
+op
+let sense_op_mv = 1000*(v(sense) - v(vcm))
+let outr_op_mv = 1000*(v(outr) - v(vcm))
+let out_op_ua = 1e6*i(vout)
+print sense_op_mv outr_op_mv out_op_ua
 alter vinj acmag=1
 ac dec 20 1k 1g
 let tv = -v(sense)/v(sensefb)

@@ -41,27 +41,32 @@ schematics), at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, passi
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function (kHz) | 46.5 to 53.5 | 50.81 (code 9) | 49.00 (code 15) | 48.95 (code 0) |
-| frequency at the points (kHz) | 46.5 to 53.5 | 48.66 to 52.04 | 45.72 to 49.06, 85 C misses | 48.88 to 52.43 |
-| startup (ms) | at most 2 | 1.24 | 2.55 | 0.87 |
-| phase (deg) | 88 to 92 | 90.57 | 90.04 | 90.71 |
-| phase at the points (deg) | 88 to 92 | 89.90 to 91.70 | 90.04 to 92.23 | 89.59 to 90.76 |
-| phase_mismatch, 10 samples at tt (deg) | 88 to 92 | 89.85 to 91.49 | | |
-| amplitude_low, amplitude_high (mV) | at least 160, at most 240 | 211.0, 216.1 | 216.9, 223.0 | 187.2, 193.5 |
-| amplitude, 10 samples at tt (mV) | at least 160 | 168.6 to 239.2 | | |
-| distortion, THD of VOUT2 (%) | at most 1 | 0.30 | 0.23 | 0.43 |
-| power at every corner and point (uW) | at most 80 | 53.2 to 76.9 | 50.5 to 74.6 | 56.7 to 77.1 |
-| switch_kick, back within 1 mV (us) | at most 2 | 0.74 | 3.59 | 0.75 |
+| function (kHz) | 46.5 to 53.5 | 50.82 (code 9) | 49.03 (code 15) | 48.94 (code 0) |
+| frequency at the points (kHz) | 46.5 to 53.5 | 48.67 to 52.04 | 45.75 to 49.05, 85 C misses | 48.86 to 52.43 |
+| startup (ms) | at most 2 | 1.11 | 2.10 | 0.83 |
+| phase (deg) | 88 to 92 | 90.56 | 90.17 | 90.67 |
+| phase at the points (deg) | 88 to 92 | 89.92 to 91.73 | 90.13 to 92.25 | 89.59 to 90.75 |
+| phase_mismatch, 10 samples at tt (deg) | 88 to 92 | 89.86 to 91.48 | | |
+| amplitude_low, amplitude_high (mV) | at least 160, at most 240 | 208.0, 213.1 | 215.9, 221.5 | 187.4, 193.8 |
+| amplitude, 10 samples at tt (mV) | at least 160 | 163.6 to 234.8 | | |
+| distortion, THD of VOUT2 (%) | at most 1 | 0.34 | 0.25 | 0.34 |
+| power at every corner and point (uW) | at most 80 | 53.2 to 76.9 | 50.5 to 74.6 | 56.7 to 77.0 |
+| switch_kick, back within 1 mV (us) | at most 2 | 0.74 | 3.78 | 0.71 |
+| ota_stability (deg) | at least 60 | 55.3 | no operating point | 55.3 |
+| model_agreement (%) | -2 to 2 | -0.48 | -0.42 | -1.00 |
 
-The error amplifier stays at least 238 mV from either rail at every corner
+The error amplifier stays at least 237 mV from either rail at every corner
 (rows ea_margin_low and ea_margin_high). The frequency spread over the ten samples at code 9 is
 49.02 to 51.30 kHz. The settled floating-gate error (miota_fg) is 15.6 to 21.8 mV at outR
-against 20 mV, and the forced-state runs recover in 0.52 to 2.06 ms from the error amplifier at
-either rail. From the latched state only ff_hot recovers (0.84 ms); tt settles into a wrong
-oscillation (34.9 kHz, 101 mV) and ss_cold stays latched. In signoff/core.toml miota (28344 um2) and cint (8100 um2) pass DRC
-in the kit's KLayout deck and Magic's full rules and match in LVS.
+against 20 mV, and the forced-state runs recover in 0.50 to 2.06 ms from the error amplifier at
+either rail. From the latched state only ff_hot recovers (1.29 ms); tt settles into a wrong
+oscillation (35.2 kHz, 99.5 mV) and ss_cold stays latched. The test-mode logic meets its bench,
+its reset test and timing after the stock OpenROAD flow (setup slack 102.6 ns slow, hold slack
+0.17 ns fast, no routing violation). In signoff/core.toml miota (28344 um2) and cint (8100 um2)
+pass DRC in the kit's KLayout deck and Magic's full rules and match in LVS. These figures are
+from the clean-clone `.ci/run` of commit 3a11bb7; doc/datasheet.md has every row.
 
-The osc bench at tt from `make osc` (extracted core):
+The osc bench at tt from `make osc` (extracted core), in the clean-clone `.ci/run` of commit 3a11bb7:
 
 ![VOUT1 to VOUT3 at tt](doc/osc_tt.png)
 
@@ -93,10 +98,11 @@ list. Python packages come from `requirements.txt`, and both commands install th
 
 `make signoff` runs the whole sign-off, as `.ci/run` does after `make test`.
 
-Measured on this 8-core machine: one osc run with the extracted core takes 3.1 CPU minutes
-(186 s: trim search, noise run and a 4 ms transient of the whole circuit), and
-`.ci/run` on a clean clone with an empty HOME took 27 min 40 s (178 CPU minutes), with 25 osc
-runs, nine forced-state runs and one planted fault in the sign-off.
+Measured on this 8-core machine: one osc run with the extracted core alone takes 3 min 12 s
+(`signoff sim` at tt on commit b2260a8: block runs for the model's tuning curve, the noise run and
+a 4 ms transient of the whole circuit), and `.ci/run` on a clean clone with an empty HOME took
+23 min 4 s (172 CPU minutes) on commit 3a11bb7, with 25 osc runs, nine forced-state runs and
+three planted faults in the nenquad sign-off (and one in core's).
 
 ## Views
 
@@ -109,7 +115,7 @@ runs, nine forced-state runs and one planted fault in the sign-off.
 | Logic | `rtl/testmode.sv`, its testbench on the model `benches/logic_tb.sv`, and `rtl/testmode_cosim.spice` for d_cosim in the whole circuit |
 | Flow | `flow/run.sh`, `flow/config.mk`, `flow/testmode.sdc` and `flow/*.tcl` (the stock OpenROAD flow on sky130hd) |
 | Datasheet | `doc/datasheet.md`, generated by `scripts/datasheet.py` from `doc/datasheet.in.md` and a sign-off run |
-| Reviews and failures | `doc/design_review.rst`, `doc/failures.md`, `doc/crossings.md`, `doc/tuning.md` |
+| Reviews and failures | `doc/design_review.rst`, `doc/failures.md` (each design failure with its cause and fix), `doc/attempts/` (records of three attempts on a row still missed), `doc/crossings.md`, `doc/tuning.md` |
 
 Tests of the measurement code, the datasheet generator and the logic bench are in `tests/`,
 with their inputs in `tests/cases/`, and the planted faults in `tests/faults/`.

@@ -52,7 +52,7 @@ The lock from a forced state remains, and it is listed in pending with the start
 
 1. M10 and M17 at W = 2 (twice the integral current; ea_loop's integrator gain 3572 per s at ss_cold against 1467). The overshoot decayed by 1.1 ms, but the envelope then swung 204 to 249 mV and start-up read 3.70 ms at ss_cold (0.90 ms at tt, 0.71 ms at ff_hot), recovery from ctrl at VDD 3.20 ms. The model's fit of C moved from 11.59 to 12.08 pF, so tt took code 10 and 52.30 kHz. Reverted.
 2. Rp (R2) at twice its length, about 3 MOhm (proportional gain 0.60 against 0.34 at ss_cold, zero at 383 Hz against 689 Hz). Start-up 2.24 ms at ss_cold, but 2.90 ms at ss_cold, 85 C and 1.7 V, 1.40 ms at tt and 1.01 ms at ff_hot, recovery from VDD 2.26 ms, and the envelope movement stayed. Reverted.
-3. The clamp's level shift M20 at L = 16 instead of 4, which lifts the clamp and the preset by 8 mV at ss_cold, 37 mV at tt and 52 mV at ff_hot (ea_loop). Start-up 2.10 ms at ss_cold, 2.58 ms at ss_cold, 85 C and 1.7 V, 1.11 ms at tt, 0.83 ms at ff_hot and 0.73 ms at ff_hot, -20 C and 1.9 V; recovery from VDD 2.06 ms at ss_cold; THD at tt 0.34% against 0.30%. Kept, since every start-up figure it was run at improved; the rows still miss at ss_cold.
+3. The clamp's level shift M20 at L = 16 instead of 4, which lifts the clamp and the preset by 8 mV at ss_cold, 37 mV at tt and 52 mV at ff_hot (ea_loop). Start-up 2.10 ms at ss_cold, 2.58 ms at ss_cold, 85 C and 1.7 V, 1.11 ms at tt, 0.83 ms at ff_hot and 0.73 ms at ff_hot, -20 C and 1.9 V; recovery from VDD 2.06 ms at ss_cold; THD at tt 0.34% against 0.30%. Kept, since every start-up figure it was run at improved; the rows still miss at ss_cold. The clean-clone .ci/run of commit 3a11bb7 confirmed these figures and showed one cost: the smallest amplitude over the ten mismatch samples fell from 168.6 to 163.6 mV (sample 3), against the limit of 160 mV.
 
 ## Benches and measurement
 
@@ -71,6 +71,8 @@ The lock from a forced state remains, and it is listed in pending with the start
 **A DC point off vcm is not a state of the swing.** With v2 and v3 simply held 0.2 V off vcm, the class AB gates of the MI-OTA, which move only through their capacitors, stayed at their DC bias, so the sense stage could sink no more than its quiescent current and sense2 rose by 100 mV. The pseudo-resistors also pulled the gates toward whichever input was furthest above their gate line. ota_loop now drives v2 and v3 along the swing in a transient from the DC point and pins every node at its value of each instant through 1 MH for the AC runs. At tt the centre margins agree with an unpinned run within 0.1 degree, and pins of 100 MH move the margins of OTA4 by under 0.01 degree.
 
 **MI-OTA offset at ff_hot (open).** At ff_hot each MI-OTA's outR sits 17 to 26 mV from inp1 + inp2 - inn, about 11 mV at the input, with the pair's drains at 0.78 and 1.68 V. That is over the 20 mV that ota_loop allows, so the bench gives no margin at ff_hot (the margins it shows there are 68.6 degrees or more).
+
+**sense_loop took its margins at an operating point it did not show.** At ss_cold ngspice's gmin and source stepping fail on the sense loop bench and its transient fallback gives the operating point, which signoff notes, while the deck printed only the margin. The deck now prints sense and outR against vcm and the current into the output source at that point, and the rows sense_loop_sense_op and sense_loop_outr_op hold them within 20 mV. Run at the three corners on commit 3a11bb7 (signoff sim): sense -1.29 to 0.26 mV, outR -0.37 to 12.1 mV, output current -43 to -15 nA.
 
 ## Blocks from the first cut
 
