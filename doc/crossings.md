@@ -10,31 +10,55 @@ Devices at ss, -20 C and 1.7 V, with typical passives.
 
 | Bench | Figure | Value | Row | Judged by signoff | Result |
 |---|---|---|---|---|---|
-| ota_loop | | | | run failed: the command of bench ota_loop exited with 1: ota_loop bench failed: state off by more than 20 mV: v1_high: sense2 at 1.0207 V, +170.7 mV from 0.8500 V; v1_lo... (1 rows not measured) | miss |
-| ea_loop | out_op_above_vcm | 0.5474 | | no row | |
-| ea_loop | g_op_us | 1.8788 | | no row | |
-| ea_loop | supply_ua | 0.84239 | | no row | |
-| ea_loop | fu | 6.2788e+06 | | no row | |
-| ea_loop | phase_fu | -59.295 | | no row | |
-| ea_loop | pm_deg | 120.7 | error_amp_stability | met on the schematic: 120.705 deg (at least 60) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
-| ea_loop | fu_khz | 6278.8 | | no row | |
+| model | code | 8 | | no row | |
+| model | freq_err_pct | -0.5908 | model_agreement | met on the schematic: -0.5908 % (at least -2, at most 2) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| model | model_f_khz | 50.479 | | no row | |
+| model | model_phase_deg | 90.53 | | no row | |
+| model | model_thd2_pct | 0.19201 | | no row | |
+| model | model_amp_min_mv | 182.68 | | no row | |
+| model | model_amp_max_mv | 184.12 | | no row | |
+| model | model_startup_ms | 2.1767 | | no row | |
+| model | model_ctrl_v | 1.4957 | | no row | |
+| model | circuit_f_khz | 50.779 | | no row | |
+| tuning | input_balance_pct | 0.838 | input_balance | met on the schematic: 0.838 % (at least -2, at most 2) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| tuning | code | 8 | | no row | |
+| tuning | f_middle_khz | 50.486 | | no row | |
+| tuning | reach_low_pct | -20.741 | trim_reach_low | met on the schematic: -20.741 % (at most -20) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| tuning | reach_high_pct | 22.401 | trim_reach_high | met on the schematic: 22.401 % (at least 20) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| tuning | step_max_pct | 2.985 | trim_step | met on the schematic: 2.985 % (at most 3) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| tuning | step_min_pct | 2.911 | | no row | |
+| flow | route_violations | 0 | flow_violations | met: 0 (at most 0) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| flow | setup_slack_slow_ns | 102.61 | setup_slow | met: 102.6145 ns (at least 0) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| flow | setup_slack_fast_ns | 104.03 | setup_fast | met: 104.0312 ns (at least 0) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| flow | hold_slack_slow_ns | 0.624 | hold_slow | met: 0.624 ns (at least 0) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| flow | hold_slack_fast_ns | 0.1682 | hold_fast | met: 0.1682 ns (at least 0) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| logic | failures | 0 | logic_bench | met: 0 (at most 0) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| logic | reset_unknowns | 0 | logic_reset | met: 0 (at most 0) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| ota_loop | | | | run failed: the command of bench ota_loop exited with 1: ota_loop bench failed: state off by more than 20 mV: outr2_high: outr1 at 0.7404 V, +27.4 mV from 0.7130 V; outr... (1 rows not measured) | miss |
+| ea_loop | out_op_above_vcm | 0.54743 | | no row | |
+| ea_loop | g_op_us | 1.8795 | | no row | |
+| ea_loop | supply_ua | 0.84221 | | no row | |
+| ea_loop | fu | 5.7411e+06 | | no row | |
+| ea_loop | phase_fu | -59.937 | | no row | |
+| ea_loop | pm_deg | 120.06 | error_amp_stability | met on the schematic: 120.063 deg (at least 60) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| ea_loop | fu_khz | 5741.1 | | no row | |
 | ea_loop | out_max_v | 1.693 | | no row | |
-| ea_loop | clamp_v | 1.2777 | | no row | |
-| ea_loop | clamp_above_vcm | 0.42771 | | no row | |
-| ea_loop | clamp_margin_mv | 422.29 | | no row | |
-| ea_loop | g_clamp_us | 0.15999 | | no row | |
-| ea_loop | clamp_preset | 1.3106 | | no row | |
-| ea_loop | i_preset | -3.6703e-09 | | no row | |
-| ea_loop | clamp_preset_v | 1.3106 | | no row | |
-| ea_loop | g_preset_us | 0.36703 | | no row | |
+| ea_loop | clamp_v | 1.2858 | | no row | |
+| ea_loop | clamp_above_vcm | 0.43582 | | no row | |
+| ea_loop | clamp_margin_mv | 414.18 | | no row | |
+| ea_loop | g_clamp_us | 0.19829 | | no row | |
+| ea_loop | clamp_preset | 1.3185 | | no row | |
+| ea_loop | i_preset | -4.4097e-09 | | no row | |
+| ea_loop | clamp_preset_v | 1.3185 | | no row | |
+| ea_loop | g_preset_us | 0.44097 | | no row | |
 | ea_loop | out_before | 1.397 | | no row | |
 | ea_loop | out_after | 1.4001 | | no row | |
-| ea_loop | out_a | 1.4064 | | no row | |
-| ea_loop | out_b | 1.4228 | | no row | |
-| ea_loop | slope_v_per_s | 16.446 | | no row | |
-| ea_loop | integrator_gain_per_s | 1644.6 | | no row | |
-| ea_loop | proportional_gain | 0.3073 | | no row | |
-| ea_loop | zero_hz | 851.76 | | no row | |
+| ea_loop | out_a | 1.4063 | | no row | |
+| ea_loop | out_b | 1.4226 | | no row | |
+| ea_loop | slope_v_per_s | 16.292 | | no row | |
+| ea_loop | integrator_gain_per_s | 1629.2 | | no row | |
+| ea_loop | proportional_gain | 0.3068 | | no row | |
+| ea_loop | zero_hz | 845.16 | | no row | |
 | vcm_loop | ugf_hz | 1.4926e+06 | | no row | |
 | vcm_loop | phase_at | -116.84 | | no row | |
 | vcm_loop | pm_deg | 63.157 | vcm_stability | met on the schematic: 63.1568 deg (at least 60) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
@@ -57,32 +81,59 @@ Devices at ss, -20 C and 1.7 V, with typical passives.
 | bias_loop | pm_deg | 75.267 | bias_input_stability | met on the schematic: 75.2668 deg (at least 60) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
 | bias_loop | dc_gain_db | 61.325 | | no row | |
 | bias_loop | iref_v | 0.14928 | | no row | |
-| buf_loop | iq_ua | 2.0751 | | no row | |
-| buf_loop | offset_op_mv | 6.6468 | | no row | |
-| buf_loop | fu | 7.2456e+05 to 7.6726e+05 | | no row | |
-| buf_loop | phase_fu | -115.21 to -112.34 | | no row | |
-| buf_loop | dc_gain_db | 57.53 | | no row | |
-| buf_loop | pm_open_deg | 67.656 | buffer_stability_open | met on the schematic: 67.6556 deg (at least 60) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
-| buf_loop | fu_open_mhz | 0.76726 | | no row | |
-| buf_loop | loop_gain_db | 57.53 | | no row | |
-| buf_loop | pm_closed_deg | 64.789 | buffer_stability_closed | met on the schematic: 64.7889 deg (at least 60) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
-| buf_loop | fu_closed_mhz | 0.72456 | | no row | |
-| sense_loop | ugf | 2.3779e+06 | | no row | |
-| sense_loop | phase | -114.03 | | no row | |
-| sense_loop | pm_deg | 65.965 | sense_stability | met on the schematic: 65.965 deg (at least 60) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
-| sense_loop | ugf_mhz | 2.3779 | | no row | |
-| miota_fg | fg_out_mv | 20.407 | floating_gates_settled | missed on the schematic: 20.407 mV (at most 20) at ss_cold_typical temp=-20.0 vdd=1.7 | miss |
-| miota_fg | fg_out_mv | 20.407 | floating_gates_points | missed on the schematic: 20.407 mV (at most 20) at ss_cold_typical temp=-20.0 vdd=1.7 | miss |
-| miota_fg | fg_gate_mv | 8.415 | | no row | |
-| miota_fg | fg_sink_mv | 6.827 | | no row | |
-| miota_phase | total_phase_deg | -1.6128 | | no row | |
-| miota_phase | copy_phase_deg | -0.18653 | copy_phase | met on the schematic: -0.1865281 deg (at least -0.3, at most 0.3) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
-| miota_ramp | g1_end | 0.85266 | | no row | |
-| miota_ramp | g2_end | 0.85104 | | no row | |
+| buf_loop | iq | 1.4082 | | no row | |
+| buf_loop | offset | 0.85721 | | no row | |
+| buf_loop | up_drive | 0.57578 | | no row | |
+| buf_loop | down_drive | 0.50158 | | no row | |
+| buf_loop | i_sink | 0.49383 | | no row | |
+| buf_loop | fu | 7.8628e+05 to 2.1556e+06 | | no row | |
+| buf_loop | phase_fu | -128.1 to -100.95 | | no row | |
+| buf_loop | dc_gain_db | 63.946 | | no row | |
+| buf_loop | phase_low | -69.687 | | no row | |
+| buf_loop | out_end | 0.85086 | | no row | |
+| buf_loop | in_end | 0.85 | | no row | |
+| buf_loop | check_errors | 0 | | no row | |
+| buf_loop | iq_ua | 1.4082 | | no row | |
+| buf_loop | offset_op_mv | 0.85721 | | no row | |
+| buf_loop | loop_gain_db | 63.946 | | no row | |
+| buf_loop | pm_open_deg | 79.049 | buffer_stability_open | met on the schematic: 79.049 deg (at least 60) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| buf_loop | fu_open_mhz | 2.1556 | | no row | |
+| buf_loop | pm_closed_deg | 78.715 | buffer_stability_closed | met on the schematic: 78.7149 deg (at least 60) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| buf_loop | fu_closed_mhz | 1.845 | | no row | |
+| buf_loop | range_err_mv | 0.9561 | buffer_input_range | met on the schematic: 0.956104 mV (at most 5) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| buf_loop | startup_err_mv | 0.8572 | buffer_startup | met on the schematic: 0.8572 mV (at least -5, at most 5) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| buf_kick | ivdd | -1.449e-06 | | no row | |
+| buf_kick | measure_errors | 0 | | no row | |
+| buf_kick | supply_ua | 1.449 | buffer_supply | met on the schematic: 1.44904 uA (at most 2) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| buf_kick | thd_pct | 0.093069 | buffer_distortion | met on the schematic: 0.0930687 % (at most 0.1) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| buf_kick | thd_open_pct | 0.043201 | | no row | |
+| buf_kick | offset_mv | 0.88892 | buffer_offset | met on the schematic: 0.888923 mV (at least -5, at most 5) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| buf_kick | kick_mv | 48.328 | | no row | |
+| buf_kick | kick_settle_us | 0.408 | buffer_kick_settling | met on the schematic: 0.408 us (at most 1) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| sense_loop | sense_op_mv | 0.30974 | sense_loop_sense_op | met: 0.3097439 mV (at least -20, at most 20) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| sense_loop | outr_op_mv | -0.85618 | sense_loop_outr_op | met: -0.8561808 mV (at least -20, at most 20) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| sense_loop | out_op_ua | 0.0041187 | | no row | |
+| sense_loop | ugf | 2.1797e+06 | | no row | |
+| sense_loop | phase | -118.69 | | no row | |
+| sense_loop | pm_deg | 61.311 | sense_stability | met: 61.3112 deg (at least 60) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| sense_loop | ugf_mhz | 2.1797 | | no row | |
+| miota_fg | fg_out_mv | 17.139 | floating_gates_settled | met on the schematic: 17.139 mV (at most 20) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| miota_fg | fg_out_mv | 17.139 | floating_gates_points | met on the schematic: 17.139 mV (at most 20) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| miota_fg | fg_gate_mv | 5.849 | | no row | |
+| miota_fg | fg_sink_mv | 5.809 | | no row | |
+| miota_range | range_low_v | 0.61068 | | no row | |
+| miota_range | range_high_v | 1.3439 | | no row | |
+| miota_range | gate_low_v | 0.58885 | | no row | |
+| miota_range | gate_high_v | 1.1112 | | no row | |
+| miota_range | range_margin_mv | -21.823 | input_range | missed: -21.8227 mV (at least 20) at ss_cold_typical temp=-20.0 vdd=1.7 | miss |
+| miota_phase | total_phase_deg | -2.5889 | | no row | |
+| miota_phase | copy_phase_deg | -0.20944 | copy_phase | met on the schematic: -0.2094444 deg (at least -0.3, at most 0.3) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| miota_ramp | g1_end | 0.84926 | | no row | |
+| miota_ramp | g2_end | 0.85163 | | no row | |
 | miota_ramp | vcm_end | 0.85 | | no row | |
-| miota_ramp | outr_end | 0.85322 | | no row | |
-| miota_ramp | gate_err_mv | 2.6608 | floating_gates | met on the schematic: 2.6608 mV (at most 20) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
-| miota_ramp | outr_offset_mv | 3.2181 | | no row | |
+| miota_ramp | outr_end | 0.84165 | | no row | |
+| miota_ramp | gate_err_mv | 1.6331 | floating_gates | met on the schematic: 1.6331 mV (at most 20) at ss_cold_typical temp=-20.0 vdd=1.7 | pass |
+| miota_ramp | outr_offset_mv | -8.3453 | | no row | |
 | peakdet | vpk_avg | 0.49393 to 0.57272 | | no row | |
 | peakdet | vrep_avg | 0.52145 | | no row | |
 | peakdet | vpk_max | 0.4983 to 0.57826 | | no row | |
@@ -108,14 +159,20 @@ Devices at ss, -20 C and 1.7 V, with typical passives.
 Commands:
 
 ```
+signoff sim signoff/crossings/nenquad_crossings.toml model --corner ss_cold_typical --samples 0 --at temp=-20 --at vdd=1.7
+signoff sim signoff/crossings/nenquad_crossings.toml tuning --corner ss_cold_typical --samples 0 --at temp=-20 --at vdd=1.7
+signoff sim signoff/crossings/nenquad_crossings.toml flow --corner ss_cold_typical --samples 0 --at temp=-20 --at vdd=1.7
+signoff sim signoff/crossings/nenquad_crossings.toml logic --corner ss_cold_typical --samples 0 --at temp=-20 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml ota_loop --corner ss_cold_typical --samples 0 --at temp=-20 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml ea_loop --corner ss_cold_typical --samples 0 --at temp=-20 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml vcm_loop --corner ss_cold_typical --samples 0 --at temp=-20 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml bias --corner ss_cold_typical --samples 0 --at temp=-20 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml bias_loop --corner ss_cold_typical --samples 0 --at temp=-20 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml buf_loop --corner ss_cold_typical --samples 0 --at temp=-20 --at vdd=1.7
+signoff sim signoff/crossings/nenquad_crossings.toml buf_kick --corner ss_cold_typical --samples 0 --at temp=-20 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml sense_loop --corner ss_cold_typical --samples 0 --at temp=-20 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml miota_fg --corner ss_cold_typical --samples 0 --at temp=-20 --at vdd=1.7
+signoff sim signoff/crossings/nenquad_crossings.toml miota_range --corner ss_cold_typical --samples 0 --at temp=-20 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml miota_phase --corner ss_cold_typical --samples 0 --at temp=-20 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml miota_ramp --corner ss_cold_typical --samples 0 --at temp=-20 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml peakdet --corner ss_cold_typical --samples 0 --at temp=-20 --at vdd=1.7
@@ -129,31 +186,60 @@ Devices at ff, 85 C and 1.7 V, with typical passives.
 
 | Bench | Figure | Value | Row | Judged by signoff | Result |
 |---|---|---|---|---|---|
-| ota_loop | | | | run failed: the command of bench ota_loop exited with 1: ota_loop bench failed: state off by more than 20 mV: centre: v1 at 0.8706 V, +20.6 mV from 0.8500 V; centre: out... (1 rows not measured) | miss |
-| ea_loop | out_op_above_vcm | 0.54035 | | no row | |
-| ea_loop | g_op_us | 3.7274 | | no row | |
+| model | code | 9 | | no row | |
+| model | freq_err_pct | -0.2889 | model_agreement | met on the schematic: -0.2889 % (at least -2, at most 2) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| model | model_f_khz | 47.907 | | no row | |
+| model | model_phase_deg | 91.981 | | no row | |
+| model | model_thd2_pct | 0.57705 | | no row | |
+| model | model_amp_min_mv | 215.14 | | no row | |
+| model | model_amp_max_mv | 216.42 | | no row | |
+| model | model_startup_ms | 0.97786 | | no row | |
+| model | model_ctrl_v | 1.4259 | | no row | |
+| model | circuit_f_khz | 48.046 | | no row | |
+| tuning | input_balance_pct | 0.79 | input_balance | met on the schematic: 0.79 % (at least -2, at most 2) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| tuning | code | 10 | | no row | |
+| tuning | f_middle_khz | 46.564 | | no row | |
+| tuning | reach_low_pct | -20.574 | trim_reach_low | met on the schematic: -20.574 % (at most -20) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| tuning | reach_high_pct | 22.1 | trim_reach_high | met on the schematic: 22.1 % (at least 20) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| tuning | step_max_pct | 2.947 | trim_step | met on the schematic: 2.947 % (at most 3) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| tuning | step_min_pct | 2.875 | | no row | |
+| flow | route_violations | 0 | flow_violations | met: 0 (at most 0) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| flow | setup_slack_slow_ns | 102.61 | setup_slow | met: 102.6145 ns (at least 0) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| flow | setup_slack_fast_ns | 104.03 | setup_fast | met: 104.0312 ns (at least 0) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| flow | hold_slack_slow_ns | 0.624 | hold_slow | met: 0.624 ns (at least 0) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| flow | hold_slack_fast_ns | 0.1682 | hold_fast | met: 0.1682 ns (at least 0) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| logic | failures | 0 | logic_bench | met: 0 (at most 0) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| logic | reset_unknowns | 0 | logic_reset | met: 0 (at most 0) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| ota_loop | pm_centre_deg | 58.78 | | no row | |
+| ota_loop | pm_v1_high_deg | 56.79 | | no row | |
+| ota_loop | pm_v1_low_deg | 60.57 | | no row | |
+| ota_loop | pm_outr2_high_deg | 56.47 | | no row | |
+| ota_loop | pm_outr2_low_deg | 60.82 | | no row | |
+| ota_loop | pm_deg | 56.47 | ota_stability | missed on the schematic: 56.47 deg (at least 60) at ff_hot_low_supply temp=85.0 vdd=1.7 | miss |
+| ea_loop | out_op_above_vcm | 0.54073 | | no row | |
+| ea_loop | g_op_us | 3.7369 | | no row | |
 | ea_loop | supply_ua | 1.2641 | | no row | |
-| ea_loop | fu | 1.0783e+07 | | no row | |
-| ea_loop | phase_fu | -59.883 | | no row | |
-| ea_loop | pm_deg | 120.12 | error_amp_stability | met on the schematic: 120.117 deg (at least 60) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
-| ea_loop | fu_khz | 10783 | | no row | |
+| ea_loop | fu | 9.3483e+06 | | no row | |
+| ea_loop | phase_fu | -59.428 | | no row | |
+| ea_loop | pm_deg | 120.57 | error_amp_stability | met on the schematic: 120.572 deg (at least 60) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| ea_loop | fu_khz | 9348.3 | | no row | |
 | ea_loop | out_max_v | 1.6881 | | no row | |
-| ea_loop | clamp_v | 1.2234 | | no row | |
-| ea_loop | clamp_above_vcm | 0.37343 | | no row | |
-| ea_loop | clamp_margin_mv | 476.57 | | no row | |
-| ea_loop | g_clamp_us | 0.59102 | | no row | |
-| ea_loop | clamp_preset | 1.286 | | no row | |
-| ea_loop | i_preset | -1.4383e-08 | | no row | |
-| ea_loop | clamp_preset_v | 1.286 | | no row | |
-| ea_loop | g_preset_us | 1.4383 | | no row | |
-| ea_loop | out_before | 1.3901 | | no row | |
-| ea_loop | out_after | 1.395 | | no row | |
-| ea_loop | out_a | 1.4045 | | no row | |
-| ea_loop | out_b | 1.4292 | | no row | |
-| ea_loop | slope_v_per_s | 24.697 | | no row | |
-| ea_loop | integrator_gain_per_s | 2469.7 | | no row | |
-| ea_loop | proportional_gain | 0.4832 | | no row | |
-| ea_loop | zero_hz | 813.46 | | no row | |
+| ea_loop | clamp_v | 1.2734 | | no row | |
+| ea_loop | clamp_above_vcm | 0.42343 | | no row | |
+| ea_loop | clamp_margin_mv | 426.57 | | no row | |
+| ea_loop | g_clamp_us | 1.2293 | | no row | |
+| ea_loop | clamp_preset | 1.3345 | | no row | |
+| ea_loop | i_preset | -2.403e-08 | | no row | |
+| ea_loop | clamp_preset_v | 1.3345 | | no row | |
+| ea_loop | g_preset_us | 2.403 | | no row | |
+| ea_loop | out_before | 1.3905 | | no row | |
+| ea_loop | out_after | 1.3953 | | no row | |
+| ea_loop | out_a | 1.4038 | | no row | |
+| ea_loop | out_b | 1.4265 | | no row | |
+| ea_loop | slope_v_per_s | 22.763 | | no row | |
+| ea_loop | integrator_gain_per_s | 2276.3 | | no row | |
+| ea_loop | proportional_gain | 0.4779 | | no row | |
+| ea_loop | zero_hz | 758.08 | | no row | |
 | vcm_loop | ugf_hz | 1.3825e+06 | | no row | |
 | vcm_loop | phase_at | -90.798 | | no row | |
 | vcm_loop | pm_deg | 89.202 | vcm_stability | met on the schematic: 89.20163 deg (at least 60) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
@@ -176,32 +262,59 @@ Devices at ff, 85 C and 1.7 V, with typical passives.
 | bias_loop | pm_deg | 75.148 | bias_input_stability | met on the schematic: 75.1483 deg (at least 60) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
 | bias_loop | dc_gain_db | 60.235 | | no row | |
 | bias_loop | iref_v | 0.17001 | | no row | |
-| buf_loop | iq_ua | 4.8244 | | no row | |
-| buf_loop | offset_op_mv | 14.829 | | no row | |
-| buf_loop | fu | 1.0269e+06 to 1.0456e+06 | | no row | |
-| buf_loop | phase_fu | -108.71 to -104.94 | | no row | |
-| buf_loop | dc_gain_db | 56.449 | | no row | |
-| buf_loop | pm_open_deg | 75.06 | buffer_stability_open | met on the schematic: 75.0604 deg (at least 60) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
-| buf_loop | fu_open_mhz | 1.0456 | | no row | |
-| buf_loop | loop_gain_db | 56.45 | | no row | |
-| buf_loop | pm_closed_deg | 71.29 | buffer_stability_closed | met on the schematic: 71.2899 deg (at least 60) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
-| buf_loop | fu_closed_mhz | 1.0269 | | no row | |
-| sense_loop | ugf | 2.1606e+06 | | no row | |
-| sense_loop | phase | -108.47 | | no row | |
-| sense_loop | pm_deg | 71.526 | sense_stability | met on the schematic: 71.5265 deg (at least 60) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
-| sense_loop | ugf_mhz | 2.1606 | | no row | |
-| miota_fg | fg_out_mv | 10.076 | floating_gates_settled | met on the schematic: 10.076 mV (at most 20) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
-| miota_fg | fg_out_mv | 10.076 | floating_gates_points | met on the schematic: 10.076 mV (at most 20) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
-| miota_fg | fg_gate_mv | 5.535 | | no row | |
-| miota_fg | fg_sink_mv | 6.451 | | no row | |
-| miota_phase | total_phase_deg | -2.2927 | | no row | |
-| miota_phase | copy_phase_deg | -0.21105 | copy_phase | met on the schematic: -0.2110539 deg (at least -0.3, at most 0.3) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
-| miota_ramp | g1_end | 0.85986 | | no row | |
-| miota_ramp | g2_end | 0.84958 | | no row | |
+| buf_loop | iq | 1.811 | | no row | |
+| buf_loop | offset | 0.44202 | | no row | |
+| buf_loop | up_drive | 0.23285 | | no row | |
+| buf_loop | down_drive | 0.39428 | | no row | |
+| buf_loop | i_sink | 0.5077 | | no row | |
+| buf_loop | fu | 7.8628e+05 to 1.7357e+06 | | no row | |
+| buf_loop | phase_fu | -128.1 to -94.211 | | no row | |
+| buf_loop | dc_gain_db | 59.074 | | no row | |
+| buf_loop | phase_low | -39.004 | | no row | |
+| buf_loop | out_end | 0.85044 | | no row | |
+| buf_loop | in_end | 0.85 | | no row | |
+| buf_loop | check_errors | 0 | | no row | |
+| buf_loop | iq_ua | 1.811 | | no row | |
+| buf_loop | offset_op_mv | 0.44202 | | no row | |
+| buf_loop | loop_gain_db | 59.074 | | no row | |
+| buf_loop | pm_open_deg | 85.789 | buffer_stability_open | met on the schematic: 85.789 deg (at least 60) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| buf_loop | fu_open_mhz | 1.7357 | | no row | |
+| buf_loop | pm_closed_deg | 78.328 | buffer_stability_closed | met on the schematic: 78.3281 deg (at least 60) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| buf_loop | fu_closed_mhz | 1.6302 | | no row | |
+| buf_loop | range_err_mv | 0.60254 | buffer_input_range | met on the schematic: 0.602538 mV (at most 5) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| buf_loop | startup_err_mv | 0.442 | buffer_startup | met on the schematic: 0.442 mV (at least -5, at most 5) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| buf_kick | ivdd | -1.8243e-06 | | no row | |
+| buf_kick | measure_errors | 0 | | no row | |
+| buf_kick | supply_ua | 1.8243 | buffer_supply | met on the schematic: 1.82433 uA (at most 2) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| buf_kick | thd_pct | 0.27577 | buffer_distortion | missed on the schematic: 0.275767 % (at most 0.1) at ff_hot_low_supply temp=85.0 vdd=1.7 | miss |
+| buf_kick | thd_open_pct | 0.072059 | | no row | |
+| buf_kick | offset_mv | 0.68824 | buffer_offset | met on the schematic: 0.688237 mV (at least -5, at most 5) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| buf_kick | kick_mv | 101.61 | | no row | |
+| buf_kick | kick_settle_us | 0.45 | buffer_kick_settling | met on the schematic: 0.45 us (at most 1) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| sense_loop | sense_op_mv | 0.16612 | sense_loop_sense_op | met: 0.1661234 mV (at least -20, at most 20) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| sense_loop | outr_op_mv | 7.7055 | sense_loop_outr_op | met: 7.705533 mV (at least -20, at most 20) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| sense_loop | out_op_ua | -0.023461 | | no row | |
+| sense_loop | ugf | 1.9921e+06 | | no row | |
+| sense_loop | phase | -112.46 | | no row | |
+| sense_loop | pm_deg | 67.537 | sense_stability | met: 67.5372 deg (at least 60) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| sense_loop | ugf_mhz | 1.9921 | | no row | |
+| miota_fg | fg_out_mv | 17.389 | floating_gates_settled | met on the schematic: 17.389 mV (at most 20) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| miota_fg | fg_out_mv | 17.389 | floating_gates_points | met on the schematic: 17.389 mV (at most 20) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| miota_fg | fg_gate_mv | 4.784 | | no row | |
+| miota_fg | fg_sink_mv | 5.979 | | no row | |
+| miota_range | range_low_v | 0.85 | | no row | |
+| miota_range | range_high_v | 1.2626 | | no row | |
+| miota_range | gate_low_v | 0.58727 | | no row | |
+| miota_range | gate_high_v | 1.1127 | | no row | |
+| miota_range | range_margin_mv | -262.74 | input_range | missed: -262.735 mV (at least 20) at ff_hot_low_supply temp=85.0 vdd=1.7 | miss |
+| miota_phase | total_phase_deg | -3.6137 | | no row | |
+| miota_phase | copy_phase_deg | -0.23737 | copy_phase | met on the schematic: -0.2373712 deg (at least -0.3, at most 0.3) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| miota_ramp | g1_end | 0.85292 | | no row | |
+| miota_ramp | g2_end | 0.84907 | | no row | |
 | miota_ramp | vcm_end | 0.85 | | no row | |
-| miota_ramp | outr_end | 0.87056 | | no row | |
-| miota_ramp | gate_err_mv | 9.8604 | floating_gates | met on the schematic: 9.8604 mV (at most 20) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
-| miota_ramp | outr_offset_mv | 20.559 | | no row | |
+| miota_ramp | outr_end | 0.85771 | | no row | |
+| miota_ramp | gate_err_mv | 2.9239 | floating_gates | met on the schematic: 2.9239 mV (at most 20) at ff_hot_low_supply temp=85.0 vdd=1.7 | pass |
+| miota_ramp | outr_offset_mv | 7.7149 | | no row | |
 | peakdet | vpk_avg | 0.59239 to 0.66793 | | no row | |
 | peakdet | vrep_avg | 0.64417 | | no row | |
 | peakdet | vpk_max | 0.60116 to 0.6799 | | no row | |
@@ -227,14 +340,20 @@ Devices at ff, 85 C and 1.7 V, with typical passives.
 Commands:
 
 ```
+signoff sim signoff/crossings/nenquad_crossings.toml model --corner ff_hot_low_supply --samples 0 --at temp=85 --at vdd=1.7
+signoff sim signoff/crossings/nenquad_crossings.toml tuning --corner ff_hot_low_supply --samples 0 --at temp=85 --at vdd=1.7
+signoff sim signoff/crossings/nenquad_crossings.toml flow --corner ff_hot_low_supply --samples 0 --at temp=85 --at vdd=1.7
+signoff sim signoff/crossings/nenquad_crossings.toml logic --corner ff_hot_low_supply --samples 0 --at temp=85 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml ota_loop --corner ff_hot_low_supply --samples 0 --at temp=85 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml ea_loop --corner ff_hot_low_supply --samples 0 --at temp=85 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml vcm_loop --corner ff_hot_low_supply --samples 0 --at temp=85 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml bias --corner ff_hot_low_supply --samples 0 --at temp=85 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml bias_loop --corner ff_hot_low_supply --samples 0 --at temp=85 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml buf_loop --corner ff_hot_low_supply --samples 0 --at temp=85 --at vdd=1.7
+signoff sim signoff/crossings/nenquad_crossings.toml buf_kick --corner ff_hot_low_supply --samples 0 --at temp=85 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml sense_loop --corner ff_hot_low_supply --samples 0 --at temp=85 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml miota_fg --corner ff_hot_low_supply --samples 0 --at temp=85 --at vdd=1.7
+signoff sim signoff/crossings/nenquad_crossings.toml miota_range --corner ff_hot_low_supply --samples 0 --at temp=85 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml miota_phase --corner ff_hot_low_supply --samples 0 --at temp=85 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml miota_ramp --corner ff_hot_low_supply --samples 0 --at temp=85 --at vdd=1.7
 signoff sim signoff/crossings/nenquad_crossings.toml peakdet --corner ff_hot_low_supply --samples 0 --at temp=85 --at vdd=1.7
@@ -248,39 +367,76 @@ Devices at ss against resistors and capacitors low, 27 C and 1.8 V.
 
 | Bench | Figure | Value | Row | Judged by signoff | Result |
 |---|---|---|---|---|---|
-| osc at 27 C | | | | run failed: the command of bench osc exited with 1: osc bench failed: trim: 1 cycles of v1, the core did not oscillate (22 rows not measured) | miss |
-| osc at -20 C | | | | run failed: the command of bench osc exited with 1: osc bench failed: trim: 1 cycles of v1, the core did not oscillate (22 rows not measured) | miss |
-| osc at 85 C | | | | run failed: the command of bench osc exited with 1: osc bench failed: trim: 1 cycles of v1, the core did not oscillate (22 rows not measured) | miss |
-| ota_loop | pm_centre_deg | 48.73 | | no row | |
-| ota_loop | pm_v1_high_deg | 54.22 | | no row | |
-| ota_loop | pm_v1_low_deg | 53.63 | | no row | |
-| ota_loop | pm_outr2_high_deg | 52.37 | | no row | |
-| ota_loop | pm_outr2_low_deg | 52.52 | | no row | |
-| ota_loop | pm_deg | 48.73 | ota_stability | missed on the schematic: 48.73 deg (at least 60) at ss_passives_low temp=27.0 vdd=1.8 | miss |
-| ea_loop | out_op_above_vcm | 0.5474 | | no row | |
-| ea_loop | g_op_us | 2.2873 | | no row | |
-| ea_loop | supply_ua | 0.86393 | | no row | |
-| ea_loop | fu | 6.509e+06 | | no row | |
-| ea_loop | phase_fu | -52.442 | | no row | |
-| ea_loop | pm_deg | 127.56 | error_amp_stability | met on the schematic: 127.558 deg (at least 60) at ss_passives_low temp=27.0 vdd=1.8 | pass |
-| ea_loop | fu_khz | 6509 | | no row | |
+| osc at 27 C | | | | run failed: the command of bench osc exited with 1: osc bench failed: trim: the model does not oscillate at the middle code (22 rows not measured) | miss |
+| osc at -20 C | code | 0 | | no row | |
+| osc at -20 C | reach_low_khz | 59.869 | | no row | |
+| osc at -20 C | reach_high_khz | 91.376 | | no row | |
+| osc at -20 C | untrimmed_khz | 66.173 | untrimmed | missed on the schematic: 66.1727 kHz (at least 46.5, at most 53.5) at ss_passives_low temp=-20.0 vdd=1.8 | miss (stretch) |
+| osc at -20 C | f_khz | 53.158 | function_tt | met on the schematic: 53.158 kHz (at least 46.5, at most 53.5) at ss_passives_low temp=-20.0 vdd=1.8 | pass |
+| osc at -20 C | f_khz | 53.158 | function | met on the schematic: 53.158 kHz (at least 46.5, at most 53.5) at ss_passives_low temp=-20.0 vdd=1.8 | pass |
+| osc at -20 C | f_khz | 53.158 | frequency | met on the schematic: 53.158 kHz (at least 46.5, at most 53.5) at ss_passives_low temp=-20.0 vdd=1.8 | pass |
+| osc at -20 C | phase_deg | 89.718 | phase | met on the schematic: 89.718 deg (at least 88, at most 92) at ss_passives_low temp=-20.0 vdd=1.8 | pass |
+| osc at -20 C | phase_deg | 89.718 | phase_points | met on the schematic: 89.718 deg (at least 88, at most 92) at ss_passives_low temp=-20.0 vdd=1.8 | pass |
+| osc at -20 C | thd2_pct | 0.30423 | distortion | met on the schematic: 0.30423 % (at most 1) at ss_passives_low temp=-20.0 vdd=1.8 | pass |
+| osc at -20 C | thd2_pct | 0.30423 | distortion_stretch | met on the schematic: 0.30423 % (at most 0.4) at ss_passives_low temp=-20.0 vdd=1.8 | pass (stretch) |
+| osc at -20 C | thd2_pct | 0.30423 | distortion_points | met on the schematic: 0.30423 % (at most 1) at ss_passives_low temp=-20.0 vdd=1.8 | pass |
+| osc at -20 C | amp_min_mv | 159.2 | amplitude_low | missed on the schematic: 159.2 mV (at least 160) at ss_passives_low temp=-20.0 vdd=1.8 | miss |
+| osc at -20 C | amp_min_mv | 159.2 | amplitude_low_points | missed on the schematic: 159.2 mV (at least 160) at ss_passives_low temp=-20.0 vdd=1.8 | miss |
+| osc at -20 C | amp_max_mv | 163.27 | amplitude_high | met on the schematic: 163.27 mV (at most 240) at ss_passives_low temp=-20.0 vdd=1.8 | pass |
+| osc at -20 C | amp_max_mv | 163.27 | amplitude_high_points | met on the schematic: 163.27 mV (at most 240) at ss_passives_low temp=-20.0 vdd=1.8 | pass |
+| osc at -20 C | startup_ms | 1.9506 | startup | met on the schematic: 1.9506 ms (at most 2) at ss_passives_low temp=-20.0 vdd=1.8 | pass |
+| osc at -20 C | startup_ms | 1.9506 | startup_points | met on the schematic: 1.9506 ms (at most 2) at ss_passives_low temp=-20.0 vdd=1.8 | pass |
+| osc at -20 C | kick_mv | 53.938 | | no row | |
+| osc at -20 C | kick_settle_us | 3.5914 | switch_kick | missed on the schematic: 3.5914 us (at most 2) at ss_passives_low temp=-20.0 vdd=1.8 | miss |
+| osc at -20 C | power_uw | 72.443 | power | met on the schematic: 72.443 uW (at most 80) at ss_passives_low temp=-20.0 vdd=1.8 | pass |
+| osc at -20 C | power_uw | 72.443 | power_stretch | missed on the schematic: 72.443 uW (at most 40) at ss_passives_low temp=-20.0 vdd=1.8 | miss (stretch) |
+| osc at -20 C | power_uw | 72.443 | power_points | met on the schematic: 72.443 uW (at most 80) at ss_passives_low temp=-20.0 vdd=1.8 | pass |
+| osc at -20 C | power_uw | 72.443 | power_corners | met on the schematic: 72.443 uW (at most 80) at ss_passives_low temp=-20.0 vdd=1.8 | pass |
+| osc at -20 C | ea_margin_low_mv | 1489.8 | ea_margin_low | met on the schematic: 1489.8 mV (at least 150) at ss_passives_low temp=-20.0 vdd=1.8 | pass |
+| osc at -20 C | ea_margin_high_mv | 310.23 | ea_margin_high | met on the schematic: 310.23 mV (at least 150) at ss_passives_low temp=-20.0 vdd=1.8 | pass |
+| osc at 85 C | | | | run failed: the command of bench osc exited with 1: osc bench failed: trim: the model does not oscillate at the middle code (22 rows not measured) | miss |
+| model | | | | run failed: the command of bench model exited with 1: model bench failed: trim: the model does not oscillate at the middle code (1 rows not measured) | miss |
+| tuning | input_balance_pct | 1.011 | input_balance | met on the schematic: 1.011 % (at least -2, at most 2) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| tuning | step_max_pct |  | trim_step | not measured | miss |
+| tuning | reach_low_pct |  | trim_reach_low | not measured | miss |
+| tuning | reach_high_pct |  | trim_reach_high | not measured | miss |
+| flow | route_violations | 0 | flow_violations | met: 0 (at most 0) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| flow | setup_slack_slow_ns | 102.61 | setup_slow | met: 102.6145 ns (at least 0) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| flow | setup_slack_fast_ns | 104.03 | setup_fast | met: 104.0312 ns (at least 0) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| flow | hold_slack_slow_ns | 0.624 | hold_slow | met: 0.624 ns (at least 0) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| flow | hold_slack_fast_ns | 0.1682 | hold_fast | met: 0.1682 ns (at least 0) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| logic | failures | 0 | logic_bench | met: 0 (at most 0) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| logic | reset_unknowns | 0 | logic_reset | met: 0 (at most 0) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| ota_loop | pm_centre_deg | 34.58 | | no row | |
+| ota_loop | pm_v1_high_deg | 45.92 | | no row | |
+| ota_loop | pm_v1_low_deg | 49.65 | | no row | |
+| ota_loop | pm_outr2_high_deg | 45.89 | | no row | |
+| ota_loop | pm_outr2_low_deg | 49.48 | | no row | |
+| ota_loop | pm_deg | 34.58 | ota_stability | missed on the schematic: 34.58 deg (at least 60) at ss_passives_low temp=27.0 vdd=1.8 | miss |
+| ea_loop | out_op_above_vcm | 0.54792 | | no row | |
+| ea_loop | g_op_us | 2.2998 | | no row | |
+| ea_loop | supply_ua | 0.86376 | | no row | |
+| ea_loop | fu | 4.8471e+06 | | no row | |
+| ea_loop | phase_fu | -47.908 | | no row | |
+| ea_loop | pm_deg | 132.09 | error_amp_stability | met on the schematic: 132.092 deg (at least 60) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| ea_loop | fu_khz | 4847.1 | | no row | |
 | ea_loop | out_max_v | 1.7931 | | no row | |
-| ea_loop | clamp_v | 1.3551 | | no row | |
-| ea_loop | clamp_above_vcm | 0.45507 | | no row | |
-| ea_loop | clamp_margin_mv | 444.93 | | no row | |
-| ea_loop | g_clamp_us | 0.60432 | | no row | |
-| ea_loop | clamp_preset | 1.3892 | | no row | |
-| ea_loop | i_preset | -1.0777e-08 | | no row | |
-| ea_loop | clamp_preset_v | 1.3892 | | no row | |
-| ea_loop | g_preset_us | 1.0777 | | no row | |
-| ea_loop | out_before | 1.447 | | no row | |
-| ea_loop | out_after | 1.4499 | | no row | |
-| ea_loop | out_a | 1.4561 | | no row | |
-| ea_loop | out_b | 1.4727 | | no row | |
-| ea_loop | slope_v_per_s | 16.634 | | no row | |
-| ea_loop | integrator_gain_per_s | 1663.4 | | no row | |
-| ea_loop | proportional_gain | 0.2837 | | no row | |
-| ea_loop | zero_hz | 933.16 | | no row | |
+| ea_loop | clamp_v | 1.3843 | | no row | |
+| ea_loop | clamp_above_vcm | 0.48433 | | no row | |
+| ea_loop | clamp_margin_mv | 415.67 | | no row | |
+| ea_loop | g_clamp_us | 0.99893 | | no row | |
+| ea_loop | clamp_preset | 1.4179 | | no row | |
+| ea_loop | i_preset | -1.6177e-08 | | no row | |
+| ea_loop | clamp_preset_v | 1.4179 | | no row | |
+| ea_loop | g_preset_us | 1.6177 | | no row | |
+| ea_loop | out_before | 1.4476 | | no row | |
+| ea_loop | out_after | 1.4503 | | no row | |
+| ea_loop | out_a | 1.4553 | | no row | |
+| ea_loop | out_b | 1.4693 | | no row | |
+| ea_loop | slope_v_per_s | 14.021 | | no row | |
+| ea_loop | integrator_gain_per_s | 1402.1 | | no row | |
+| ea_loop | proportional_gain | 0.2772 | | no row | |
+| ea_loop | zero_hz | 805.02 | | no row | |
 | vcm_loop | ugf_hz | 1.3434e+06 | | no row | |
 | vcm_loop | phase_at | -121.25 | | no row | |
 | vcm_loop | pm_deg | 58.75 | vcm_stability | missed on the schematic: 58.7499 deg (at least 60) at ss_passives_low temp=27.0 vdd=1.8 | miss |
@@ -303,32 +459,59 @@ Devices at ss against resistors and capacitors low, 27 C and 1.8 V.
 | bias_loop | pm_deg | 71.352 | bias_input_stability | met on the schematic: 71.3524 deg (at least 60) at ss_passives_low temp=27.0 vdd=1.8 | pass |
 | bias_loop | dc_gain_db | 57.024 | | no row | |
 | bias_loop | iref_v | 0.13138 | | no row | |
-| buf_loop | iq_ua | 2.3374 | | no row | |
-| buf_loop | offset_op_mv | 8.5181 | | no row | |
-| buf_loop | fu | 7.7323e+05 to 8.0305e+05 | | no row | |
-| buf_loop | phase_fu | -116.86 to -111.83 | | no row | |
-| buf_loop | dc_gain_db | 57.916 | | no row | |
-| buf_loop | pm_open_deg | 68.167 | buffer_stability_open | met on the schematic: 68.1666 deg (at least 60) at ss_passives_low temp=27.0 vdd=1.8 | pass |
-| buf_loop | fu_open_mhz | 0.80305 | | no row | |
-| buf_loop | loop_gain_db | 57.916 | | no row | |
-| buf_loop | pm_closed_deg | 63.144 | buffer_stability_closed | met on the schematic: 63.1439 deg (at least 60) at ss_passives_low temp=27.0 vdd=1.8 | pass |
-| buf_loop | fu_closed_mhz | 0.77323 | | no row | |
-| sense_loop | ugf | 2.5243e+06 | | no row | |
-| sense_loop | phase | -111.35 | | no row | |
-| sense_loop | pm_deg | 68.653 | sense_stability | met on the schematic: 68.653 deg (at least 60) at ss_passives_low temp=27.0 vdd=1.8 | pass |
-| sense_loop | ugf_mhz | 2.5243 | | no row | |
-| miota_fg | fg_out_mv | 20.063 | floating_gates_settled | missed on the schematic: 20.063 mV (at most 20) at ss_passives_low temp=27.0 vdd=1.8 | miss |
-| miota_fg | fg_out_mv | 20.063 | floating_gates_points | missed on the schematic: 20.063 mV (at most 20) at ss_passives_low temp=27.0 vdd=1.8 | miss |
-| miota_fg | fg_gate_mv | 9.12 | | no row | |
-| miota_fg | fg_sink_mv | 10.661 | | no row | |
-| miota_phase | total_phase_deg | -1.7187 | | no row | |
-| miota_phase | copy_phase_deg | -0.14197 | copy_phase | met on the schematic: -0.1419717 deg (at least -0.3, at most 0.3) at ss_passives_low temp=27.0 vdd=1.8 | pass |
-| miota_ramp | g1_end | 0.90456 | | no row | |
-| miota_ramp | g2_end | 0.90132 | | no row | |
+| buf_loop | iq | 1.5092 | | no row | |
+| buf_loop | offset | 0.86639 | | no row | |
+| buf_loop | up_drive | 0.49173 | | no row | |
+| buf_loop | down_drive | 0.47067 | | no row | |
+| buf_loop | i_sink | 0.50001 | | no row | |
+| buf_loop | fu | 7.8628e+05 to 2.3009e+06 | | no row | |
+| buf_loop | phase_fu | -128.1 to -104.08 | | no row | |
+| buf_loop | dc_gain_db | 64.206 | | no row | |
+| buf_loop | phase_low | -67.511 | | no row | |
+| buf_loop | out_end | 0.90087 | | no row | |
+| buf_loop | in_end | 0.9 | | no row | |
+| buf_loop | check_errors | 0 | | no row | |
+| buf_loop | iq_ua | 1.5092 | | no row | |
+| buf_loop | offset_op_mv | 0.86639 | | no row | |
+| buf_loop | loop_gain_db | 64.206 | | no row | |
+| buf_loop | pm_open_deg | 75.919 | buffer_stability_open | met on the schematic: 75.9187 deg (at least 60) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| buf_loop | fu_open_mhz | 2.3009 | | no row | |
+| buf_loop | pm_closed_deg | 69.062 | buffer_stability_closed | met on the schematic: 69.0622 deg (at least 60) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| buf_loop | fu_closed_mhz | 1.9914 | | no row | |
+| buf_loop | range_err_mv | 0.95745 | buffer_input_range | met on the schematic: 0.957446 mV (at most 5) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| buf_loop | startup_err_mv | 0.8664 | buffer_startup | met on the schematic: 0.8664 mV (at least -5, at most 5) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| buf_kick | ivdd | -1.5353e-06 | | no row | |
+| buf_kick | measure_errors | 0 | | no row | |
+| buf_kick | supply_ua | 1.5353 | buffer_supply | met on the schematic: 1.53532 uA (at most 2) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| buf_kick | thd_pct | 0.066929 | buffer_distortion | met on the schematic: 0.0669285 % (at most 0.1) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| buf_kick | thd_open_pct | 0.038777 | | no row | |
+| buf_kick | offset_mv | 0.88859 | buffer_offset | met on the schematic: 0.888588 mV (at least -5, at most 5) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| buf_kick | kick_mv | 74.977 | | no row | |
+| buf_kick | kick_settle_us | 0.302 | buffer_kick_settling | met on the schematic: 0.302 us (at most 1) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| sense_loop | sense_op_mv | 0.15966 | sense_loop_sense_op | met: 0.1596555 mV (at least -20, at most 20) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| sense_loop | outr_op_mv | 1.9946 | sense_loop_outr_op | met: 1.994605 mV (at least -20, at most 20) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| sense_loop | out_op_ua | -0.0073985 | | no row | |
+| sense_loop | ugf | 2.2418e+06 | | no row | |
+| sense_loop | phase | -116.79 | | no row | |
+| sense_loop | pm_deg | 63.213 | sense_stability | met: 63.2133 deg (at least 60) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| sense_loop | ugf_mhz | 2.2418 | | no row | |
+| miota_fg | fg_out_mv | 22.363 | floating_gates_settled | missed on the schematic: 22.363 mV (at most 20) at ss_passives_low temp=27.0 vdd=1.8 | miss |
+| miota_fg | fg_out_mv | 22.363 | floating_gates_points | missed on the schematic: 22.363 mV (at most 20) at ss_passives_low temp=27.0 vdd=1.8 | miss |
+| miota_fg | fg_gate_mv | 5.287 | | no row | |
+| miota_fg | fg_sink_mv | 12.772 | | no row | |
+| miota_range | range_low_v | 0.63392 | | no row | |
+| miota_range | range_high_v | 1.3821 | | no row | |
+| miota_range | gate_low_v | 0.62558 | | no row | |
+| miota_range | gate_high_v | 1.1744 | | no row | |
+| miota_range | range_margin_mv | -8.3488 | input_range | missed: -8.34883 mV (at least 20) at ss_passives_low temp=27.0 vdd=1.8 | miss |
+| miota_phase | total_phase_deg | -2.7153 | | no row | |
+| miota_phase | copy_phase_deg | -0.15944 | copy_phase | met on the schematic: -0.1594414 deg (at least -0.3, at most 0.3) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| miota_ramp | g1_end | 0.90136 | | no row | |
+| miota_ramp | g2_end | 0.90195 | | no row | |
 | miota_ramp | vcm_end | 0.9 | | no row | |
-| miota_ramp | outr_end | 0.90645 | | no row | |
-| miota_ramp | gate_err_mv | 4.5644 | floating_gates | met on the schematic: 4.5644 mV (at most 20) at ss_passives_low temp=27.0 vdd=1.8 | pass |
-| miota_ramp | outr_offset_mv | 6.4462 | | no row | |
+| miota_ramp | outr_end | 0.89462 | | no row | |
+| miota_ramp | gate_err_mv | 1.9535 | floating_gates | met on the schematic: 1.9535 mV (at most 20) at ss_passives_low temp=27.0 vdd=1.8 | pass |
+| miota_ramp | outr_offset_mv | -5.3797 | | no row | |
 | peakdet | vpk_avg | 0.57648 to 0.65429 | | no row | |
 | peakdet | vrep_avg | 0.58498 | | no row | |
 | peakdet | vpk_max | 0.58134 to 0.66063 | | no row | |
@@ -357,14 +540,20 @@ Commands:
 signoff sim signoff/crossings/nenquad_crossings.toml osc --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml osc --corner ss_passives_low --samples 0 --at temp=-20 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml osc --corner ss_passives_low --samples 0 --at temp=85 --at vdd=1.8
+signoff sim signoff/crossings/nenquad_crossings.toml model --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
+signoff sim signoff/crossings/nenquad_crossings.toml tuning --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
+signoff sim signoff/crossings/nenquad_crossings.toml flow --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
+signoff sim signoff/crossings/nenquad_crossings.toml logic --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml ota_loop --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml ea_loop --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml vcm_loop --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml bias --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml bias_loop --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml buf_loop --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
+signoff sim signoff/crossings/nenquad_crossings.toml buf_kick --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml sense_loop --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml miota_fg --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
+signoff sim signoff/crossings/nenquad_crossings.toml miota_range --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml miota_phase --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml miota_ramp --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml peakdet --corner ss_passives_low --samples 0 --at temp=27 --at vdd=1.8
@@ -378,89 +567,113 @@ Devices at ff against resistors and capacitors high, 27 C and 1.8 V.
 
 | Bench | Figure | Value | Row | Judged by signoff | Result |
 |---|---|---|---|---|---|
-| osc at 27 C | code | 14 | | no row | |
-| osc at 27 C | reach_low_khz | 32.85 | | no row | |
-| osc at 27 C | reach_high_khz | 50.901 | | no row | |
-| osc at 27 C | untrimmed_khz | 41.503 | untrimmed | missed on the schematic: 41.5034 kHz (at least 46.5, at most 53.5) at ff_passives_high temp=27.0 vdd=1.8 | miss (stretch) |
-| osc at 27 C | f_khz | 49.513 | function_tt | met on the schematic: 49.513 kHz (at least 46.5, at most 53.5) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| osc at 27 C | f_khz | 49.513 | function | met on the schematic: 49.513 kHz (at least 46.5, at most 53.5) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| osc at 27 C | f_khz | 49.513 | frequency | met on the schematic: 49.513 kHz (at least 46.5, at most 53.5) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| osc at 27 C | phase_deg | 90.396 | phase | met on the schematic: 90.396 deg (at least 88, at most 92) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| osc at 27 C | phase_deg | 90.396 | phase_points | met on the schematic: 90.396 deg (at least 88, at most 92) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| osc at 27 C | thd2_pct | 0.33044 | distortion | met on the schematic: 0.33044 % (at most 1) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| osc at 27 C | thd2_pct | 0.33044 | distortion_stretch | met on the schematic: 0.33044 % (at most 0.4) at ff_passives_high temp=27.0 vdd=1.8 | pass (stretch) |
-| osc at 27 C | thd2_pct | 0.33044 | distortion_points | met on the schematic: 0.33044 % (at most 1) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| osc at 27 C | amp_min_mv | 238.29 | amplitude_low | met on the schematic: 238.29 mV (at least 160) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| osc at 27 C | amp_min_mv | 238.29 | amplitude_low_points | met on the schematic: 238.29 mV (at least 160) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| osc at 27 C | amp_max_mv | 244 | amplitude_high | missed on the schematic: 244 mV (at most 240) at ff_passives_high temp=27.0 vdd=1.8 | miss |
-| osc at 27 C | amp_max_mv | 244 | amplitude_high_points | missed on the schematic: 244 mV (at most 240) at ff_passives_high temp=27.0 vdd=1.8 | miss |
-| osc at 27 C | startup_ms | 1.2991 | startup | met on the schematic: 1.2991 ms (at most 2) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| osc at 27 C | startup_ms | 1.2991 | startup_points | met on the schematic: 1.2991 ms (at most 2) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| osc at 27 C | kick_mv | 73.528 | | no row | |
-| osc at 27 C | kick_settle_us | 0.42456 | switch_kick | met on the schematic: 0.42456 us (at most 2) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| osc at 27 C | power_uw | 75.985 | power | met on the schematic: 75.985 uW (at most 80) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| osc at 27 C | power_uw | 75.985 | power_stretch | missed on the schematic: 75.985 uW (at most 40) at ff_passives_high temp=27.0 vdd=1.8 | miss (stretch) |
-| osc at 27 C | power_uw | 75.985 | power_points | met on the schematic: 75.985 uW (at most 80) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| osc at 27 C | power_uw | 75.985 | power_corners | met on the schematic: 75.985 uW (at most 80) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| osc at 27 C | ea_margin_low_mv | 1496.4 | ea_margin_low | met on the schematic: 1496.4 mV (at least 150) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| osc at 27 C | ea_margin_high_mv | 303.6 | ea_margin_high | met on the schematic: 303.6 mV (at least 150) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| osc at -20 C | code | 14 | | no row | |
-| osc at -20 C | reach_low_khz | 32.85 | | no row | |
-| osc at -20 C | reach_high_khz | 50.901 | | no row | |
-| osc at -20 C | untrimmed_khz | 42.531 | untrimmed | missed on the schematic: 42.5311 kHz (at least 46.5, at most 53.5) at ff_passives_high temp=-20.0 vdd=1.8 | miss (stretch) |
-| osc at -20 C | f_khz | 50.81 | function_tt | met on the schematic: 50.81 kHz (at least 46.5, at most 53.5) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | f_khz | 50.81 | function | met on the schematic: 50.81 kHz (at least 46.5, at most 53.5) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | f_khz | 50.81 | frequency | met on the schematic: 50.81 kHz (at least 46.5, at most 53.5) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | phase_deg | 89.996 | phase | met on the schematic: 89.996 deg (at least 88, at most 92) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | phase_deg | 89.996 | phase_points | met on the schematic: 89.996 deg (at least 88, at most 92) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | thd2_pct | 0.31256 | distortion | met on the schematic: 0.31256 % (at most 1) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | thd2_pct | 0.31256 | distortion_stretch | met on the schematic: 0.31256 % (at most 0.4) at ff_passives_high temp=-20.0 vdd=1.8 | pass (stretch) |
-| osc at -20 C | thd2_pct | 0.31256 | distortion_points | met on the schematic: 0.31256 % (at most 1) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | amp_min_mv | 230.5 | amplitude_low | met on the schematic: 230.5 mV (at least 160) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | amp_min_mv | 230.5 | amplitude_low_points | met on the schematic: 230.5 mV (at least 160) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | amp_max_mv | 235.59 | amplitude_high | met on the schematic: 235.59 mV (at most 240) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | amp_max_mv | 235.59 | amplitude_high_points | met on the schematic: 235.59 mV (at most 240) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | startup_ms | 1.1641 | startup | met on the schematic: 1.1641 ms (at most 2) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | startup_ms | 1.1641 | startup_points | met on the schematic: 1.1641 ms (at most 2) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | kick_mv | 93.067 | | no row | |
-| osc at -20 C | kick_settle_us | 0.54699 | switch_kick | met on the schematic: 0.54699 us (at most 2) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | power_uw | 75.535 | power | met on the schematic: 75.535 uW (at most 80) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | power_uw | 75.535 | power_stretch | missed on the schematic: 75.535 uW (at most 40) at ff_passives_high temp=-20.0 vdd=1.8 | miss (stretch) |
-| osc at -20 C | power_uw | 75.535 | power_points | met on the schematic: 75.535 uW (at most 80) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | power_uw | 75.535 | power_corners | met on the schematic: 75.535 uW (at most 80) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | ea_margin_low_mv | 1475.6 | ea_margin_low | met on the schematic: 1475.6 mV (at least 150) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at -20 C | ea_margin_high_mv | 324.39 | ea_margin_high | met on the schematic: 324.39 mV (at least 150) at ff_passives_high temp=-20.0 vdd=1.8 | pass |
-| osc at 85 C | | | | run failed: the command of bench osc exited with 1: osc bench failed: 4 samples cannot fit 1 harmonics (22 rows not measured) | miss |
-| ota_loop | pm_centre_deg | 76.71 | | no row | |
-| ota_loop | pm_v1_high_deg | 75.78 | | no row | |
-| ota_loop | pm_v1_low_deg | 77.99 | | no row | |
-| ota_loop | pm_outr2_high_deg | 76.07 | | no row | |
-| ota_loop | pm_outr2_low_deg | 77.6 | | no row | |
-| ota_loop | pm_deg | 75.78 | ota_stability | met on the schematic: 75.78 deg (at least 60) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| ea_loop | out_op_above_vcm | 0.54297 | | no row | |
-| ea_loop | g_op_us | 3.652 | | no row | |
-| ea_loop | supply_ua | 1.2944 | | no row | |
-| ea_loop | fu | 1.1286e+07 | | no row | |
-| ea_loop | phase_fu | -63.687 | | no row | |
-| ea_loop | pm_deg | 116.31 | error_amp_stability | met on the schematic: 116.313 deg (at least 60) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| ea_loop | fu_khz | 11286 | | no row | |
+| osc at 27 C | code | 15 | | no row | |
+| osc at 27 C | reach_low_khz | 30.404 | | no row | |
+| osc at 27 C | reach_high_khz | 46.993 | | no row | |
+| osc at 27 C | untrimmed_khz | 38.361 | untrimmed | missed on the schematic: 38.3613 kHz (at least 46.5, at most 53.5) at ff_passives_high temp=27.0 vdd=1.8 | miss (stretch) |
+| osc at 27 C | f_khz | 47.058 | function_tt | met on the schematic: 47.058 kHz (at least 46.5, at most 53.5) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| osc at 27 C | f_khz | 47.058 | function | met on the schematic: 47.058 kHz (at least 46.5, at most 53.5) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| osc at 27 C | f_khz | 47.058 | frequency | met on the schematic: 47.058 kHz (at least 46.5, at most 53.5) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| osc at 27 C | phase_deg | 90.813 | phase | met on the schematic: 90.813 deg (at least 88, at most 92) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| osc at 27 C | phase_deg | 90.813 | phase_points | met on the schematic: 90.813 deg (at least 88, at most 92) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| osc at 27 C | thd2_pct | 0.48319 | distortion | met on the schematic: 0.48319 % (at most 1) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| osc at 27 C | thd2_pct | 0.48319 | distortion_stretch | missed on the schematic: 0.48319 % (at most 0.4) at ff_passives_high temp=27.0 vdd=1.8 | miss (stretch) |
+| osc at 27 C | thd2_pct | 0.48319 | distortion_points | met on the schematic: 0.48319 % (at most 1) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| osc at 27 C | amp_min_mv | 241.7 | amplitude_low | met on the schematic: 241.7 mV (at least 160) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| osc at 27 C | amp_min_mv | 241.7 | amplitude_low_points | met on the schematic: 241.7 mV (at least 160) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| osc at 27 C | amp_max_mv | 247.58 | amplitude_high | missed on the schematic: 247.58 mV (at most 240) at ff_passives_high temp=27.0 vdd=1.8 | miss |
+| osc at 27 C | amp_max_mv | 247.58 | amplitude_high_points | missed on the schematic: 247.58 mV (at most 240) at ff_passives_high temp=27.0 vdd=1.8 | miss |
+| osc at 27 C | startup_ms | 1.0319 | startup | met on the schematic: 1.0319 ms (at most 2) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| osc at 27 C | startup_ms | 1.0319 | startup_points | met on the schematic: 1.0319 ms (at most 2) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| osc at 27 C | kick_mv | 119.58 | | no row | |
+| osc at 27 C | kick_settle_us | 0.75595 | switch_kick | met on the schematic: 0.75595 us (at most 2) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| osc at 27 C | power_uw | 61.002 | power | met on the schematic: 61.002 uW (at most 80) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| osc at 27 C | power_uw | 61.002 | power_stretch | missed on the schematic: 61.002 uW (at most 40) at ff_passives_high temp=27.0 vdd=1.8 | miss (stretch) |
+| osc at 27 C | power_uw | 61.002 | power_points | met on the schematic: 61.002 uW (at most 80) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| osc at 27 C | power_uw | 61.002 | power_corners | met on the schematic: 61.002 uW (at most 80) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| osc at 27 C | ea_margin_low_mv | 1450.9 | ea_margin_low | met on the schematic: 1450.9 mV (at least 150) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| osc at 27 C | ea_margin_high_mv | 349.12 | ea_margin_high | met on the schematic: 349.12 mV (at least 150) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| osc at -20 C | | | | run failed: the command of bench osc had not finished after 15 minutes (patience = 3 triples every time-out) (22 rows not measured) | miss |
+| osc at 85 C | code | 15 | | no row | |
+| osc at 85 C | reach_low_khz | 30.406 | | no row | |
+| osc at 85 C | reach_high_khz | 47.004 | | no row | |
+| osc at 85 C | untrimmed_khz | 36.831 | untrimmed | missed on the schematic: 36.8308 kHz (at least 46.5, at most 53.5) at ff_passives_high temp=85.0 vdd=1.8 | miss (stretch) |
+| osc at 85 C | f_khz | 44.958 | function_tt | missed on the schematic: 44.958 kHz (at least 46.5, at most 53.5) at ff_passives_high temp=85.0 vdd=1.8 | miss |
+| osc at 85 C | f_khz | 44.958 | function | missed on the schematic: 44.958 kHz (at least 46.5, at most 53.5) at ff_passives_high temp=85.0 vdd=1.8 | miss |
+| osc at 85 C | f_khz | 44.958 | frequency | missed on the schematic: 44.958 kHz (at least 46.5, at most 53.5) at ff_passives_high temp=85.0 vdd=1.8 | miss |
+| osc at 85 C | phase_deg | 91.3 | phase | met on the schematic: 91.3 deg (at least 88, at most 92) at ff_passives_high temp=85.0 vdd=1.8 | pass |
+| osc at 85 C | phase_deg | 91.3 | phase_points | met on the schematic: 91.3 deg (at least 88, at most 92) at ff_passives_high temp=85.0 vdd=1.8 | pass |
+| osc at 85 C | thd2_pct | 0.55365 | distortion | met on the schematic: 0.55365 % (at most 1) at ff_passives_high temp=85.0 vdd=1.8 | pass |
+| osc at 85 C | thd2_pct | 0.55365 | distortion_stretch | missed on the schematic: 0.55365 % (at most 0.4) at ff_passives_high temp=85.0 vdd=1.8 | miss (stretch) |
+| osc at 85 C | thd2_pct | 0.55365 | distortion_points | met on the schematic: 0.55365 % (at most 1) at ff_passives_high temp=85.0 vdd=1.8 | pass |
+| osc at 85 C | amp_min_mv | 252.47 | amplitude_low | met on the schematic: 252.47 mV (at least 160) at ff_passives_high temp=85.0 vdd=1.8 | pass |
+| osc at 85 C | amp_min_mv | 252.47 | amplitude_low_points | met on the schematic: 252.47 mV (at least 160) at ff_passives_high temp=85.0 vdd=1.8 | pass |
+| osc at 85 C | amp_max_mv | 260.65 | amplitude_high | missed on the schematic: 260.65 mV (at most 240) at ff_passives_high temp=85.0 vdd=1.8 | miss |
+| osc at 85 C | amp_max_mv | 260.65 | amplitude_high_points | missed on the schematic: 260.65 mV (at most 240) at ff_passives_high temp=85.0 vdd=1.8 | miss |
+| osc at 85 C | startup_ms | 1.1121 | startup | met on the schematic: 1.1121 ms (at most 2) at ff_passives_high temp=85.0 vdd=1.8 | pass |
+| osc at 85 C | startup_ms | 1.1121 | startup_points | met on the schematic: 1.1121 ms (at most 2) at ff_passives_high temp=85.0 vdd=1.8 | pass |
+| osc at 85 C | kick_mv | 97.594 | | no row | |
+| osc at 85 C | kick_settle_us | 0.69486 | switch_kick | met on the schematic: 0.69486 us (at most 2) at ff_passives_high temp=85.0 vdd=1.8 | pass |
+| osc at 85 C | power_uw | 61.076 | power | met on the schematic: 61.076 uW (at most 80) at ff_passives_high temp=85.0 vdd=1.8 | pass |
+| osc at 85 C | power_uw | 61.076 | power_stretch | missed on the schematic: 61.076 uW (at most 40) at ff_passives_high temp=85.0 vdd=1.8 | miss (stretch) |
+| osc at 85 C | power_uw | 61.076 | power_points | met on the schematic: 61.076 uW (at most 80) at ff_passives_high temp=85.0 vdd=1.8 | pass |
+| osc at 85 C | power_uw | 61.076 | power_corners | met on the schematic: 61.076 uW (at most 80) at ff_passives_high temp=85.0 vdd=1.8 | pass |
+| osc at 85 C | ea_margin_low_mv | 1459.3 | ea_margin_low | met on the schematic: 1459.3 mV (at least 150) at ff_passives_high temp=85.0 vdd=1.8 | pass |
+| osc at 85 C | ea_margin_high_mv | 340.72 | ea_margin_high | met on the schematic: 340.72 mV (at least 150) at ff_passives_high temp=85.0 vdd=1.8 | pass |
+| model | code | 15 | | no row | |
+| model | freq_err_pct | -0.1247 | model_agreement | met on the schematic: -0.1247 % (at least -2, at most 2) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| model | model_f_khz | 46.999 | | no row | |
+| model | model_phase_deg | 91.036 | | no row | |
+| model | model_thd2_pct | 0.26901 | | no row | |
+| model | model_amp_min_mv | 237.14 | | no row | |
+| model | model_amp_max_mv | 239.1 | | no row | |
+| model | model_startup_ms | 1.0297 | | no row | |
+| model | model_ctrl_v | 1.4735 | | no row | |
+| model | circuit_f_khz | 47.058 | | no row | |
+| tuning | input_balance_pct | 0.73 | input_balance | met on the schematic: 0.73 % (at least -2, at most 2) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| tuning | code | 15 | | no row | |
+| tuning | f_middle_khz | 38.382 | | no row | |
+| tuning | reach_low_pct | -20.785 | trim_reach_low | met on the schematic: -20.785 % (at most -20) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| tuning | reach_high_pct | 22.436 | trim_reach_high | met on the schematic: 22.436 % (at least 20) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| tuning | step_max_pct | 2.981 | trim_step | met on the schematic: 2.981 % (at most 3) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| tuning | step_min_pct | 2.914 | | no row | |
+| flow | route_violations | 0 | flow_violations | met: 0 (at most 0) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| flow | setup_slack_slow_ns | 102.61 | setup_slow | met: 102.6145 ns (at least 0) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| flow | setup_slack_fast_ns | 104.03 | setup_fast | met: 104.0312 ns (at least 0) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| flow | hold_slack_slow_ns | 0.624 | hold_slow | met: 0.624 ns (at least 0) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| flow | hold_slack_fast_ns | 0.1682 | hold_fast | met: 0.1682 ns (at least 0) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| logic | failures | 0 | logic_bench | met: 0 (at most 0) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| logic | reset_unknowns | 0 | logic_reset | met: 0 (at most 0) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| ota_loop | pm_centre_deg | 61.51 | | no row | |
+| ota_loop | pm_v1_high_deg | 59.47 | | no row | |
+| ota_loop | pm_v1_low_deg | 63.26 | | no row | |
+| ota_loop | pm_outr2_high_deg | 59.23 | | no row | |
+| ota_loop | pm_outr2_low_deg | 63.51 | | no row | |
+| ota_loop | pm_deg | 59.23 | ota_stability | missed on the schematic: 59.23 deg (at least 60) at ff_passives_high temp=27.0 vdd=1.8 | miss |
+| ea_loop | out_op_above_vcm | 0.54321 | | no row | |
+| ea_loop | g_op_us | 3.6593 | | no row | |
+| ea_loop | supply_ua | 1.2943 | | no row | |
+| ea_loop | fu | 1.0044e+07 | | no row | |
+| ea_loop | phase_fu | -63.479 | | no row | |
+| ea_loop | pm_deg | 116.52 | error_amp_stability | met on the schematic: 116.521 deg (at least 60) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| ea_loop | fu_khz | 10044 | | no row | |
 | ea_loop | out_max_v | 1.7885 | | no row | |
-| ea_loop | clamp_v | 1.2877 | | no row | |
-| ea_loop | clamp_above_vcm | 0.38774 | | no row | |
-| ea_loop | clamp_margin_mv | 512.26 | | no row | |
-| ea_loop | g_clamp_us | 0.41325 | | no row | |
-| ea_loop | clamp_preset | 1.3457 | | no row | |
-| ea_loop | i_preset | -1.1813e-08 | | no row | |
-| ea_loop | clamp_preset_v | 1.3457 | | no row | |
-| ea_loop | g_preset_us | 1.1813 | | no row | |
-| ea_loop | out_before | 1.4427 | | no row | |
-| ea_loop | out_after | 1.4479 | | no row | |
-| ea_loop | out_a | 1.457 | | no row | |
-| ea_loop | out_b | 1.4807 | | no row | |
-| ea_loop | slope_v_per_s | 23.706 | | no row | |
-| ea_loop | integrator_gain_per_s | 2370.6 | | no row | |
-| ea_loop | proportional_gain | 0.5162 | | no row | |
-| ea_loop | zero_hz | 730.9 | | no row | |
+| ea_loop | clamp_v | 1.3296 | | no row | |
+| ea_loop | clamp_above_vcm | 0.42955 | | no row | |
+| ea_loop | clamp_margin_mv | 470.45 | | no row | |
+| ea_loop | g_clamp_us | 0.9091 | | no row | |
+| ea_loop | clamp_preset | 1.3864 | | no row | |
+| ea_loop | i_preset | -2.0645e-08 | | no row | |
+| ea_loop | clamp_preset_v | 1.3864 | | no row | |
+| ea_loop | g_preset_us | 2.0645 | | no row | |
+| ea_loop | out_before | 1.443 | | no row | |
+| ea_loop | out_after | 1.4481 | | no row | |
+| ea_loop | out_a | 1.4564 | | no row | |
+| ea_loop | out_b | 1.4787 | | no row | |
+| ea_loop | slope_v_per_s | 22.27 | | no row | |
+| ea_loop | integrator_gain_per_s | 2227 | | no row | |
+| ea_loop | proportional_gain | 0.5121 | | no row | |
+| ea_loop | zero_hz | 692.13 | | no row | |
 | vcm_loop | ugf_hz | 2.1086e+06 | | no row | |
 | vcm_loop | phase_at | -112.28 | | no row | |
 | vcm_loop | pm_deg | 67.715 | vcm_stability | met on the schematic: 67.7151 deg (at least 60) at ff_passives_high temp=27.0 vdd=1.8 | pass |
@@ -483,32 +696,59 @@ Devices at ff against resistors and capacitors high, 27 C and 1.8 V.
 | bias_loop | pm_deg | 77.677 | bias_input_stability | met on the schematic: 77.6768 deg (at least 60) at ff_passives_high temp=27.0 vdd=1.8 | pass |
 | bias_loop | dc_gain_db | 63.459 | | no row | |
 | bias_loop | iref_v | 0.18617 | | no row | |
-| buf_loop | iq_ua | 4.5995 | | no row | |
-| buf_loop | offset_op_mv | 9.1428 | | no row | |
-| buf_loop | fu | 1.1826e+06 to 1.2022e+06 | | no row | |
-| buf_loop | phase_fu | -111.83 to -107.8 | | no row | |
-| buf_loop | dc_gain_db | 60.901 | | no row | |
-| buf_loop | pm_open_deg | 72.203 | buffer_stability_open | met on the schematic: 72.2031 deg (at least 60) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| buf_loop | fu_open_mhz | 1.2022 | | no row | |
-| buf_loop | loop_gain_db | 60.901 | | no row | |
-| buf_loop | pm_closed_deg | 68.175 | buffer_stability_closed | met on the schematic: 68.1746 deg (at least 60) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| buf_loop | fu_closed_mhz | 1.1826 | | no row | |
-| sense_loop | ugf | 2.7171e+06 | | no row | |
-| sense_loop | phase | -102.89 | | no row | |
-| sense_loop | pm_deg | 77.109 | sense_stability | met on the schematic: 77.1089 deg (at least 60) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| sense_loop | ugf_mhz | 2.7171 | | no row | |
-| miota_fg | fg_out_mv | 9.758 | floating_gates_settled | met on the schematic: 9.758 mV (at most 20) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| miota_fg | fg_out_mv | 9.758 | floating_gates_points | met on the schematic: 9.758 mV (at most 20) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| miota_fg | fg_gate_mv | 5.617 | | no row | |
-| miota_fg | fg_sink_mv | 4.501 | | no row | |
-| miota_phase | total_phase_deg | -2.0151 | | no row | |
-| miota_phase | copy_phase_deg | -0.24269 | copy_phase | met on the schematic: -0.2426903 deg (at least -0.3, at most 0.3) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| miota_ramp | g1_end | 0.90656 | | no row | |
-| miota_ramp | g2_end | 0.90067 | | no row | |
+| buf_loop | iq | 1.7589 | | no row | |
+| buf_loop | offset | -0.15346 | | no row | |
+| buf_loop | up_drive | 0.33547 | | no row | |
+| buf_loop | down_drive | 0.43233 | | no row | |
+| buf_loop | i_sink | 0.50641 | | no row | |
+| buf_loop | fu | 7.8628e+05 to 2.0792e+06 | | no row | |
+| buf_loop | phase_fu | -128.1 to -91.237 | | no row | |
+| buf_loop | dc_gain_db | 63.005 | | no row | |
+| buf_loop | phase_low | -63.067 | | no row | |
+| buf_loop | out_end | 0.89985 | | no row | |
+| buf_loop | in_end | 0.9 | | no row | |
+| buf_loop | check_errors | 0 | | no row | |
+| buf_loop | iq_ua | 1.7589 | | no row | |
+| buf_loop | offset_op_mv | -0.15346 | | no row | |
+| buf_loop | loop_gain_db | 63.005 | | no row | |
+| buf_loop | pm_open_deg | 88.763 | buffer_stability_open | met on the schematic: 88.7634 deg (at least 60) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| buf_loop | fu_open_mhz | 2.0792 | | no row | |
+| buf_loop | pm_closed_deg | 79.788 | buffer_stability_closed | met on the schematic: 79.7883 deg (at least 60) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| buf_loop | fu_closed_mhz | 1.9946 | | no row | |
+| buf_loop | range_err_mv | 0.19711 | buffer_input_range | met on the schematic: 0.197107 mV (at most 5) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| buf_loop | startup_err_mv | -0.1535 | buffer_startup | met on the schematic: -0.1535 mV (at least -5, at most 5) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| buf_kick | ivdd | -1.7838e-06 | | no row | |
+| buf_kick | measure_errors | 0 | | no row | |
+| buf_kick | supply_ua | 1.7838 | buffer_supply | met on the schematic: 1.78385 uA (at most 2) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| buf_kick | thd_pct | 0.10624 | buffer_distortion | missed on the schematic: 0.106242 % (at most 0.1) at ff_passives_high temp=27.0 vdd=1.8 | miss |
+| buf_kick | thd_open_pct | 0.048504 | | no row | |
+| buf_kick | offset_mv | -0.1023 | buffer_offset | met on the schematic: -0.102299 mV (at least -5, at most 5) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| buf_kick | kick_mv | 96.404 | | no row | |
+| buf_kick | kick_settle_us | 0.498 | buffer_kick_settling | met on the schematic: 0.498 us (at most 1) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| sense_loop | sense_op_mv | 0.08256 | sense_loop_sense_op | met: 0.08256046 mV (at least -20, at most 20) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| sense_loop | outr_op_mv | 7.7026 | sense_loop_outr_op | met: 7.702577 mV (at least -20, at most 20) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| sense_loop | out_op_ua | -0.021529 | | no row | |
+| sense_loop | ugf | 2.4443e+06 | | no row | |
+| sense_loop | phase | -108.85 | | no row | |
+| sense_loop | pm_deg | 71.151 | sense_stability | met: 71.1511 deg (at least 60) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| sense_loop | ugf_mhz | 2.4443 | | no row | |
+| miota_fg | fg_out_mv | 16.726 | floating_gates_settled | met on the schematic: 16.726 mV (at most 20) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| miota_fg | fg_out_mv | 16.726 | floating_gates_points | met on the schematic: 16.726 mV (at most 20) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| miota_fg | fg_gate_mv | 5.743 | | no row | |
+| miota_fg | fg_sink_mv | 4.189 | | no row | |
+| miota_range | range_low_v | 0.9 | | no row | |
+| miota_range | range_high_v | 1.3079 | | no row | |
+| miota_range | gate_low_v | 0.62031 | | no row | |
+| miota_range | gate_high_v | 1.1797 | | no row | |
+| miota_range | range_margin_mv | -279.69 | input_range | missed: -279.687 mV (at least 20) at ff_passives_high temp=27.0 vdd=1.8 | miss |
+| miota_phase | total_phase_deg | -3.1323 | | no row | |
+| miota_phase | copy_phase_deg | -0.27341 | copy_phase | met on the schematic: -0.2734118 deg (at least -0.3, at most 0.3) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| miota_ramp | g1_end | 0.90401 | | no row | |
+| miota_ramp | g2_end | 0.90107 | | no row | |
 | miota_ramp | vcm_end | 0.9 | | no row | |
-| miota_ramp | outr_end | 0.91175 | | no row | |
-| miota_ramp | gate_err_mv | 6.5612 | floating_gates | met on the schematic: 6.5612 mV (at most 20) at ff_passives_high temp=27.0 vdd=1.8 | pass |
-| miota_ramp | outr_offset_mv | 11.752 | | no row | |
+| miota_ramp | outr_end | 0.90465 | | no row | |
+| miota_ramp | gate_err_mv | 4.009 | floating_gates | met on the schematic: 4.009 mV (at most 20) at ff_passives_high temp=27.0 vdd=1.8 | pass |
+| miota_ramp | outr_offset_mv | 4.6512 | | no row | |
 | peakdet | vpk_avg | 0.59003 to 0.66735 | | no row | |
 | peakdet | vrep_avg | 0.66046 | | no row | |
 | peakdet | vpk_max | 0.59896 to 0.6791 | | no row | |
@@ -537,14 +777,20 @@ Commands:
 signoff sim signoff/crossings/nenquad_crossings.toml osc --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml osc --corner ff_passives_high --samples 0 --at temp=-20 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml osc --corner ff_passives_high --samples 0 --at temp=85 --at vdd=1.8
+signoff sim signoff/crossings/nenquad_crossings.toml model --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
+signoff sim signoff/crossings/nenquad_crossings.toml tuning --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
+signoff sim signoff/crossings/nenquad_crossings.toml flow --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
+signoff sim signoff/crossings/nenquad_crossings.toml logic --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml ota_loop --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml ea_loop --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml vcm_loop --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml bias --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml bias_loop --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml buf_loop --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
+signoff sim signoff/crossings/nenquad_crossings.toml buf_kick --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml sense_loop --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml miota_fg --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
+signoff sim signoff/crossings/nenquad_crossings.toml miota_range --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml miota_phase --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml miota_ramp --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
 signoff sim signoff/crossings/nenquad_crossings.toml peakdet --corner ff_passives_high --samples 0 --at temp=27 --at vdd=1.8
@@ -554,4 +800,4 @@ signoff sim signoff/crossings/nenquad_crossings.toml por --corner ff_passives_hi
 
 ## Summary
 
-58 runs. 18 misses of binding rows or failed runs, and 16 of stretch rows, which gate nothing.
+82 runs. 34 misses of binding rows or failed runs, and 17 of stretch rows, which gate nothing.

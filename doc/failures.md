@@ -121,17 +121,17 @@ The lock from a forced state remains, and it is listed in pending with the start
 
 ## Crossings
 
-These come from one run of `make crossings` (every figure and command is in doc/crossings.md), on the schematic with mismatch off. The crossings are ss devices at -20 C and 1.7 V and ff devices at 85 C and 1.7 V, both with typical passives, and ss devices with passives low and ff devices with passives high at 27 C and 1.8 V. The osc bench ran only at the last two, at 27, -20 and 85 C.
+These come from `make crossings` on the design of commit 66a69b5 (every figure and command is in doc/crossings.md: 82 runs, 34 misses, 5 runs that gave no figures), on the schematic with mismatch off. The crossings are ss devices at -20 C and 1.7 V and ff devices at 85 C and 1.7 V, both with typical passives, and ss devices with passives low and ff devices with passives high at 27 C and 1.8 V. The osc bench ran only at the last two, at 27, -20 and 85 C. The make target exits with 1 because of the five runs without figures; its table is still written.
 
-**Core latches with ss devices and passives low (open).** The trim search never gets a frequency, so the osc bench stops at all three points. At code 8, 27 C and 1.8 V the core swings from 0.13 to 1.59 V in its first 0.2 ms and then stays with v1 near 0.12 V for the rest of the 2 ms run. This is the latched state listed under miota, reached here at the middle code and at 27 C. The amplitude figures of this crossing are therefore not measured. Its peakdet error of +29.8 mV points to an amplitude below the 160 mV limit even once it starts.
+**Model does not oscillate with ss devices and passives low (open).** The trim search of osc and the model bench stop with "the model does not oscillate at the middle code" at 27 and 85 C, so neither gives a figure there. An earlier run of the same crossing found the core itself latched at code 8 (v1 near 0.12 V after its first 0.2 ms), the latched state listed under miota. At -20 C the osc bench runs, on code 0: 53.16 kHz, 159.2 mV of smallest amplitude (under 160 mV), start-up 1.95 ms and a kick that settles in 3.59 us. The tuning bench gives no figures at this crossing either.
 
-**Amplitude high with ff devices and passives high (open).** The bench picks code 14. At 27 C it gives 49.51 kHz and 244 mV, over the 240 mV limit, and at -20 C 50.81 kHz and 236 mV. The peakdet error there is -32.4 mV, which accounts for the extra amplitude (about 42 mV at the measured slope of 0.77). The followers move with the transistor corner and the replica's res_high_po moves with the passives, so the two add when the corners are opposite, as design review D9 expected. At 85 C the bench stops in measure.cycle_amplitudes ("4 samples cannot fit 1 harmonics") on a 1.5 us cycle of VOUT1 at 27 us, during the supply ramp. The waveform of that run reads 46.44 kHz over its last ten cycles and about 248 mV on VOUT2, which misses both the frequency and amplitude rows. The bench has to skip cycles from before the supply is up before this point can be judged.
+**Amplitude high with ff devices and passives high (open).** The bench picks code 15. At 27 C it gives 47.06 kHz and 247.6 mV, over the 240 mV limit, and at 85 C 44.96 kHz, under the frequency limit, and 260.7 mV. The run at -20 C did not finish within its time-out (15 minutes, tripled by patience). The peakdet error there is -32.4 mV, which accounts for much of the extra amplitude. The followers move with the transistor corner and the replica's res_high_po moves with the passives, so the two add when the corners are opposite, as design review D9 expected.
 
 **Peak detector error at every crossing (open).** pk_err_mv is +11.4 mV with ss devices at -20 C and 1.7 V, -14.8 mV with ff devices at 85 C and 1.7 V, +29.8 mV with ss devices and passives low and -32.4 mV with ff devices and passives high, against the limit of 10 mV.
 
-**ota_loop refuses its operating point at the low-supply crossings (open).** With ss devices at -20 C and 1.7 V, sense2 sits 171 and 237 mV above vcm at two instants of the swing. With ff devices at 85 C and 1.7 V, v1 and outR sit 21 to 25 mV off, which is the MI-OTA offset listed under benches. The bench gives no margin at either point. With ss devices and passives low it runs and gives 48.7 degrees against 60.
+**ota_loop short of 60 degrees or without an operating point at every crossing (open).** With ss devices at -20 C and 1.7 V the bench refuses its operating point (outR1 27 mV off in the outR2-high state). It gives 56.5 degrees with ff devices at 85 C and 1.7 V, 34.6 degrees with ss devices and passives low and 59.2 degrees with ff devices and passives high, each at OTA4, whose margin also misses at tt and ff_hot (55.3 degrees).
 
-**Other rows missed at the crossings (open).** vcm_loop has 58.75 degrees against 60 with ss devices and passives low. miota_fg reads 20.41 mV with ss devices at -20 C and 1.7 V and 20.06 mV with ss devices and passives low, against 20 mV.
+**Other rows missed at the crossings (open).** The input range margin is -21.8, -262.7, -8.3 and -279.7 mV at the four crossings, against 20 mV (the input_range row misses at the sign-off corners too). vcm_loop has 58.75 degrees against 60 and miota_fg reads 22.4 mV against 20 with ss devices and passives low. buf_kick's THD with the switch clocked is 0.28% with ff devices at 85 C and 1.7 V and 0.106% with ff devices and passives high, against 0.1%.
 
 ## Review runs
 
