@@ -64,7 +64,8 @@ oscillation (35.2 kHz, 99.5 mV) and ss_cold stays latched. The test-mode logic m
 its reset test and timing after the stock OpenROAD flow (setup slack 102.6 ns slow, hold slack
 0.17 ns fast, no routing violation). In signoff/core.toml miota (28344 um2) and cint (8100 um2)
 pass DRC in the kit's KLayout deck and Magic's full rules and match in LVS. These figures are
-from the clean-clone `.ci/run` of commit 3a11bb7; doc/datasheet.md has every row.
+from the clean-clone `.ci/run` of commit 8104888 (the run of 3a11bb7 gave the same figures);
+doc/datasheet.md has every row.
 
 The osc bench at tt from `make osc` (extracted core), in the clean-clone `.ci/run` of commit 3a11bb7:
 
@@ -101,7 +102,7 @@ list. Python packages come from `requirements.txt`, and both commands install th
 Measured on this 8-core machine: one osc run with the extracted core alone takes 3 min 12 s
 (`signoff sim` at tt on commit b2260a8: block runs for the model's tuning curve, the noise run and
 a 4 ms transient of the whole circuit), and `.ci/run` on a clean clone with an empty HOME took
-23 min 4 s (172 CPU minutes) on commit 3a11bb7, with 25 osc runs, nine forced-state runs and
+21 min 55 s (163 CPU minutes) on commit 8104888, with 25 osc runs, nine forced-state runs and
 three planted faults in the nenquad sign-off (and one in core's).
 
 ## Views
