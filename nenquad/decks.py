@@ -207,13 +207,32 @@ wrdata {name}.txt v(v1) v(v2)
 
 # output current noise of one OTA and its string at 50 kHz, from .noise on the block;
 # the core itself has no usable operating point, because it is built to be unstable
+# the floating nodes of OTA1's wiring and the nodes they are coupled to: their capacitive level
+NOISE_HOLDS = {"xota.g1": "(v(inn)+v(outr))/2", "xota.g2": "v(vcm)",
+               "xota.g12": "v(xota.vb12)", "xota.g12s": "v(xota.vb12)",
+               "w1": "(v(vcm)+v(xota.g2))/2", "w2": "(v(vcm)+v(xota.g2))/2",
+               "w3": "(v(inn)+v(xota.g1))/2", "w4": "(v(outr)+v(xota.g1))/2",
+               "w5": "(v(xota.vb12)+v(xota.g12))/2", "w6": "(v(xota.vb12)+v(xota.g12s))/2"}
+NOISE_OP_LIMIT = 20e-3
+
+
 def noise_density(env):
+    # The operating point of the OTA leaves its floating nodes where leakage puts them, which
+    # at -20 C is far from where the power-on pulse sets them in the chip (outR 250 mV off at
+    # ss_cold). They are held at their capacitive levels through inductors that are open at
+    # 50 kHz, and outR must then sit at vcm, or the density belongs to another state.
+    holds = "\n".join(f"bhold{index} hold{index} 0 v={level}\nlhold{index} hold{index} {node} 1e9"
+                      for index, (node, level) in enumerate(NOISE_HOLDS.items()))
     text = ota_block(env, "miota output current noise", env["temp"], env["vdd"])
     text += f"""{selection(MIDDLE_CODE)}
+{holds}
 rload out vcm 1k noisy=0
 .control
 set num_threads=1
 option gmin=1e-15
+op
+let outr_off = v(outr) - v(vcm)
+echo "$&outr_off" > noise_op.txt
 noise v(out) vin lin 2 50k 51k
 setplot noise1
 let density = onoise_spectrum[0] / 1k
@@ -221,7 +240,12 @@ echo "$&density" > noise.txt
 .endc
 .end
 """
-    run_deck(env, "noise", text, ["noise.txt"])
+    log = run_deck(env, "noise", text, ["noise.txt", "noise_op.txt"])
+    if re.search(r"transient op started", log, re.I):
+        raise BenchError("noise: the operating point came from ngspice's transient fallback")
+    offset = float((env["run"] / "noise_op.txt").read_text().split()[0])
+    if not abs(offset) <= NOISE_OP_LIMIT:
+        raise BenchError(f"noise: outR {offset * 1e3:.1f} mV from vcm at the operating point")
     value = float((env["run"] / "noise.txt").read_text().split()[0])
     if not np.isfinite(value) or value <= 0:
         raise BenchError(f"noise: density {value!r} A/rtHz")

@@ -48,7 +48,7 @@ The lock from a forced state remains, and it is listed in pending with the start
 
 **Start-up took 3.2 ms.** The integrator gain of erramp (about 700 per second) left the amplitude 10 to 100% high for over a millisecond after the first overshoot. The integral path ratio was cut from about 27 to about 7, which settles the amplitude by 1.3 ms at tt.
 
-**Start-up at ss_cold over 2 ms (open).** At ss_cold (-20 C, 1.7 V) the amplitude overshoots to about 580 mV peak on VOUT by 0.3 ms, with v1 near the rail, and comes back to 10% of its final value only at 2.55 ms. ctrl has to climb from the preset (1.31 V) to about 1.46 V, and the integral path of erramp, about 1/7 of a 20 nA tail into 9.8 pF, slews it at about 0.13 V/ms in the run, against 0.29 V/ms that the full integral current into 9.8 pF would give. After the decay the envelope at ss_cold still moves by about 5 to 10% around 220 mV with a period near 0.6 ms, on all three outputs, where tt is flat within 1%; that movement is what the start-up and switch_kick rows read at ss_cold, and its cause is not found. Three attempts, each with signoff sim of osc at ss_cold (-20 C, 1.7 V and 85 C, 1.7 V), tt and ff_hot and of osc_ea_high at ss_cold, on the design of commit b2260a8:
+**Start-up at ss_cold over 2 ms (open).** At ss_cold (-20 C, 1.7 V) the amplitude overshoots to about 580 mV peak on VOUT by 0.3 ms, with v1 near the rail, and comes back to 10% of its final value only at 2.55 ms. ctrl has to climb from the preset (1.31 V) to about 1.46 V, and the integral path of erramp, about 1/7 of a 20 nA tail into 9.8 pF, slews it at about 0.13 V/ms in the run, against 0.29 V/ms that the full integral current into 9.8 pF would give. After the decay the envelope at ss_cold still moves by about 5 to 10% around 220 mV with a period near 0.6 ms, on all three outputs, where tt is flat within 1%; that movement is what the start-up and switch_kick rows read at ss_cold. Its cause was found later: the noise that the osc bench injected at ss_cold was ten times too large (see under Benches and measurement). Three attempts, each with signoff sim of osc at ss_cold (-20 C, 1.7 V and 85 C, 1.7 V), tt and ff_hot and of osc_ea_high at ss_cold, on the design of commit b2260a8:
 
 1. M10 and M17 at W = 2 (twice the integral current; ea_loop's integrator gain 3572 per s at ss_cold against 1467). The overshoot decayed by 1.1 ms, but the envelope then swung 204 to 249 mV and start-up read 3.70 ms at ss_cold (0.90 ms at tt, 0.71 ms at ff_hot), recovery from ctrl at VDD 3.20 ms. The model's fit of C moved from 11.59 to 12.08 pF, so tt took code 10 and 52.30 kHz. Reverted.
 2. Rp (R2) at twice its length, about 3 MOhm (proportional gain 0.60 against 0.34 at ss_cold, zero at 383 Hz against 689 Hz). Start-up 2.24 ms at ss_cold, but 2.90 ms at ss_cold, 85 C and 1.7 V, 1.40 ms at tt and 1.01 ms at ff_hot, recovery from VDD 2.26 ms, and the envelope movement stayed. Reverted.
@@ -71,6 +71,8 @@ The lock from a forced state remains, and it is listed in pending with the start
 **A DC point off vcm is not a state of the swing.** With v2 and v3 simply held 0.2 V off vcm, the class AB gates of the MI-OTA, which move only through their capacitors, stayed at their DC bias, so the sense stage could sink no more than its quiescent current and sense2 rose by 100 mV. The pseudo-resistors also pulled the gates toward whichever input was furthest above their gate line. ota_loop now drives v2 and v3 along the swing in a transient from the DC point and pins every node at its value of each instant through 1 MH for the AC runs. At tt the centre margins agree with an unpinned run within 0.1 degree, and pins of 100 MH move the margins of OTA4 by under 0.01 degree.
 
 **MI-OTA offset at ff_hot (open).** At ff_hot each MI-OTA's outR sits 17 to 26 mV from inp1 + inp2 - inn, about 11 mV at the input, with the pair's drains at 0.78 and 1.68 V. That is over the 20 mV that ota_loop allows, so the bench gives no margin at ff_hot (the margins it shows there are 68.6 degrees or more).
+
+**The osc bench injected ten times the noise at ss_cold.** The OTA noise that the osc bench injects comes from .noise on one OTA with its string. At ss_cold (-20 C, 1.7 V) ngspice reached that deck's operating point only through its transient fallback, with the floating gates where leakage left them and outR 250 mV above vcm, and gave 15.5 pA/rtHz against 1.44 at tt. The whole circuit at ss_cold then carried 12 times the noise current: its envelope moved by 5 to 10% after the start-up, which held the start-up at 2.10 ms, put switch_kick at 3.78 us and recovery from ctrl at VDD at 2.06 ms. Without the noise sources the same run read 2.00 ms, 0.57 us and a flat envelope. The noise deck now holds the floating gates and wells at their capacitive levels through 1e9 H inductors, prints outR against vcm at the operating point and fails beyond 20 mV or on a transient fallback. With it (signoff sim on commit 9959db1 with the change): 1.32 pA/rtHz at ss_cold with outR 2.2 mV off, tt and ff_hot unchanged at 1.44 and 1.72 pA/rtHz; at ss_cold start-up 2.01 ms, switch_kick 0.58 us and recovery from ctrl at VDD 1.29 ms.
 
 **sense_loop took its margins at an operating point it did not show.** At ss_cold ngspice's gmin and source stepping fail on the sense loop bench and its transient fallback gives the operating point, which signoff notes, while the deck printed only the margin. The deck now prints sense and outR against vcm and the current into the output source at that point, and the rows sense_loop_sense_op and sense_loop_outr_op hold them within 20 mV. Run at the three corners on commit 3a11bb7 (signoff sim): sense -1.29 to 0.26 mV, outR -0.37 to 12.1 mV, output current -43 to -15 nA.
 

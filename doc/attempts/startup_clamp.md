@@ -12,5 +12,6 @@ ss_cold, 85 C and 1.7 V, 1.11 ms at tt, 0.83 ms at ff_hot and 0.73 ms at ff_hot,
 recovery from ctrl at VDD 2.06 ms at ss_cold. The clean-clone .ci/run of commit 3a11bb7 gave the same
 figures, and the smallest amplitude over the ten mismatch samples fell from 168.6 to 163.6 mV. Kept, because every start-up figure it was run at
 improved. The rows still miss at ss_cold, where the envelope keeps moving by 5 to 10% around 220 mV
-with a period near 0.6 ms after the decay. That movement is not explained, so these three records do
-not yet show the rows out of reach.
+with a period near 0.6 ms after the decay. That movement turned out to come from the osc bench, which injected
+ten times the OTA noise at ss_cold (doc/failures.md); with that mended, start-up at ss_cold reads
+2.01 ms. These three records do not show the rows out of reach.
