@@ -41,33 +41,32 @@ schematics), at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, passi
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function (kHz) | 46.5 to 53.5 | 50.82 (code 9) | 49.03 (code 15) | 48.94 (code 0) |
+| function (kHz) | 46.5 to 53.5 | 50.82 (code 9) | 48.94 (code 15) | 48.94 (code 0) |
 | frequency at the points (kHz) | 46.5 to 53.5 | 48.67 to 52.04 | 45.75 to 49.05, 85 C misses | 48.86 to 52.43 |
-| startup (ms) | at most 2 | 1.11 | 2.10 | 0.83 |
-| phase (deg) | 88 to 92 | 90.56 | 90.17 | 90.67 |
-| phase at the points (deg) | 88 to 92 | 89.92 to 91.73 | 90.13 to 92.25 | 89.59 to 90.75 |
-| phase_mismatch, 10 samples at tt (deg) | 88 to 92 | 89.86 to 91.48 | | |
-| amplitude_low, amplitude_high (mV) | at least 160, at most 240 | 208.0, 213.1 | 215.9, 221.5 | 187.4, 193.8 |
-| amplitude, 10 samples at tt (mV) | at least 160 | 163.6 to 234.8 | | |
-| distortion, THD of VOUT2 (%) | at most 1 | 0.34 | 0.25 | 0.34 |
+| startup (ms) | at most 2 | 1.11 | 2.01 | 0.81 |
+| phase (deg) | 88 to 92 | 90.58 | 90.13 | 90.70 |
+| phase at the points (deg) | 88 to 92 | 89.93 to 91.73 | 90.10 to 92.23 | 89.60 to 90.76 |
+| phase_mismatch, 10 samples at tt (deg) | 88 to 92 | 89.85 to 91.48 | | |
+| amplitude_low, amplitude_high (mV) | at least 160, at most 240 | 207.9, 213.0 | 218.4, 223.6 | 187.4, 193.8 |
+| amplitude, 10 samples at tt (mV) | at least 160 | 163.6 to 234.6 | | |
+| distortion, THD of VOUT2 (%) | at most 1 | 0.31 | 0.25 | 0.36 |
 | power at every corner and point (uW) | at most 80 | 53.2 to 76.9 | 50.5 to 74.6 | 56.7 to 77.0 |
-| switch_kick, back within 1 mV (us) | at most 2 | 0.74 | 3.78 | 0.71 |
+| switch_kick, back within 1 mV (us) | at most 2 | 0.76 | 0.58 | 0.73 |
 | ota_stability (deg) | at least 60 | 55.3 | no operating point | 55.3 |
-| model_agreement (%) | -2 to 2 | -0.48 | -0.42 | -1.00 |
+| model_agreement (%) | -2 to 2 | -0.50 | -0.25 | -1.00 |
 
 The error amplifier stays at least 237 mV from either rail at every corner
 (rows ea_margin_low and ea_margin_high). The frequency spread over the ten samples at code 9 is
 49.02 to 51.30 kHz. The settled floating-gate error (miota_fg) is 15.6 to 21.8 mV at outR
-against 20 mV, and the forced-state runs recover in 0.50 to 2.06 ms from the error amplifier at
+against 20 mV, and the forced-state runs recover in 0.47 to 1.95 ms from the error amplifier at
 either rail. From the latched state only ff_hot recovers (1.29 ms); tt settles into a wrong
 oscillation (35.2 kHz, 99.5 mV) and ss_cold stays latched. The test-mode logic meets its bench,
 its reset test and timing after the stock OpenROAD flow (setup slack 102.6 ns slow, hold slack
 0.17 ns fast, no routing violation). In signoff/core.toml miota (28344 um2) and cint (8100 um2)
 pass DRC in the kit's KLayout deck and Magic's full rules and match in LVS. These figures are
-from the clean-clone `.ci/run` of commit 8104888 (the run of 3a11bb7 gave the same figures);
-doc/datasheet.md has every row.
+from the clean-clone `.ci/run` of commit 23dce72; doc/datasheet.md has every row.
 
-The osc bench at tt from `make osc` (extracted core), in the clean-clone `.ci/run` of commit 3a11bb7:
+The osc bench at tt from `make osc` (extracted core), in the clean-clone `.ci/run` of commit 23dce72:
 
 ![VOUT1 to VOUT3 at tt](doc/osc_tt.png)
 
@@ -102,7 +101,7 @@ list. Python packages come from `requirements.txt`, and both commands install th
 Measured on this 8-core machine: one osc run with the extracted core alone takes 3 min 12 s
 (`signoff sim` at tt on commit b2260a8: block runs for the model's tuning curve, the noise run and
 a 4 ms transient of the whole circuit), and `.ci/run` on a clean clone with an empty HOME took
-21 min 55 s (163 CPU minutes) on commit 8104888, with 25 osc runs, nine forced-state runs and
+24 min 5 s (179 CPU minutes) on commit 23dce72, with 25 osc runs, nine forced-state runs and
 three planted faults in the nenquad sign-off (and one in core's).
 
 ## Views
