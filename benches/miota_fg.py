@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches.osc import (BenchError, MIDDLE_CODE, environment, header_text, run_deck,  # noqa: E402
                          selection, taps)
+from nenquad.decks import coupling, mean_of  # noqa: E402
 
 AMPLITUDE = 0.2
 PHASES = 16
@@ -60,16 +61,12 @@ def short(name):
 def coupled(role, name):
     # the nodes a floating node is coupled to; its capacitive level is their mean
     inp1, inp2, inn, _ = ROLES[role]
-    fb, vb12 = node(role, "fb"), f"x{role}.vb12"
-    return {"g1": (inn, fb), "g2": (inp1, inp2), "g12": (vb12,), "g12s": (vb12,),
-            "w1": (inp1, node(role, "g2")), "w2": (inp2, node(role, "g2")),
-            "w3": (inn, node(role, "g1")), "w4": (fb, node(role, "g1")),
-            "w5": (vb12, node(role, "g12")), "w6": (vb12, node(role, "g12s"))}[name]
+    return coupling(inp1, inp2, inn, node(role, "fb"), cell=lambda part: f"x{role}.{part}",
+                    well=lambda part: node(role, part))[node(role, name)]
 
 
 def reference(role, name):
-    ends = coupled(role, name)
-    return "(" + " + ".join(f"v({end})" for end in ends) + f")/{len(ends)}"
+    return mean_of(coupled(role, name))
 
 
 def circuit(env, forced, held=None):

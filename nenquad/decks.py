@@ -205,14 +205,26 @@ wrdata {name}.txt v(v1) v(v2)
             "phase_deg": measure.phase_deg(t, v1, v2, level, centre, start, SETTLED_CYCLES)}
 
 
+def coupling(inp1, inp2, inn, fb, cell, well):
+    """The nodes each floating node of a miota is coupled to; its capacitive level is their mean.
+
+    cell(name) names a node inside the miota instance and well(name) one of its well nets."""
+    vb12 = cell("vb12")
+    return {cell("g1"): (inn, fb), cell("g2"): (inp1, inp2), cell("g12"): (vb12,), cell("g12s"): (vb12,),
+            well("w1"): (inp1, cell("g2")), well("w2"): (inp2, cell("g2")),
+            well("w3"): (inn, cell("g1")), well("w4"): (fb, cell("g1")),
+            well("w5"): (vb12, cell("g12")), well("w6"): (vb12, cell("g12s"))}
+
+
+def mean_of(ends):
+    # a behavioural expression for the mean voltage of some nodes
+    return "(" + " + ".join(f"v({end})" for end in ends) + f")/{len(ends)}"
+
+
 # output current noise of one OTA and its string at 50 kHz, from .noise on the block;
-# the core itself has no usable operating point, because it is built to be unstable
-# the floating nodes of OTA1's wiring and the nodes they are coupled to: their capacitive level
-NOISE_HOLDS = {"xota.g1": "(v(inn)+v(outr))/2", "xota.g2": "v(vcm)",
-               "xota.g12": "v(xota.vb12)", "xota.g12s": "v(xota.vb12)",
-               "w1": "(v(vcm)+v(xota.g2))/2", "w2": "(v(vcm)+v(xota.g2))/2",
-               "w3": "(v(inn)+v(xota.g1))/2", "w4": "(v(outr)+v(xota.g1))/2",
-               "w5": "(v(xota.vb12)+v(xota.g12))/2", "w6": "(v(xota.vb12)+v(xota.g12s))/2"}
+# the core itself has no usable operating point, because it is built to be unstable.
+# ota_block wires OTA1: these are the miota's inp1, inp2, inn and fb, and its wells are bench nets
+NOISE_WIRING = ("vcm", "vcm", "inn", "outr")
 NOISE_OP_LIMIT = 20e-3
 
 
@@ -221,8 +233,9 @@ def noise_density(env):
     # at -20 C is far from where the power-on pulse sets them in the chip (outR 250 mV off at
     # ss_cold). They are held at their capacitive levels through inductors that are open at
     # 50 kHz, and outR must then sit at vcm, or the density belongs to another state.
-    holds = "\n".join(f"bhold{index} hold{index} 0 v={level}\nlhold{index} hold{index} {node} 1e9"
-                      for index, (node, level) in enumerate(NOISE_HOLDS.items()))
+    levels = coupling(*NOISE_WIRING, cell=lambda name: f"xota.{name}", well=lambda name: name)
+    holds = "\n".join(f"bhold{index} hold{index} 0 v={mean_of(ends)}\nlhold{index} hold{index} {node} 1e9"
+                       for index, (node, ends) in enumerate(levels.items()))
     text = ota_block(env, "miota output current noise", env["temp"], env["vdd"])
     text += f"""{selection(MIDDLE_CODE)}
 {holds}
