@@ -57,8 +57,9 @@ xc1 v2 vss cint
 xc2 v3 vss cint
 
 * OTA2's inn capacitor ties C1 to a gate that moves with v1, and the current it draws from
-* v1 acts on C1 as a loss, so v2 leads. Since the gates are attenuated, that lead about
-* equals the OTAs' own lag, and a small share of Ci from v3 = -v1 takes up the rest.
-xcq v3 v2 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+* v1 acts on C1 as a loss, so v2 leads. The OTAs' own lag grows with temperature, from 89.6 deg
+* at ff, -20 C to 92.3 deg at ss, 85 C with the earlier 50 fF from v3, so Cq from v1 adds a
+* little more lead and centres the phase over the corners and points.
+xcq v1 v2 sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9 MF=1
 
 .ends core

@@ -48,11 +48,24 @@ The lock from a forced state remains, and it is listed in pending with the start
 
 **Start-up took 3.2 ms.** The integrator gain of erramp (about 700 per second) left the amplitude 10 to 100% high for over a millisecond after the first overshoot. The integral path ratio was cut from about 27 to about 7, which settles the amplitude by 1.3 ms at tt.
 
-**Start-up at ss_cold over 2 ms (open).** At ss_cold (-20 C, 1.7 V) the amplitude overshoots to about 580 mV peak on VOUT by 0.3 ms, with v1 near the rail, and comes back to 10% of its final value only at 2.55 ms. ctrl has to climb from the preset (1.31 V) to about 1.46 V, and the integral path of erramp, about 1/7 of a 20 nA tail into 9.8 pF, slews it at about 0.13 V/ms in the run, against 0.29 V/ms that the full integral current into 9.8 pF would give. After the decay the envelope at ss_cold still moves by about 5 to 10% around 220 mV with a period near 0.6 ms, on all three outputs, where tt is flat within 1%; that movement is what the start-up and switch_kick rows read at ss_cold. Its cause was found later: the noise that the osc bench injected at ss_cold was ten times too large (see under Benches and measurement). Three attempts, each with signoff sim of osc at ss_cold (-20 C, 1.7 V and 85 C, 1.7 V), tt and ff_hot and of osc_ea_high at ss_cold, on the design of commit b2260a8:
+**Start-up at ss_cold over 2 ms.** At ss_cold (-20 C, 1.7 V) the amplitude overshoots to about 580 mV peak on VOUT by 0.3 ms, with v1 near the rail, and comes back to 10% of its final value only at 2.55 ms. ctrl has to climb from the preset (1.31 V) to about 1.46 V, and the integral path of erramp, about 1/7 of a 20 nA tail into 9.8 pF, slews it at about 0.13 V/ms in the run, against 0.29 V/ms that the full integral current into 9.8 pF would give. After the decay the envelope at ss_cold still moves by about 5 to 10% around 220 mV with a period near 0.6 ms, on all three outputs, where tt is flat within 1%; that movement is what the start-up and switch_kick rows read at ss_cold. Its cause was found later: the noise that the osc bench injected at ss_cold was ten times too large (see under Benches and measurement). Three attempts, each with signoff sim of osc at ss_cold (-20 C, 1.7 V and 85 C, 1.7 V), tt and ff_hot and of osc_ea_high at ss_cold, on the design of commit b2260a8:
 
 1. M10 and M17 at W = 2 (twice the integral current; ea_loop's integrator gain 3572 per s at ss_cold against 1467). The overshoot decayed by 1.1 ms, but the envelope then swung 204 to 249 mV and start-up read 3.70 ms at ss_cold (0.90 ms at tt, 0.71 ms at ff_hot), recovery from ctrl at VDD 3.20 ms. The model's fit of C moved from 11.59 to 12.08 pF, so tt took code 10 and 52.30 kHz. Reverted.
 2. Rp (R2) at twice its length, about 3 MOhm (proportional gain 0.60 against 0.34 at ss_cold, zero at 383 Hz against 689 Hz). Start-up 2.24 ms at ss_cold, but 2.90 ms at ss_cold, 85 C and 1.7 V, 1.40 ms at tt and 1.01 ms at ff_hot, recovery from VDD 2.26 ms, and the envelope movement stayed. Reverted.
 3. The clamp's level shift M20 at L = 16 instead of 4, which lifts the clamp and the preset by 8 mV at ss_cold, 37 mV at tt and 52 mV at ff_hot (ea_loop). Start-up 2.10 ms at ss_cold, 2.58 ms at ss_cold, 85 C and 1.7 V, 1.11 ms at tt, 0.83 ms at ff_hot and 0.73 ms at ff_hot, -20 C and 1.9 V; recovery from VDD 2.06 ms at ss_cold; THD at tt 0.34% against 0.30%. Kept, since every start-up figure it was run at improved; the rows still miss at ss_cold. The clean-clone .ci/run of commit 3a11bb7 confirmed these figures and showed one cost: the smallest amplitude over the ten mismatch samples fell from 168.6 to 163.6 mV (sample 3), against the limit of 160 mV.
+4. Twice the integral current again (M10 and M17 at W = 2), now on the mended osc bench. Start-up
+   1.23 ms at ss_cold, 1.13 ms at ss_cold, 85 C and 1.7 V, 0.78 ms at tt and 0.51 ms at ff_hot;
+   recovery from ctrl at VDD 1.25 ms and from ctrl at VSS 0.90 ms at ss_cold; the smallest
+   amplitude over the ten mismatch samples 162.5 mV (signoff sim on commit 41c3d19 with the change,
+   doc/attempts/startup_integral_again.md). The first try had failed on the bench's noise, not on
+   the loop. Kept.
+
+**Phase over 92 degrees at ss, 85 C.** The phase of VOUT1 to VOUT2 grows with temperature, because
+the OTAs' own lag does, and the 50 fF of Cq from v3 to v2 centred it at tt. The points then lay from
+89.60 degrees (ff, -20 C, 1.9 V) to 92.25 degrees (ss, 85 C, 1.7 V). A larger Cq from v3 moved the
+wrong way (93.05 degrees at ss, 85 C with 10.5 um), so Cq now comes from v1: 8.5 um gave 91.20 and
+88.57 degrees at those two points (signoff sim on commit 41c3d19 with the erramp change), and
+7.9 um centres the span.
 
 ## Benches and measurement
 

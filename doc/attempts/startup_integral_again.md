@@ -1,0 +1,31 @@
+# Start-up at ss_cold: twice the integral current of erramp, on the mended osc bench
+
+Rows: startup, startup_points, recovery_ea_high, recovery_ea_low (osc.startup_ms,
+osc_ea_high.recover_ms and osc_ea_low.recover_ms, at most 2 ms).
+
+The first try of this change (startup_integral.md) was judged while the osc bench injected ten times
+the OTA noise at ss_cold, which kept the envelope moving by 5 to 10% after the start-up. With the
+noise deck mended (commit 23dce72), start-up at ss_cold read 2.01 ms at -20 C and 1.7 V and 2.57 ms at
+85 C and 1.7 V. At 85 C the amplitude was still falling at the end of the run, because ctrl had to
+climb from its preset of 1.29 V to about 1.57 V at about 0.1 V/ms.
+
+The change is the same as before: M10 and M17 of erramp at W = 2 instead of 1, so the integral path
+takes about 1/3.5 of the pair current instead of 1/7.
+
+Result, signoff sim on commit 41c3d19 with the change:
+
+| Bench and point | Before | After |
+|---|---|---|
+| osc, ss_cold, -20 C, 1.7 V: startup_ms | 2.01 | 1.23 |
+| osc, ss_cold, 85 C, 1.7 V: startup_ms | 2.57 | 1.13 |
+| osc, ss_cold, 85 C, 1.7 V: amp_max_mv | 244.5 | 236.4 |
+| osc, tt: startup_ms | 1.11 | 0.78 |
+| osc, ff_hot: startup_ms | 0.81 | 0.51 |
+| osc_ea_high, ss_cold: recover_ms | 1.29 | 1.25 |
+| osc_ea_low, ss_cold: recover_ms | 1.95 | 0.90 |
+| ea_loop, worst corner: pm_deg | 117.8 | 118.2 |
+| osc, tt, ten mismatch samples: smallest amp_min_mv | 163.6 | 162.5 |
+
+Frequency, code and the model's effective C at tt are unchanged (code 9, 50.82 kHz, 11.59 pF). The
+envelope rings once after the overshoot (about 218, 231 and 212 mV at 1.2, 1.4 and 1.6 ms at ss_cold,
+-20 C) and is flat from 2 ms. Kept.
