@@ -154,6 +154,12 @@ These come from `make crossings` on the design of commit 66a69b5 (every figure a
 
 **No settled start for the whole circuit (open).** The d4 review run (`make d4-settled-start`) is meant to compare the start from the supply ramp at ss_cold with a start from a settled operating point. With the supply up, ngspice finds no operating point for the whole circuit, at gmin 1e-15 or at its default, and also not with CKOUT pulled low to keep the test-mode bridge off its threshold. A run with VDD and IBIAS up at t = 0 and every node at 0 V had not finished after 25 minutes, where the ramp run takes about one. The ramp run itself, which is the osc bench's own deck at ss_cold, latched within 0.5 ms at v1 = 0.1 V, v2 = 0 V and v3 = 1.58 V, with ctrl climbing to 1.68 V. That is the latched state listed under miota.
 
+A second try held every floating gate and well of the four MI-OTAs at its capacitive level, v2 at
+vcm and v3 20 mV above it, each through 1e9 H as in the noise deck, so that only the settled levels
+were asked of the operating point (`make d4-settled-start` on commit acaa97e with the holds). ngspice's
+gmin and source stepping still failed, and after its transient fallback the test-mode bridge stopped
+the run with too many analog and event-driven alternations at the CKOUT input. The holds were not kept.
+
 ## Real-number model
 
 **Transconductance from an operating point at -20 C.** The first block runs for the model read each OTA's transconductance from an AC analysis. At ss_cold, -20 C and 1.7 V they gave a lag of 24 degrees and a third-order term of 2.6 per V², and the model, which took them as they stood, ran to NaN. The operating point leaves the floating gates where their leakage puts them, which at -20 C is far from where the power-on pulse sets them in the chip, so the OTA was measured off its operating point. The sweeps are now transients: the power-on pulse, then two cycles of a 200 mV sine at 50 kHz, fitted for the fundamental, the lag and the second and third harmonics. At ss_cold the lag is then 3.1 degrees, as at tt.
