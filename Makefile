@@ -28,7 +28,7 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 # drawn cells
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := cint miota
+DRAWN := cint miota rset_trim rset_damp
 LAYOUTS := $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
 EXTRACTED := $(patsubst %,$(BUILD)/extracted/%.spice,$(DRAWN))
 
@@ -40,10 +40,16 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/$*.log 2>&1
 	@grep -q '^$*: Magic DRC errors 0$$' $(BUILD)/layout/$*.log || { grep -A40 'Magic DRC' $(BUILD)/layout/$*.log; rm -f $@; exit 1; }
 
+# the strings read their sizes from the schematic's netlist
+$(BUILD)/layout/rset_trim.gds: layout/rset_string.tcl $(BUILD)/netlist/rset_trim.spice
+$(BUILD)/layout/rset_damp.gds: layout/rset_string.tcl $(BUILD)/netlist/rset_damp.spice
+
 # pictures of the drawn cells for doc/
 pictures: $(LAYOUTS)
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/cint.gds doc/layout_cint.png
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/miota.gds doc/layout_miota.png
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/rset_trim.gds doc/layout_rset_trim.png
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/rset_damp.gds doc/layout_rset_damp.png
 
 # extracted netlists of the drawn cells, which the benches simulate
 extract: $(EXTRACTED)

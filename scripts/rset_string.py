@@ -183,10 +183,6 @@ def schematic(name, centre, width, units, scale, damp):
             previous = node
         lines.append("T {1 MOhm each, far below the AGC loop's needs and far above 50 kHz} 1320 840 0 0 0.2 0.2 {}")
 
-    lines.append(f"C {{capa.sym}} 600 1100 0 0 {{name=Cw1 m=1 value=20f footprint=1206 device=\"wire load\"}}")
-    lines += [label(600, 1070, "b", n := n + 1), label(600, 1130, "vss", n := n + 1)]
-    lines.append("T {estimated wire load of the tap bus} 620 1140 0 0 0.2 0.2 {}")
-
     ports = ["vdd", "vss", "a", "b"] + (["ctrl", "vcm"] if damp else []) \
         + [f"sel{k}" for k in range(TAPS)] + [f"selb{k}" for k in range(TAPS)]
     for index, port in enumerate(ports):
