@@ -43,14 +43,16 @@ for {set i 0} {$i < $segments - 1} {incr i} {
 }
 set x_ctrl [expr {0.175 + ($segments - 1) * 0.83}]
 
-# divider capacitors over the feed, Cgb (gt over vcm) then Cga (a over gt)
+# divider capacitors over the feed, Cgb (gt over vcm) then Cga (gt over a), with
+# their top plates joined along the bottom bars
 set y_c [expr {$y_f + 4.0}]
 set cgb_x 1.5
 set cga_x [expr {$cgb_x + $cgb + 4.0}]
 rect m3 [expr {$cgb_x - 0.2}] [expr {$y_c - 0.2}] [expr {$cgb_x + $cgb + 0.2}] [expr {$y_c + $cgb + 0.2}]
 mim_plate $cgb_x $y_c [expr {$cgb_x + $cgb}] [expr {$y_c + $cgb}] bottom
 rect m3 [expr {$cga_x - 0.2}] [expr {$y_c - 0.2}] [expr {$cga_x + $cga + 0.2}] [expr {$y_c + $cga + 0.2}]
-mim_plate $cga_x $y_c [expr {$cga_x + $cga}] [expr {$y_c + $cga}] top
+mim_plate $cga_x $y_c [expr {$cga_x + $cga}] [expr {$y_c + $cga}] bottom
+rect m4 [expr {$cgb_x + $cgb - 1.0}] [expr {$y_c + 0.4}] [expr {$cga_x + 1.0}] [expr {$y_c + 1.6}]
 
 # triode pair in its own p-well at vcm, left of the string: vcm tap, Mtri1, Mtri0
 lassign $triode tw tl
@@ -80,7 +82,7 @@ tap p [expr {$x_mid - 0.25}] [expr {$p_y1 + 0.4}] [expr {$x_mid + 0.25}] [expr {
 rect m1 [expr {$xd1 - 0.15}] [expr {$y_t + 0.04}] [expr {$xs0 + 0.15}] [expr {$y_t + $tw - 0.04}]
 rect m1 $xg1 [expr {$gy - 0.33}] $xg0 $gy
 
-# a: Mtri0 to the string's entry, and up to the top plate of Cga
+# a: Mtri0 to the string's entry, and up past Cgb to the bottom plate of Cga
 lassign $string_pad(a) ax1 ay1 ax2 ay2
 set x_a $xd0
 set y_a 1.4
@@ -88,11 +90,10 @@ rect m1 [expr {$x_a - 0.15}] $y_a [expr {$x_a + 0.15}] [expr {$y_t + 0.1}]
 via1 $x_a $y_a
 via1 [expr {($ax1 + $ax2) / 2.0}] $y_a
 rect m2 $x_a [expr {$y_a - 0.2}] [expr {($ax1 + $ax2) / 2.0}] [expr {$y_a + 0.2}]
-set y_top_a [expr {$y_c + $cga - 1.0}]
+set y_top_a [expr {$y_c + $cgb + 3.0}]
 rect m2 [expr {$x_a - 0.25}] $y_a [expr {$x_a + 0.25}] $y_top_a
 via2 $x_a $y_top_a
-via3 $x_a $y_top_a
-rect m4 [expr {$x_a - 0.2}] [expr {$y_top_a - 0.3}] [expr {$cga_x + 1.0}] [expr {$y_top_a + 0.3}]
+rect m3 $x_a [expr {$y_top_a - 0.25}] $cga_x [expr {$y_top_a + 0.25}]
 
 # b: Mtri1 down to the line under the bottom switch row
 set x_bt $xs1
@@ -101,7 +102,7 @@ via1 $x_bt [expr {$y_t - 1.0}]
 rect m2 [expr {$x_bt - 0.25}] $y_b [expr {$x_bt + 0.25}] [expr {$y_t - 1.0}]
 rect m2 $x_bt [expr {$y_b - 0.25}] $xb [expr {$y_b + 0.25}]
 
-# gt: gates up to the feed's end, the bottom plate of Cga and the top plate of Cgb
+# gt: gates up to the feed's end and the top plates
 set x_g $xg0
 set y_g [expr {$y_f + 1.0}]
 via1 $x_g [expr {$gy - 0.165}]
@@ -110,8 +111,6 @@ via1 $x_g $y_g
 via2 $x_g $y_g
 via3 $x_g $y_g
 rect m1 $x_g [expr {$y_g - 0.5}] 0.3 [expr {$y_g + 0.5}]
-rect m3 $x_g [expr {$y_g - 0.25}] [expr {$cga_x + 1.5}] [expr {$y_g + 0.25}]
-rect m3 [expr {$cga_x + 0.5}] [expr {$y_g - 0.25}] [expr {$cga_x + 1.5}] $y_c
 rect m4 $x_g [expr {$y_g - 0.25}] [expr {$cgb_x + 2.0}] [expr {$y_g + 0.25}]
 rect m4 [expr {$cgb_x + 1.0}] [expr {$y_g - 0.25}] [expr {$cgb_x + 2.0}] [expr {$y_c + 1.0}]
 

@@ -41,7 +41,8 @@ proc sy {u} {
 }
 
 # Two gate fingers of width w around a shared middle contact at xc, the gate bar
-# on the string side with its contact at the left. Returns the x of the outer contacts.
+# on the string side with its contact at the left. Returns the gate contact (x, y)
+# and the x of both outer contacts.
 proc finger_pair {kind xc u0 w l} {
     set diff [expr {$kind eq "nfetlvt" ? "ndiff" : "pdiff"}]
     set cont [expr {$kind eq "nfetlvt" ? "ndc" : "pdc"}]

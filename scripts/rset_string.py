@@ -166,10 +166,11 @@ def schematic(name, centre, width, units, scale, damp):
 
         # gate at ctrl plus 0.65 of the drain swing, the channel midpoint scaled for the slope factor
         lines.append("C {sky130_fd_pr/cap_mim_m3_1.sym} 700 800 0 0 {name=Cga W=36 L=36 MF=1 model=cap_mim_m3_1 spiceprefix=X}")
-        lines += [label(700, 770, "a", n := n + 1), label(700, 830, "gt", n := n + 1)]
+        lines += [label(700, 770, "gt", n := n + 1), label(700, 830, "a", n := n + 1)]
         lines.append("C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 800 0 0 {name=Cgb W=25.5 L=25.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}")
         lines += [label(1000, 770, "gt", n := n + 1), label(1000, 830, "vcm", n := n + 1)]
         lines.append("T {2.6 pF and 1.3 pF with about 0.1 pF of gate give 0.65} 720 840 0 0 0.2 0.2 {}")
+        lines.append("T {both top plates on gt, so that no bottom plate loads the divider} 720 870 0 0 0.2 0.2 {}")
 
         # ctrl reaches the gate through 10 MOhm, a 4 kHz corner with the divider
         previous = "ctrl"
