@@ -210,8 +210,8 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
      - The floating-gate design was simulated without MIM bottom plates, well junctions or
        wire loads.
      - high
-     - miota and cint are drawn (layout/) and every bench simulates their extracted
-       netlists; the well junctions stay in spice/core.spice because extraction does not
-       give them.
-     - signoff/core.toml (DRC, LVS, extraction) and every nenquad bench that lists miota
-       or cint.
+     - miota, cint and the Rset strings are drawn (layout/) and every bench simulates
+       their extracted netlists; the well junctions stay in spice/core.spice because
+       extraction does not give them.
+     - signoff/core.toml (DRC, LVS, extraction) and every nenquad bench that lists a
+       drawn cell.

@@ -66,13 +66,44 @@ its reset test and timing after the stock OpenROAD flow (setup slack 102.6 ns sl
 pass DRC in the kit's KLayout deck and Magic's full rules and match in LVS. These figures are
 from the clean-clone `.ci/run` of commit 23dce72; doc/datasheet.md has every row.
 
+The Rset strings were drawn in commit 89e3676, after that run, so every bench now simulates
+their extracted netlists too. In `signoff run signoff/core.toml` on commit 8c4b6c5 rset_trim
+(8943 um2) and rset_damp (22130 um2) pass DRC and LVS as well. The osc bench at each corner's own
+point (`signoff sim signoff/nenquad.toml osc --corner C --samples 0 --at temp=T --at vdd=V`)
+gives these figures on the schematic strings (commit 41c3d19) and on the extracted ones (commit
+8c4b6c5):
+
+| Corner | Strings | f (kHz), code | phase (deg) | amplitude (mV) | THD (%) | startup (ms) |
+|---|---|---|---|---|---|---|
+| tt | schematic | 50.82 (9) | 90.58 | 207.9 to 213.0 | 0.31 | 1.11 |
+| tt | extracted | 50.82 (9) | 90.60 | 208.4 to 213.4 | 0.29 | 1.10 |
+| ss_cold | schematic | 48.94 (15) | 90.13 | 218.4 to 223.6 | 0.25 | 2.01 |
+| ss_cold | extracted | 48.94 (15) | 90.16 | 219.3 to 224.4 | 0.31 | 1.99 |
+| ff_hot | schematic | 48.94 (0) | 90.70 | 187.4 to 193.8 | 0.36 | 0.81 |
+| ff_hot | extracted | 48.96 (0) | 90.76 | 186.3 to 192.6 | 0.37 | 0.81 |
+
+The extraction adds wiring to every node of a string, but the schematics had carried twice the
+kit's body capacitance, which ngspice gives every resistor written with m=1 (doc/failures.md),
+so each Gm now lags less: 0.23 degrees at 50 kHz and code 8, against 0.34. The tuning bench at tt
+gives trim steps of 2.90 to 2.97% and a reach of -20.70 to +22.44% (2.91 to 2.99% and -20.72 to
++22.48% on the schematic strings).
+
 The osc bench at tt from `make osc` (extracted core), in the clean-clone `.ci/run` of commit 23dce72:
 
 ![VOUT1 to VOUT3 at tt](doc/osc_tt.png)
 
-Layouts of miota and cint (doc/layout_miota.png, doc/layout_cint.png):
+Layouts of miota, cint and the Rset strings (doc/layout_miota.png, doc/layout_cint.png,
+doc/layout_rset_trim.png, doc/layout_rset_damp.png):
 
 ![miota](doc/layout_miota.png)
+
+![rset_trim](doc/layout_rset_trim.png)
+
+Each Rset string is one row of the kit's res_high_po cells at w = 1.41 um, the 48 units and
+then the 15 steps, all the same way up and joined top and bottom in turn, with a dummy of its
+neighbour's length at each end. The tap switches sit above and below the steps, each next to its
+tap. rset_damp also carries its triode pair in a p-well of its own at the left, the 10 MOhm gate
+feed above the units and the two divider capacitors over the feed.
 
 ## Running it
 
@@ -84,10 +115,10 @@ list. Python packages come from `requirements.txt`, and both commands install th
 
 | Command | What it does |
 |---|---|
-| `make osc` | netlists the schematics, draws and extracts miota and cint, builds the test-mode logic for co-simulation, runs the osc bench once at tt (1.8 V, 27 C), prints its figures and writes `build/osc_tt.png` |
+| `make osc` | netlists the schematics, draws and extracts miota, cint and the Rset strings, builds the test-mode logic for co-simulation, runs the osc bench once at tt (1.8 V, 27 C), prints its figures and writes `build/osc_tt.png` |
 | `make test` | the tests of the measurement code, and the logic bench through `make logic` |
 | `make logic` | runs the test-mode logic in Icarus on the real-number model at typical, as a tester would, at codes 0, 4, 8 and 15 with window edges, resets and a stopped clock, and prints `failures` and `reset_unknowns` |
-| `make extract` | draws miota and cint (`make layout`) and writes their extracted netlists to `build/extracted/`, which every bench simulates in place of their schematics |
+| `make extract` | draws miota, cint, rset_trim and rset_damp (`make layout`) and writes their extracted netlists to `build/extracted/`, which every bench simulates in place of their schematics |
 | `make tuning` | the model's tuning curves over all 16 codes at every corner, at 27 C and 1.8 V and at the corner's own point, into `doc/tuning.md` and `doc/tuning.png` |
 | `make model-params` | the model's parameter file at typical, `tests/cases/model_tt.params`, which the logic bench reads |
 | `make flow` | the stock OpenROAD flow on `rtl/testmode.sv` for sky130hd into `build/flow/`, printing routing violations and the setup and hold slack at the slow and fast corners with a 5% derate |
@@ -109,7 +140,7 @@ three planted faults in the nenquad sign-off (and one in core's).
 | View | Files |
 |---|---|
 | Schematic | `cells/*.sch` (xschem leaf cells; `miota` is typed out by `scripts/miota_sch.py`, `rset_trim` and `rset_damp` by `scripts/rset_string.py`), `spice/core.spice` and `spice/nenquad.spice` above them, written by hand |
-| Layout | `layout/miota.tcl`, `layout/cint.tcl` and `layout/draw.tcl` (Magic), judged by `signoff/core.toml`; pictures in `doc/layout_*.png` |
+| Layout | `layout/miota.tcl`, `layout/cint.tcl`, `layout/rset_trim.tcl`, `layout/rset_damp.tcl`, with `layout/draw.tcl` and `layout/rset_string.tcl` (Magic), judged by `signoff/core.toml`; pictures in `doc/layout_*.png` |
 | Model | `model/nenquad_model.sv` (real-number SystemVerilog), `model/model_run.sv` (a stand-alone run), `nenquad/model.py` (its parameters from block runs) |
 | Benches | `benches/` (ngspice decks and the command benches osc, model, tuning, ota_loop and miota_fg), `nenquad/` (measurement code), `signoff/nenquad.toml` |
 | Logic | `rtl/testmode.sv`, its testbench on the model `benches/logic_tb.sv`, and `rtl/testmode_cosim.spice` for d_cosim in the whole circuit |

@@ -98,7 +98,7 @@ Min and max are taken over every corner, point and mismatch sample of the row. T
 at 27 C and 1.8 V, and a dash means that the row has no figure there: it is judged only at the
 points, over mismatch samples or on a statistic of the samples. Values is the number of figures
 behind the row, or the statistic. The source says how the figure was simulated. "Extracted core"
-means transistors with the extracted miota and cint, "schematic" means transistor schematics,
+means transistors with the extracted miota, cint and Rset strings, "schematic" means transistor schematics,
 "model" means the real-number model with parameters from block runs, "RTL on the model" means the
 test-mode logic in Icarus driven by the model, and "routed logic" means the test-mode logic after
 the OpenROAD flow. The limits are the specification's, and a limit marked "(stretch)" is a goal

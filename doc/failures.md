@@ -42,6 +42,8 @@ The lock from a forced state remains, and it is listed in pending with the start
 
 **Lock at -20 C and 1.7 V beyond ss_cold (open).** The trim reach runs of the core latch with v1 near 0 V at -20 C and 1.7 V with ss devices at every passive corner and also with tt devices and passives high. With ss devices and passives low the core does not start at code 15 at 27 C either (about 80 kHz). This is the lock of the MI-OTA input range listed under miota, not a fault of the strings.
 
+**The schematic strings carried twice the kit's body capacitance.** The kit's res_high_po puts half the body's capacitance to substrate at each end (two capacitors with m = 0.5), and ngspice 45 gives a nested instance the m of the instance above it instead of multiplying the two. xschem writes m=1 on every res_high_po, so each end of a schematic resistor got the whole body's capacitance (3.20 fF at one end of a 19.37 um unit, against 1.60 fF for the same device written as Magic extracts it, without m). An AC run of rset_trim alone at tt (a driven, b held at 0.9 V, code 8) showed the Gm lag at 50 kHz falling from 0.342 degrees on the schematic to 0.232 degrees on the extracted string of commit 89e3676, wiring included. The extracted netlists are right, and every other schematic with a poly resistor still has the doubled capacitance. Neither the model nor the extraction has the body's fringe capacitance (Magic does not extract resistor bodies), and adding it at Magic's poly perimeter value (55 aF/um) gives 0.350 degrees.
+
 ## Amplitude loop
 
 **Triode damping rectified the signal.** With the triode gate tied straight to ctrl, the device conducted far more on the half-cycle that pulls its drain below vcm, so it limited the amplitude near 140 mV by itself and the loop never engaged (THD 1.9%). The gate now follows ctrl plus 0.65 of the drain swing through a 2.6 pF and 1.3 pF divider, with ctrl fed through 10 MOhm, and the device is a 0.42/30 pair so that it works in strong inversion.
@@ -120,6 +122,22 @@ The lock from a forced state remains, and it is listed in pending with the start
 **Well nodes too heavily loaded for the floating gates.** The first extraction at the new sizes put miota_fg's outR error at 46.9 mV at tt, against 13.9 mV for the same netlist with its wire capacitance removed. Each bridge well node carried about 15 fF to vss and another 16 to 20 fF to other nets, because the coupling capacitors sat in row b below the NMOS row, 40 um of vertical away from the channel, and the six well tracks ran side by side from there to the bridge wells at the far end of the PMOS row. Against 98 fF for each Cm, the well then no longer swings at the mean of its ends, and the pseudo-resistor pairs rectify the difference onto g1. With the extracted capacitance kept on w3 and w4 alone the error was 48.4 mV, which located it. The coupling capacitors now sit in row a directly above their bridge wells, the wells are spaced to follow them, and the loop capacitors moved to row b. A well node now has 11 fF to vss and 20 fF in all, and the error is 27.8 mV at tt.
 
 **Floating-gate error still above 20 mV on the extracted cell (open).** About 4 fF of what is left on each well node is the n-well itself (33.5 um2), so no placement brings the 7 um coupling capacitors back to the schematic's figure. Editing the extracted netlist to 10 um coupling capacitors gave 14.8 mV at tt, and 12 um gave 10.6 mV. The schematic has to choose, because larger coupling capacitors also load every input. With 10 um coupling capacitors now in the schematic and drawn, a well node of the four input bridges has 13 fF to vss and 24 fF in all, and the extracted cell gives 19.3 mV at tt, 16.5 mV at ss_cold and 23.7 mV at ff_hot, so the row still misses at ff_hot. With 13 um coupling capacitors for the four input bridges, the extracted cell gives 15.6 mV at tt and ss_cold and 21.8 mV at ff_hot (signoff run signoff/nenquad.toml), so the row is still open at ff_hot after three sizes.
+
+## Layout (rset_trim and rset_damp)
+
+The first five were found by Magic's DRC count in `make layout` and by `signoff extract signoff/core.toml` on the first cuts of layout/rset_string.tcl and layout/rset_damp.tcl, and each is mended in commit 89e3676.
+
+**Top joins of unequal steps counted as wide metal.** The step segments grow by about 1 um each, so a metal1 join that covered both top pads in full was 3.2 um wide and up to 3.3 um tall. Magic then applied the wide-metal spacing (met1.3a) to the tap lead leaving it, and gave 6 errors. A join now covers only the height where the two pads overlap.
+
+**t0 left open.** The switch column of the last tap sits half a pitch to the right of its pad, so that the top row keeps its pitch, and the tap lead missed the pad. LVS reported t0 unmatched. A metal1 bridge now joins the pad to the lead.
+
+**Substrate strip across the gate feed.** The substrate strip of the upper switch row ran the full width of the string, over the poly of the 10 MOhm feed in rset_damp, which gave 307 DRC errors. That strip now starts at the switch rows' well.
+
+**Triode drain out of latch-up reach.** With one p-well tap at the far end of the pair, the drain end of Mtri0 was more than 15 um from it (LU.2.1). A second tap now sits between the two devices.
+
+**Leads of the triode pair short of its contacts.** The a and b leads of the pair ended 0.04 um below the contact metal, which left a notch under the metal1 spacing (met1.2). They now overlap the contacts.
+
+**Distortion moved with the load on the triode gate.** Cga had its top plate on a, so its bottom plate (23.6 fF to substrate) sat on gt, and with Magic's metal4 to metal3 overlap of both divider capacitors gt carried 68 fF besides the divider. With the strings extracted (commit 89e3676, signoff sim of osc at each corner's own point) the THD of VOUT2 rose from 0.308% to 0.338% at tt, from 0.250% to 0.278% at ss_cold and from 0.355% to 0.395% at ff_hot, against the schematic strings of commit 41c3d19. The tt run with those three capacitances taken out of the extracted netlist gave 0.291%, which located it. Cga now has its top plate on gt, as Cgb has, so its bottom plate loads a, which the OTA drives, and gt keeps 10 fF to vss. On commit 8c4b6c5 the THD is 0.290% at tt, 0.307% at ss_cold and 0.373% at ff_hot. The largest figure fell, but ss_cold rose, so the divider ratio that suits each corner is not the same, and a few hundredths of a percent follow any small change on gt. Every figure stays under the 0.4% stretch limit.
 
 ## Crossings
 
