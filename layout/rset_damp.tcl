@@ -60,8 +60,8 @@ set y_t 3.0
 set xg0 [expr {-3.2 - 0.7 - $tl / 2.0}]
 set xg1 [expr {$xg0 - $tl - 3.0}]
 set x_tap [expr {$xg1 - $tl / 2.0 - 1.8}]
-lassign [mos nfetlvt $xg1 $y_t $tw $tl up] xs1 ys1 - gy xd1
-lassign [mos nfetlvt $xg0 $y_t $tw $tl up] xs0 ys0 - - xd0
+lassign [mos nfetlvt $xg1 $y_t $tw $tl up] xs1 - - gy xd1
+lassign [mos nfetlvt $xg0 $y_t $tw $tl up] xs0 - - - xd0
 set p_x1 [expr {$x_tap - 0.7}]
 set p_x2 [expr {$xd0 + 0.9}]
 set p_y1 0.6
@@ -73,8 +73,9 @@ rect nwell [expr {$p_x1 - 1.55}] $p_y2 [expr {$p_x2 + 1.55}] [expr {$p_y2 + 1.55
 rect nwell [expr {$p_x1 - 1.55}] $p_y1 $p_x1 $p_y2
 rect nwell $p_x2 $p_y1 [expr {$p_x2 + 1.55}] $p_y2
 tap n [expr {$p_x1 - 1.0}] [expr {$p_y1 - 1.0}] [expr {$p_x2 + 1.0}] [expr {$p_y1 - 0.5}]
-# a second tap between the pair keeps every drain within the latch-up reach
 tap p $x_tap [expr {$p_y1 + 0.4}] [expr {$x_tap + 0.5}] [expr {$p_y2 - 0.4}]
+
+# a second tap between the pair keeps every drain within the latch-up reach
 set x_mid [expr {($xg0 + $xg1) / 2.0}]
 tap p [expr {$x_mid - 0.25}] [expr {$p_y1 + 0.4}] [expr {$x_mid + 0.25}] [expr {$p_y2 - 0.4}]
 
