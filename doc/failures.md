@@ -42,7 +42,7 @@ The lock from a forced state remains, and it is listed in pending with the start
 
 **Lock at -20 C and 1.7 V beyond ss_cold (open).** The trim reach runs of the core latch with v1 near 0 V at -20 C and 1.7 V with ss devices at every passive corner and also with tt devices and passives high. With ss devices and passives low the core does not start at code 15 at 27 C either (about 80 kHz). This is the lock of the MI-OTA input range listed under miota, not a fault of the strings.
 
-**The schematic strings carried twice the kit's body capacitance.** The kit's res_high_po puts half the body's capacitance to substrate at each end (two capacitors with m = 0.5), and ngspice 45 gives a nested instance the m of the instance above it instead of multiplying the two. xschem writes m=1 on every res_high_po, so each end of a schematic resistor got the whole body's capacitance (3.20 fF at one end of a 19.37 um unit, against 1.60 fF for the same device written as Magic extracts it, without m). An AC run of rset_trim alone at tt (a driven, b held at 0.9 V, code 8) showed the Gm lag at 50 kHz falling from 0.342 degrees on the schematic to 0.232 degrees on the extracted string of commit 89e3676, wiring included. The extracted netlists are right, and every other schematic with a poly resistor still has the doubled capacitance. Neither the model nor the extraction has the body's fringe capacitance (Magic does not extract resistor bodies), and adding it at Magic's poly perimeter value (55 aF/um) gives 0.350 degrees.
+**copy_phase misses at ss_cold on the extracted strings (open).** Magic gives each contact head of a res_high_po 0.84 fF to substrate, which the kit's model leaves out beyond about 1 um at each end, so every unit node of the extracted string carries 0.88 fF to vss and every tap 5 to 7 fF. Alone, with b held at vdd/2 and code 8, the current out of the string then lags the voltage across it by 0.232 degrees at 50 kHz at tt, 0.296 at ss_cold and 0.176 at ff_hot, against 0.184, 0.242 and 0.134 on its schematic (AC runs of rset_trim at each corner, ngspice in signoff's hs compatibility mode). Taking the unit-node capacitances out gives back 0.045 degrees at ss_cold, and the taps' only 0.007. miota_phase reads the Rset current as the voltage across the string, so its copy_phase now reads -0.264, -0.328 and -0.230 degrees at tt, ss_cold and ff_hot (signoff sim of miota_phase on commit 8c4b6c5, -0.213, -0.271 and -0.180 on the schematic strings of commit 41c3d19), and misses -0.3 at ss_cold. Against the current that actually enters the sense node, measured through a 0 V source in a copy of the same deck, the copy lags by only 0.019 to 0.025 degrees at the three corners, so the figure is the string's own lag. Moving the sense node to the middle contacts of the switches made it worse (doc/attempts/copy_phase_switch_diffusion.md).
 
 ## Amplitude loop
 
