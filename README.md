@@ -82,13 +82,18 @@ gives these figures on the schematic strings (commit 41c3d19) and on the extract
 | ff_hot | schematic | 48.94 (0) | 90.70 | 187.4 to 193.8 | 0.36 | 0.81 |
 | ff_hot | extracted | 48.96 (0) | 90.76 | 186.3 to 192.6 | 0.37 | 0.81 |
 
+At ss_cold and 85 C, the worst points, the extracted strings give 45.77 and 45.89 kHz, 92.29 and
+92.25 degrees, up to 244.7 and 246.1 mV and a start-up of 2.65 and 2.43 ms at 1.7 and 1.9 V
+(commit 6882b51). The schematic strings gave 45.75 kHz, 92.23 degrees, 244.5 mV and 2.57 ms at
+1.7 V (commit 41c3d19).
+
 The extraction adds the contact heads and wiring of every string node, which the kit's model
 leaves out, so each Gm lags a little more: at 50 kHz and code 8 the current out of rset_trim lags
 the voltage across it by 0.23 degrees at tt and 0.30 at ss_cold, against 0.18 and 0.24 on its
 schematic. The copy_phase row of miota_phase takes that voltage as the Rset current, so it now
 reads -0.33 degrees at ss_cold and misses its 0.3 degree limit there (doc/failures.md). The tuning
-bench at tt gives trim steps of 2.90 to 2.97% and a reach of -20.70 to +22.44% (2.91 to 2.99% and
--20.72 to +22.48% on the schematic strings).
+bench at tt on commit 8c4b6c5 gives trim steps of 2.90 to 2.97% and a reach of -20.70 to +22.44%
+(2.91 to 2.99% and -20.72 to +22.48% on the schematic strings).
 
 The osc bench at tt from `make osc` (extracted core), in the clean-clone `.ci/run` of commit 23dce72:
 
