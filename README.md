@@ -66,13 +66,51 @@ its reset test and timing after the stock OpenROAD flow (setup slack 102.6 ns sl
 pass DRC in the kit's KLayout deck and Magic's full rules and match in LVS. These figures are
 from the clean-clone `.ci/run` of commit 23dce72; doc/datasheet.md has every row.
 
+The Rset strings were drawn in commit 89e3676, after that run, so every bench now simulates
+their extracted netlists too. In `signoff run signoff/core.toml` on commit 8c4b6c5 rset_trim
+(8943 um2) and rset_damp (22130 um2) pass DRC and LVS as well. The osc bench at each corner's own
+point (`signoff sim signoff/nenquad.toml osc --corner C --samples 0 --at temp=T --at vdd=V`)
+gives these figures on the schematic strings (commit 41c3d19) and on the extracted ones (commit
+8c4b6c5):
+
+| Corner | Strings | f (kHz), code | phase (deg) | amplitude (mV) | THD (%) | startup (ms) |
+|---|---|---|---|---|---|---|
+| tt | schematic | 50.82 (9) | 90.58 | 207.9 to 213.0 | 0.31 | 1.11 |
+| tt | extracted | 50.82 (9) | 90.60 | 208.4 to 213.4 | 0.29 | 1.10 |
+| ss_cold | schematic | 48.94 (15) | 90.13 | 218.4 to 223.6 | 0.25 | 2.01 |
+| ss_cold | extracted | 48.94 (15) | 90.16 | 219.3 to 224.4 | 0.31 | 1.99 |
+| ff_hot | schematic | 48.94 (0) | 90.70 | 187.4 to 193.8 | 0.36 | 0.81 |
+| ff_hot | extracted | 48.96 (0) | 90.76 | 186.3 to 192.6 | 0.37 | 0.81 |
+
+At ss_cold and 85 C, the worst points, the extracted strings give 45.77 and 45.89 kHz, 92.29 and
+92.25 degrees, up to 244.7 and 246.1 mV and a start-up of 2.65 and 2.43 ms at 1.7 and 1.9 V
+(commit 6882b51). The schematic strings gave 45.75 kHz, 92.23 degrees, 244.5 mV and 2.57 ms at
+1.7 V (commit 41c3d19).
+
+The extraction adds the contact heads and wiring of every string node, which the kit's model
+leaves out, so each Gm lags a little more: at 50 kHz and code 8 the current out of rset_trim lags
+the voltage across it by 0.23 degrees at tt and 0.30 at ss_cold, against 0.18 and 0.24 on its
+schematic. The copy_phase row of miota_phase takes that voltage as the Rset current, so it now
+reads -0.33 degrees at ss_cold and misses its 0.3 degree limit there (doc/failures.md). The tuning
+bench at tt on commit 8c4b6c5 gives trim steps of 2.90 to 2.97% and a reach of -20.70 to +22.44%
+(2.91 to 2.99% and -20.72 to +22.48% on the schematic strings).
+
 The osc bench at tt from `make osc` (extracted core), in the clean-clone `.ci/run` of commit 23dce72:
 
 ![VOUT1 to VOUT3 at tt](doc/osc_tt.png)
 
-Layouts of miota and cint (doc/layout_miota.png, doc/layout_cint.png):
+Layouts of miota, cint and the Rset strings (doc/layout_miota.png, doc/layout_cint.png,
+doc/layout_rset_trim.png, doc/layout_rset_damp.png):
 
 ![miota](doc/layout_miota.png)
+
+![rset_trim](doc/layout_rset_trim.png)
+
+Each Rset string is one row of the kit's res_high_po cells at w = 1.41 um, the 48 units and
+then the 15 steps, all the same way up and joined top and bottom in turn, with a dummy of its
+neighbour's length at each end. The tap switches sit above and below the steps, each next to its
+tap. rset_damp also carries its triode pair in a p-well of its own at the left, the 10 MOhm gate
+feed above the units and the two divider capacitors over the feed.
 
 ## Running it
 
@@ -84,10 +122,10 @@ list. Python packages come from `requirements.txt`, and both commands install th
 
 | Command | What it does |
 |---|---|
-| `make osc` | netlists the schematics, draws and extracts miota and cint, builds the test-mode logic for co-simulation, runs the osc bench once at tt (1.8 V, 27 C), prints its figures and writes `build/osc_tt.png` |
+| `make osc` | netlists the schematics, draws and extracts miota, cint and the Rset strings, builds the test-mode logic for co-simulation, runs the osc bench once at tt (1.8 V, 27 C), prints its figures and writes `build/osc_tt.png` |
 | `make test` | the tests of the measurement code, and the logic bench through `make logic` |
 | `make logic` | runs the test-mode logic in Icarus on the real-number model at typical, as a tester would, at codes 0, 4, 8 and 15 with window edges, resets and a stopped clock, and prints `failures` and `reset_unknowns` |
-| `make extract` | draws miota and cint (`make layout`) and writes their extracted netlists to `build/extracted/`, which every bench simulates in place of their schematics |
+| `make extract` | draws miota, cint, rset_trim and rset_damp (`make layout`) and writes their extracted netlists to `build/extracted/`, which every bench simulates in place of their schematics |
 | `make tuning` | the model's tuning curves over all 16 codes at every corner, at 27 C and 1.8 V and at the corner's own point, into `doc/tuning.md` and `doc/tuning.png` |
 | `make model-params` | the model's parameter file at typical, `tests/cases/model_tt.params`, which the logic bench reads |
 | `make flow` | the stock OpenROAD flow on `rtl/testmode.sv` for sky130hd into `build/flow/`, printing routing violations and the setup and hold slack at the slow and fast corners with a 5% derate |
@@ -109,13 +147,13 @@ three planted faults in the nenquad sign-off (and one in core's).
 | View | Files |
 |---|---|
 | Schematic | `cells/*.sch` (xschem leaf cells; `miota` is typed out by `scripts/miota_sch.py`, `rset_trim` and `rset_damp` by `scripts/rset_string.py`), `spice/core.spice` and `spice/nenquad.spice` above them, written by hand |
-| Layout | `layout/miota.tcl`, `layout/cint.tcl` and `layout/draw.tcl` (Magic), judged by `signoff/core.toml`; pictures in `doc/layout_*.png` |
+| Layout | `layout/miota.tcl`, `layout/cint.tcl`, `layout/rset_trim.tcl`, `layout/rset_damp.tcl`, with `layout/draw.tcl` and `layout/rset_string.tcl` (Magic), judged by `signoff/core.toml`; pictures in `doc/layout_*.png` |
 | Model | `model/nenquad_model.sv` (real-number SystemVerilog), `model/model_run.sv` (a stand-alone run), `nenquad/model.py` (its parameters from block runs) |
 | Benches | `benches/` (ngspice decks and the command benches osc, model, tuning, ota_loop and miota_fg), `nenquad/` (measurement code), `signoff/nenquad.toml` |
 | Logic | `rtl/testmode.sv`, its testbench on the model `benches/logic_tb.sv`, and `rtl/testmode_cosim.spice` for d_cosim in the whole circuit |
 | Flow | `flow/run.sh`, `flow/config.mk`, `flow/testmode.sdc` and `flow/*.tcl` (the stock OpenROAD flow on sky130hd) |
 | Datasheet | `doc/datasheet.md`, generated by `scripts/datasheet.py` from `doc/datasheet.in.md` and a sign-off run |
-| Reviews and failures | `doc/design_review.rst`, `doc/failures.md` (each design failure with its cause and fix), `doc/attempts/` (records of three attempts on a row still missed), `doc/crossings.md`, `doc/tuning.md` |
+| Reviews and failures | `doc/design_review.rst`, `doc/failures.md` (each design failure with its cause and fix), `doc/attempts/` (records of the attempts on rows still missed), `doc/crossings.md`, `doc/tuning.md` |
 
 Tests of the measurement code, the datasheet generator and the logic bench are in `tests/`,
 with their inputs in `tests/cases/`, and the planted faults in `tests/faults/`.
