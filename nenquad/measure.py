@@ -140,8 +140,13 @@ def average(t, v, t_start, t_stop):
     return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (t[-1] - t[0]))
 
 
-def crossings(t, v, level, edge="rise"):
-    """Times at which v crosses level, linearly interpolated."""
+def crossings(t, v, level, edge="rise", holdoff=0.0):
+    """Times at which v crosses level, linearly interpolated.
+
+    A crossing within holdoff of the last one kept is dropped, so that a kick which takes the
+    signal back over the level just after it crossed does not count as another cycle."""
+    if not holdoff >= 0.0:
+        raise ValueError(f"holdoff must be zero or positive, not {holdoff!r}")
     t, (v,) = _check_trace(t, v)
     if edge == "rise":
         index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
@@ -150,11 +155,18 @@ def crossings(t, v, level, edge="rise"):
     else:
         raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
     fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
+    times = t[index] + fraction * (t[index + 1] - t[index])
+    if holdoff == 0.0 or times.size == 0:
+        return times
+    kept = [times[0]]
+    for time in times[1:]:
+        if time - kept[-1] >= holdoff:
+            kept.append(time)
+    return np.array(kept)
 
 
-def _edges_after(t, v, level, t_start, count, edge="rise"):
-    times = crossings(t, v, level, edge)
+def _edges_after(t, v, level, t_start, count, edge="rise", holdoff=0.0):
+    times = crossings(t, v, level, edge, holdoff)
     times = times[times >= t_start]
     if times.size < count:
         raise ValueError(f"{times.size} {edge} crossings of {level:g} after {t_start:g} s, need {count}")
@@ -167,19 +179,19 @@ def _whole_cycles(cycles):
     return int(cycles)
 
 
-def frequency(t, v, level, t_start, cycles):
+def frequency(t, v, level, t_start, cycles, holdoff=0.0):
     """Frequency over whole periods between rising crossings after t_start."""
     cycles = _whole_cycles(cycles)
-    edges = _edges_after(t, v, level, t_start, cycles + 1)
+    edges = _edges_after(t, v, level, t_start, cycles + 1, holdoff=holdoff)
     return cycles / (edges[-1] - edges[0])
 
 
-def phase_deg(t, a, b, level_a, level_b, t_start, cycles):
+def phase_deg(t, a, b, level_a, level_b, t_start, cycles, holdoff=0.0):
     """Phase in degrees by which a leads b, in (-180, 180]."""
     cycles = _whole_cycles(cycles)
     t, (a, b) = _check_trace(t, a, b)
-    edges_a = _edges_after(t, a, level_a, t_start, cycles + 1)
-    edges_b = crossings(t, b, level_b, "rise")
+    edges_a = _edges_after(t, a, level_a, t_start, cycles + 1, holdoff=holdoff)
+    edges_b = crossings(t, b, level_b, "rise", holdoff)
 
     angles = []
     for start, stop in zip(edges_a[:-1], edges_a[1:]):

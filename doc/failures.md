@@ -38,6 +38,19 @@ The lock from a forced state remains, and it is listed in pending with the start
 
 **Trim reach still short over every pairing (open).** The middle-code frequency spreads by 1.69 over the nine pairings, and the best centre leaves the two end pairings about 2.8% outside 46.5 to 53.5 kHz (ss with passives low at -20 C and 1.9 V, ff with passives high at 85 C). Two things eat the reach. The core moves the frequency by -4.2 to -6.6% at 85 C, where the OTA with its string alone moves by -3.2 to -4.3%, and the core's reach from code 0 to 15 is 1.50 to 1.54 against 1.555 for the string. The kit has no negative-temperature-coefficient resistor apart from res_xhigh_po, so Rset carries no compensation. The gap must close in the core (its own drift and the compression of its tuning), because 16 steps of at most 3% reach no further.
 
+**Frequency at ss, 85 C below 46.5 kHz (sign-off corners).** At the locked corners both ends of the
+trim are in use: ss_cold takes code 15 and ff_hot code 0, and with the centre at 280 kOhm the worst
+points were 45.75 kHz (ss_cold, 85 C, 1.7 V) and 52.43 kHz (ff_hot, -20 C, 1.9 V). Their ratio, 1.146,
+fits inside 53.5/46.5 = 1.151, so the centre moved to 274.5 kOhm, which gives 46.64 and 53.39 kHz
+there (signoff sim of osc on commit ecaa211 with the change, the second figure from the run's own
+trace with the hold-off below). The margin is about 0.2% at each end.
+
+**A switch kick read as a cycle.** With the centre at 274.5 kOhm the osc bench at ff_hot, -20 C and
+1.9 V printed 59.3 kHz and 102.8 degrees, where CKOUT showed 53.4 kHz. The demodulator switch closes
+on the CKOUT edge just after VOUT1 crosses its centre, and there its kick took the pin back under
+the centre, so the crossing counted twice. measure.crossings now drops a crossing within a hold-off
+of the last one kept, and the osc bench uses half its shortest cycle.
+
 **Tap switches limited by the supply at ss.** The first cut's 2 um standard nfet with a 2 um lvt pfet measured 11 kOhm at ss, -20 C and 1.7 V, about 4% of Rset. lvt devices 8 um wide (two fingers) give 0.81 kOhm there and 0.23 kOhm at ff and 85 C. The rset_damp switches are 1/1.2 as wide so that their share keeps the 1.2 ratio.
 
 **Lock at -20 C and 1.7 V beyond ss_cold (open).** The trim reach runs of the core latch with v1 near 0 V at -20 C and 1.7 V with ss devices at every passive corner and also with tt devices and passives high. With ss devices and passives low the core does not start at code 15 at 27 C either (about 80 kHz). This is the lock of the MI-OTA input range listed under miota, not a fault of the strings.
