@@ -141,7 +141,7 @@ T {empties CQ within tens of nanoseconds of a trip} 240 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 750 0 0 {name=CQ W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 720 0 0 {name=l93 lab=hold}
 C {lab_pin.sym} 600 780 0 0 {name=l94 lab=vss}
-T {about 0.5 pF, a pulse of 25 to 45 us} 540 810 0 0 0.2 0.2 {}
+T {about 0.5 pF, a pulse of 23 to 41 us} 540 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 750 0 0 {name=MP1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 720 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 880 750 0 0 {name=l96 lab=hold}

@@ -3,7 +3,8 @@ Design review
 
 The findings below come from a design review of the plan, held before any circuit existed
 (D1 to D10), from a second reading of the plan and the specification (R1 to R4), and from
-the review of the first cut as it worked at typical (E1 to E11). Each
+the review of the first cut as it worked at typical (E1 to E11). C1 records a change of the
+architecture made later, with the case that called for it. Each
 has the failing case as it was shown, its severity, what was changed, and the test or run
 that now covers it. Where a covering run needs the other
 corners or the crossings, that is said, and the missing part stands in ``signoff/pending``.
@@ -150,8 +151,8 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
        osc_ea_high release the circuit from the latched state and from the error
        amplifier at each rail (rows recovery_latched, recovery_ea_low, recovery_ea_high,
        and recovered_frequency and recovered_amplitude for each, so that a recovery into
-       a wrong oscillation fails).
-       Still open, see ``signoff/pending``.
+       a wrong oscillation fails). The latched state itself is left by the restart block
+       (C1); recovery at ss_cold is still open, see ``signoff/pending``.
    * - E3
      - The start-up and amplitude figures measured the buffer's kick after each switch
        edge, not the sine.
@@ -215,3 +216,17 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
        give them.
      - signoff/core.toml (DRC, LVS, extraction) and every nenquad bench that lists miota
        or cint.
+   * - C1
+     - Released from the latched state of E2, the core kept the gate charge that por had set at
+       the held levels: at tt it oscillated around v1 = 0.2 V (35.2 kHz, 99.5 mV) without
+       crossing vcm, and at ss_cold it stayed latched. On silicon a supply dip can leave the same
+       state at any corner.
+     - high
+     - A restart block (cells/restart.sch) times each level of CKOUT with about 2.5 nA into
+       3.4 pF and repeats por on the four MI-OTAs and erramp for 23 to 41 us when CKOUT stays at
+       one level for 0.62 to 1.29 ms after por. The time-out outlasts a start's growth from noise
+       to the comparator's hysteresis (about 0.46 ms at 20,000 per s). It draws 4 to 7 nA.
+     - restart (rows restart_quiet, restart_timeout_low, restart_timeout_high) and osc_latched
+       (recovery_latched, recovered_frequency_latched, recovered_amplitude_latched) at every
+       corner, and osc at every corner and point, where a false restart would move the start-up.
+       recovery_latched misses at ss_cold (2.78 ms), which is listed in ``signoff/pending``.

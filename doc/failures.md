@@ -20,7 +20,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 2. A W 16, L 2 pair, M5 at L 8, M6 at W 1 and 0.72 pF of attenuation, which gives the miota_range bench 22 to 37 mV of margin on the schematic at ss_cold and ff_hot. The normal start at ss_cold oscillates (49.0 kHz, 217 to 223 mV), but the start-up took 2.55 ms and osc_latched still stays latched at tt and ss_cold. On the extracted cell the range margin is 9.9 mV at tt and -17.7 mV at ss_cold.
 3. The damping triode pair at twice the W/L, so the error amplifier has room at ss_cold (margin to VDD 44 mV before, 238 mV after). The start-up at ss_cold stays at 2.55 ms.
 
-The lock from a forced state remains, and it is listed in pending with the start-up rows.
+The input range still does not cover the forced state. A restart block now gets the circuit out of it (see Restart), and only the recovery time at ss_cold remains open.
 
 **Attenuated gates amplified the pair's systematic offset.** With the gates at 0.58 of their inputs, a gate offset reaches outR 1.7 times larger, and ota_loop refused its operating point at ff_hot (outR 30 mV off). The cause was M11, the load of the gain node, pushed into triode: d2 sat at 1.69 V with VDD at 1.9 V because the 4/0.5 output source needed only 0.2 V of gate drive. M6 is now 1/1, which puts d2 at 1.44 V, and the gate offset fell from 15 to 6 mV.
 
@@ -53,6 +53,14 @@ The lock from a forced state remains, and it is listed in pending with the start
 1. M10 and M17 at W = 2 (twice the integral current; ea_loop's integrator gain 3572 per s at ss_cold against 1467). The overshoot decayed by 1.1 ms, but the envelope then swung 204 to 249 mV and start-up read 3.70 ms at ss_cold (0.90 ms at tt, 0.71 ms at ff_hot), recovery from ctrl at VDD 3.20 ms. The model's fit of C moved from 11.59 to 12.08 pF, so tt took code 10 and 52.30 kHz. Reverted.
 2. Rp (R2) at twice its length, about 3 MOhm (proportional gain 0.60 against 0.34 at ss_cold, zero at 383 Hz against 689 Hz). Start-up 2.24 ms at ss_cold, but 2.90 ms at ss_cold, 85 C and 1.7 V, 1.40 ms at tt and 1.01 ms at ff_hot, recovery from VDD 2.26 ms, and the envelope movement stayed. Reverted.
 3. The clamp's level shift M20 at L = 16 instead of 4, which lifts the clamp and the preset by 8 mV at ss_cold, 37 mV at tt and 52 mV at ff_hot (ea_loop). Start-up 2.10 ms at ss_cold, 2.58 ms at ss_cold, 85 C and 1.7 V, 1.11 ms at tt, 0.83 ms at ff_hot and 0.73 ms at ff_hot, -20 C and 1.9 V; recovery from VDD 2.06 ms at ss_cold; THD at tt 0.34% against 0.30%. Kept, since every start-up figure it was run at improved; the rows still miss at ss_cold. The clean-clone .ci/run of commit 3a11bb7 confirmed these figures and showed one cost: the smallest amplitude over the ten mismatch samples fell from 168.6 to 163.6 mV (sample 3), against the limit of 160 mV.
+
+## Restart
+
+**Released from the latched state, the core kept the gate charge of the hold.** The osc_latched bench holds v1 = v2 = 0 V and v3 at VDD - 0.12 V through the supply ramp and por, so por joins every MI-OTA input to its gate at those levels, and the gates keep that charge after the release. In signoff sim of osc_latched on commit 41c3d19 the core at tt settled into an oscillation around v1 = 0.2 V (35.2 kHz, 99.5 mV) that never crossed vcm, and at ss_cold it stayed near v1 = 0.17 V with v2 and v3 at about 0.15 V, oscillating by a few tens of mV, so the bench found no cycles. In both states CKOUT stops. The restart block (cells/restart.sch) times each level of CKOUT, and when one lasts 0.62 to 1.29 ms after por (ff_hot to ss_cold) it repeats por on the core and erramp for 23 to 41 us. The gates are then set again where the nodes are at that moment, because por joins v1 to vcm through OTA2's input switches and v3 to v1 through OTA4's, and the error amplifier is preset as at power-up.
+
+**Pulling the integrating nodes to vcm slowed the run to a halt.** The first restart block also pulled v1, v2 and v3 to vcm through three lvt switches while its pulse was high. During por and each pulse these switches joined vcm to nodes that the osc_latched bench holds through 1 kOhm at 0 V and near VDD, which asks some hundreds of microamperes of vcm_buf. The bench's own deck at tt, run directly in ngspice, had not finished after 16 minutes of CPU against 3 minutes without the switches, and signoff sim at ff_hot timed out after the bench's 15 minutes. At ss_cold it finished, with the amplitude still settling at 4 ms. Without the switches the runs took their usual time and recovered into the right oscillation, so they were dropped (doc/attempts/recovery_latched_vcm_pull.md).
+
+**Recovery from the latched state at ss_cold over 2 ms (open).** At ss_cold the restart fires 1.29 ms after por, which is 0.92 ms after the release, and the start-up that follows takes 1.82 ms, so recover_ms reads 2.78 ms (48.93 kHz, 210.0 mV, signoff sim of osc_latched on commit 28e541c). The time-out must outlast a start's growth from noise, about 0.46 ms to the comparator's hysteresis at the slowest growth of 20,000 per s, and even a restart at the moment of release would leave the pulse and the 1.82 ms start-up. The row therefore waits on the start-up at ss_cold (see Amplitude loop).
 
 ## Benches and measurement
 
