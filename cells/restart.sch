@@ -9,7 +9,8 @@ C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=ib}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=por}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=ck}
-C {opin.sym} -400 200 0 0 {name=p6 lab=rst}
+C {ipin.sym} -400 200 0 0 {name=p7 lab=v1}
+C {opin.sym} -400 240 0 0 {name=p6 lab=rst}
 T {timers} 0 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MA1 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
@@ -81,7 +82,7 @@ C {lab_pin.sym} 20 500 0 1 {name=l48 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=MN2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 470 0 1 {name=l49 lab=nor_mid}
 C {lab_pin.sym} 280 500 0 0 {name=l50 lab=tb}
-C {lab_pin.sym} 320 530 0 1 {name=l51 lab=idle}
+C {lab_pin.sym} 320 530 0 1 {name=l51 lab=nor_low}
 C {lab_pin.sym} 320 500 0 1 {name=l52 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MN3 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l53 lab=idle}
@@ -93,7 +94,7 @@ C {lab_pin.sym} 920 470 0 1 {name=l57 lab=idle}
 C {lab_pin.sym} 880 500 0 0 {name=l58 lab=tb}
 C {lab_pin.sym} 920 530 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 920 500 0 1 {name=l60 lab=vss}
-T {NOR at L 1, since its inputs ramp slowly} -60 560 0 0 0.2 0.2 {}
+T {three-input NOR at L 1, since its inputs ramp slowly} -60 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MS1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 1 {name=l61 lab=stack_n}
 C {lab_pin.sym} 1180 500 0 0 {name=l62 lab=idle}
@@ -185,3 +186,64 @@ C {lab_pin.sym} 2980 750 0 0 {name=l124 lab=rstb}
 C {lab_pin.sym} 3020 780 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 3020 750 0 1 {name=l126 lab=vss}
 T {drives the por inputs of the four OTAs and erramp} 2640 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=MN5 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 220 0 1 {name=l201 lab=nor_low}
+C {lab_pin.sym} 1780 250 0 0 {name=l202 lab=tc}
+C {lab_pin.sym} 1820 280 0 1 {name=l203 lab=idle}
+C {lab_pin.sym} 1820 250 0 1 {name=l204 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 250 0 0 {name=MN6 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 220 0 1 {name=l205 lab=idle}
+C {lab_pin.sym} 2080 250 0 0 {name=l206 lab=tc}
+C {lab_pin.sym} 2120 280 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 2120 250 0 1 {name=l208 lab=vss}
+T {third NOR input, the latched-state timer} 1740 310 0 0 0.2 0.2 {}
+T {latched state: v1 held low with CKOUT low} 0 900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MF1 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l209 lab=v1_low}
+C {lab_pin.sym} -20 1000 0 0 {name=l210 lab=v1}
+C {lab_pin.sym} 20 1030 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 20 1000 0 1 {name=l212 lab=vss}
+T {outsinks MF2 unless v1 is below about 0.5 V} -60 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=MF2 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 970 0 1 {name=l213 lab=vdd}
+C {lab_pin.sym} 280 1000 0 0 {name=l214 lab=ib}
+C {lab_pin.sym} 320 1030 0 1 {name=l215 lab=v1_low}
+C {lab_pin.sym} 320 1000 0 1 {name=l216 lab=vdd}
+T {about 10 nA} 240 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MF3 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 970 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 580 1000 0 0 {name=l218 lab=v1_low}
+C {lab_pin.sym} 620 1030 0 1 {name=l219 lab=v1_ok}
+C {lab_pin.sym} 620 1000 0 1 {name=l220 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MF4 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 970 0 1 {name=l221 lab=v1_ok}
+C {lab_pin.sym} 880 1000 0 0 {name=l222 lab=v1_low}
+C {lab_pin.sym} 920 1030 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 920 1000 0 1 {name=l224 lab=vss}
+T {inverter} 540 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=MF5 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 1180 1000 0 0 {name=l226 lab=ib}
+C {lab_pin.sym} 1220 1030 0 1 {name=l227 lab=tc}
+C {lab_pin.sym} 1220 1000 0 1 {name=l228 lab=vdd}
+T {about 10 nA} 1140 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1000 0 0 {name=CC W=19 L=19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1500 970 0 0 {name=l229 lab=tc}
+C {lab_pin.sym} 1500 1030 0 0 {name=l230 lab=vss}
+T {about 0.75 pF, 40 to 80 us, many times the 10 us that v1 spends low in a cycle} 1440 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=MF6 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 970 0 1 {name=l231 lab=tc}
+C {lab_pin.sym} 1780 1000 0 0 {name=l232 lab=ck}
+C {lab_pin.sym} 1820 1030 0 1 {name=l233 lab=vss}
+C {lab_pin.sym} 1820 1000 0 1 {name=l234 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=MF7 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 1 {name=l235 lab=tc}
+C {lab_pin.sym} 2080 1000 0 0 {name=l236 lab=v1_ok}
+C {lab_pin.sym} 2120 1030 0 1 {name=l237 lab=vss}
+C {lab_pin.sym} 2120 1000 0 1 {name=l238 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=MF8 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 970 0 1 {name=l239 lab=tc}
+C {lab_pin.sym} 2380 1000 0 0 {name=l240 lab=rst}
+C {lab_pin.sym} 2420 1030 0 1 {name=l241 lab=vss}
+C {lab_pin.sym} 2420 1000 0 1 {name=l242 lab=vss}
+T {cleared while CKOUT is high, v1 is above the threshold, or rst is high} 1740 1060 0 0 0.2 0.2 {}

@@ -34,7 +34,7 @@ xbuf3 VDD VSS ib_buf3 v3 VOUT3 outbuf
 xcomp VDD VSS ib_comp v1 vcm CKOUT comp
 
 * restart: por again for the core and erramp when CKOUT stops for about a millisecond
-xrestart VDD VSS ib_por por CKOUT rst restart
+xrestart VDD VSS ib_por por CKOUT v1 rst restart
 
 * test mode
 xtm VDD VSS TM_CLK TM_RSTN CKOUT TM_LOAD TM_SDI TM_SDO TM_FLAG TM_DONE testmode_cosim
