@@ -26,7 +26,7 @@ C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CA W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=ta}
 C {lab_pin.sym} 600 30 0 0 {name=l10 lab=vss}
-T {CKOUT low timer, 3.4 pF: 0.6 to 1.3 ms to the NOR threshold over the corners} 540 60 0 0 0.2 0.2 {}
+T {CKOUT low timer, 3.3 pF: 0.6 to 1.3 ms to the NOR threshold over the corners} 540 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MB1 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l12 lab=ib}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 1480 250 0 0 {name=l42 lab=ck}
 C {lab_pin.sym} 1520 280 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1520 250 0 1 {name=l44 lab=vss}
 T {CKOUT inverter, L 0.5 like the rest of the logic to keep the leakage at ff and 85 C small} 1140 310 0 0 0.2 0.2 {}
-T {either timer past the threshold} 0 400 0 0 0.3 0.3 {}
+T {any timer past the threshold} 0 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MN1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} -20 500 0 0 {name=l46 lab=ta}
@@ -230,7 +230,7 @@ T {about 10 nA} 1140 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1000 0 0 {name=CC W=19 L=19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1500 970 0 0 {name=l229 lab=tc}
 C {lab_pin.sym} 1500 1030 0 0 {name=l230 lab=vss}
-T {about 0.75 pF, 40 to 80 us, many times the 10 us that v1 spends low in a cycle} 1440 1060 0 0 0.2 0.2 {}
+T {about 0.75 pF, 31 to 58 us, several times the 10 us half period} 1440 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=MF6 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 970 0 1 {name=l231 lab=tc}
 C {lab_pin.sym} 1780 1000 0 0 {name=l232 lab=ck}

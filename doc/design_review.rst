@@ -152,7 +152,7 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
        amplifier at each rail (rows recovery_latched, recovery_ea_low, recovery_ea_high,
        and recovered_frequency and recovered_amplitude for each, so that a recovery into
        a wrong oscillation fails). The latched state itself is left by the restart block
-       (C1); recovery at ss_cold is still open, see ``signoff/pending``.
+       (C1).
    * - E3
      - The start-up and amplitude figures measured the buffer's kick after each switch
        edge, not the sine.
@@ -222,11 +222,12 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
        crossing vcm, and at ss_cold it stayed latched. On silicon a supply dip can leave the same
        state at any corner.
      - high
-     - A restart block (cells/restart.sch) times each level of CKOUT with about 2.5 nA into
-       3.4 pF and repeats por on the four MI-OTAs and erramp for 23 to 41 us when CKOUT stays at
-       one level for 0.62 to 1.29 ms after por. The time-out outlasts a start's growth from noise
-       to the comparator's hysteresis (about 0.46 ms at 20,000 per s). It draws 4 to 7 nA.
-     - restart (rows restart_quiet, restart_timeout_low, restart_timeout_high) and osc_latched
-       (recovery_latched, recovered_frequency_latched, recovered_amplitude_latched) at every
-       corner, and osc at every corner and point, where a false restart would move the start-up.
-       recovery_latched misses at ss_cold (2.78 ms), which is listed in ``signoff/pending``.
+     - A restart block (cells/restart.sch) repeats por on the four MI-OTAs and erramp for 23 to
+       41 us when CKOUT stays at one level for 0.62 to 1.29 ms after por, or stays low for 31 to
+       58 us while v1 is below about 0.5 V. The first time-out outlasts a start's growth from
+       noise to the comparator's hysteresis (about 0.46 ms at 20,000 per s). The second needs
+       v1 far from vcm, which a start from noise never shows.
+     - restart (rows restart_quiet, restart_timeout_low, restart_timeout_high,
+       restart_timeout_latched) and osc_latched (recovery_latched, recovered_frequency_latched,
+       recovered_amplitude_latched) at every corner, and osc at every corner and point, where a
+       false restart would move the start-up.

@@ -19,7 +19,7 @@ against a tester clock.
   +--> comp --> CKOUT --> testmode (TM_CLK, TM_SDI/SDO, TM_FLAG, TM_DONE)
   +--> peakdet (v1, v3) --> erramp --> triode gate (ctrl)
  bias (IBIAS) --> every block;  por --> pseudo-resistors, erramp preset;  vcm_buf --> vcm
- CKOUT --> restart --> por again for the core and erramp when CKOUT stops
+ CKOUT, v1 --> restart --> por again for the core and erramp when CKOUT stops
  TRIM[3:0] --> trim_dec --> tap switches of Rset1, Rset2 and Rset3
 ```
 
@@ -31,11 +31,11 @@ core places the inputs so that C1 integrates v1 and C2 integrates v2 - v1 less t
 of OTA3, whose Rset3 is 1.2 Rset2 in parallel with a triode pair that the amplitude loop
 opens or closes.
 
-A restart block watches CKOUT. When CKOUT stays at one level for 0.62 to 1.29 ms after por
-(ff_hot to ss_cold), it repeats por on the core and the error amplifier for 23 to 41 us, so a
-core caught in the latched state (v1 and v2 at 0 V, v3 near VDD) or in an oscillation that never
-crosses vcm starts again from noise. In normal operation CKOUT toggles every 10 us, and the
-block draws 4 to 7 nA.
+A restart block watches CKOUT and v1. When CKOUT stays at one level for 0.62 to 1.29 ms after
+por (ff_hot to ss_cold), or stays low for 31 to 58 us while v1 is below about 0.5 V, it repeats
+por on the core and the error amplifier for 23 to 41 us. A core caught in the latched state (v1
+and v2 at 0 V, v3 near VDD) or in an oscillation that never crosses vcm then starts again from
+noise. In normal operation CKOUT toggles every 10 us, which clears both timers.
 
 ## Results
 

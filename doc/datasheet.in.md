@@ -22,7 +22,7 @@ unless a section names another source.
   +--> comp --> CKOUT --> testmode (TM_CLK, TM_SDI/SDO, TM_FLAG, TM_DONE)
   +--> peakdet (v1, v3) --> erramp --> triode gate (ctrl)
  bias (IBIAS) --> every block;  por --> pseudo-resistors, erramp preset;  vcm_buf --> vcm
- CKOUT --> restart --> por again for the core and erramp when CKOUT stops
+ CKOUT, v1 --> restart --> por again for the core and erramp when CKOUT stops
  TRIM[3:0] --> trim_dec --> tap switches of Rset1, Rset2 and Rset3
 ```
 
@@ -46,7 +46,8 @@ integrating nodes. A comparator squares v1 into CKOUT, which the test-mode count
 The bias block takes its reference from IBIAS, the power-on block (por) sets the floating gates
 and presets the error amplifier while the supply rises, and vcm_buf holds the common mode at VDD/2.
 A restart block repeats that power-on pulse for the core and the error amplifier whenever CKOUT
-stays at one level for about a millisecond, so the oscillator does not stay in a latched state.
+stays at one level for about a millisecond, or stays low for about 50 us with v1 near VSS, so the
+oscillator does not stay in a latched state.
 
 ### Layout
 
@@ -323,9 +324,8 @@ Three benches hold the circuit in a disturbed state until 0.5 ms and then releas
 amplifier at VSS, the error amplifier at VDD, and the latched state with v1 and v2 at 0 V and v3
 near VDD. The circuit recovers within {{figure:recovery_ea_low:max}} from the error amplifier at
 VSS and within {{figure:recovery_ea_high:max}} from VDD. From the latched state CKOUT stops, the
-restart block repeats the power-on pulse, and the oscillator starts again from noise. That takes
-{{figure:recovery_latched:tt}} at tt and up to {{figure:recovery_latched:max}} over the corners,
-because the recovery includes a whole start-up (see below).
+restart block repeats the power-on pulse, and the oscillator starts again. That takes
+{{figure:recovery_latched:tt}} at tt and up to {{figure:recovery_latched:max}} over the corners.
 
 ### Demodulator switch kick
 

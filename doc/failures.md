@@ -56,11 +56,11 @@ The input range still does not cover the forced state. A restart block now gets 
 
 ## Restart
 
-**Released from the latched state, the core kept the gate charge of the hold.** The osc_latched bench holds v1 = v2 = 0 V and v3 at VDD - 0.12 V through the supply ramp and por, so por joins every MI-OTA input to its gate at those levels, and the gates keep that charge after the release. In signoff sim of osc_latched on commit 41c3d19 the core at tt settled into an oscillation around v1 = 0.2 V (35.2 kHz, 99.5 mV) that never crossed vcm, and at ss_cold it stayed near v1 = 0.17 V with v2 and v3 at about 0.15 V, oscillating by a few tens of mV, so the bench found no cycles. In both states CKOUT stops. The restart block (cells/restart.sch) times each level of CKOUT, and when one lasts 0.62 to 1.29 ms after por (ff_hot to ss_cold) it repeats por on the core and erramp for 23 to 41 us. The gates are then set again where the nodes are at that moment, because por joins v1 to vcm through OTA2's input switches and v3 to v1 through OTA4's, and the error amplifier is preset as at power-up.
+**Released from the latched state, the core kept the gate charge of the hold.** The osc_latched bench holds v1 = v2 = 0 V and v3 at VDD - 0.12 V through the supply ramp and por, so por joins every MI-OTA input to its gate at those levels, and the gates keep that charge after the release. In signoff sim of osc_latched on commit 41c3d19 the core at tt settled into an oscillation around v1 = 0.2 V (35.2 kHz, 99.5 mV) that never crossed vcm, and at ss_cold it stayed near v1 = 0.17 V with v2 and v3 at about 0.15 V, oscillating by a few tens of mV, so the bench found no cycles. In both states CKOUT stops. The restart block (cells/restart.sch) times each level of CKOUT, and when one lasts 0.62 to 1.29 ms after por (ff_hot to ss_cold) it repeats por on the core and erramp for 23 to 41 us (a faster third timer is described below). The gates are then set again where the nodes are at that moment, because por joins v1 to vcm through OTA2's input switches and v3 to v1 through OTA4's, and the error amplifier is preset as at power-up.
 
 **Pulling the integrating nodes to vcm slowed the run to a halt.** The first restart block also pulled v1, v2 and v3 to vcm through three lvt switches while its pulse was high. During por and each pulse these switches joined vcm to nodes that the osc_latched bench holds through 1 kOhm at 0 V and near VDD, which asks some hundreds of microamperes of vcm_buf. The bench's own deck at tt, run directly in ngspice, had not finished after 16 minutes of CPU against 3 minutes without the switches, and signoff sim at ff_hot timed out after the bench's 15 minutes. At ss_cold it finished, with the amplitude still settling at 4 ms. Without the switches the runs took their usual time and recovered into the right oscillation, so they were dropped (doc/attempts/recovery_latched_vcm_pull.md).
 
-**Recovery from the latched state at ss_cold over 2 ms (open).** At ss_cold the restart fires 1.29 ms after por, which is 0.92 ms after the release, and the start-up that follows takes 1.82 ms, so recover_ms reads 2.78 ms (48.93 kHz, 210.0 mV, signoff sim of osc_latched on commit 28e541c). The time-out must outlast a start's growth from noise, about 0.46 ms to the comparator's hysteresis at the slowest growth of 20,000 per s, and even a restart at the moment of release would leave the pulse and the 1.82 ms start-up. The row therefore waits on the start-up at ss_cold (see Amplitude loop).
+**Recovery from the latched state at ss_cold took 2.78 ms.** With the CKOUT timers alone, the restart at ss_cold fired 1.29 ms after por, which is 0.92 ms after the release, and the start-up that followed took 1.82 ms, so recover_ms read 2.78 ms (48.93 kHz, 210.0 mV, signoff sim of osc_latched on commit 28e541c). That time-out cannot be made shorter, because it must outlast a start's growth from noise, about 0.46 ms to the comparator's hysteresis at the slowest growth of 20,000 per s. A start from noise keeps v1 near vcm, however, while every latched state we saw holds v1 far below it. A third timer now runs only while CKOUT is low and v1 is below about 0.5 V (an nfet on v1 against 10 nA), and it restarts the core after 31 to 58 us. While the bench holds the latched state, that timer repeats por about every 0.1 ms, so a restart follows the release within about 0.1 ms. With it, osc_latched recovers in 0.91 ms at tt, 1.51 ms at ss_cold and 0.83 ms at ff_hot (signoff sim on commit fb32fba), and osc at the three corners shows no restart.
 
 ## Benches and measurement
 
