@@ -29,7 +29,8 @@ xlow vdd 0 ib_por por ck_low mid rst_low restart
 clow rst_low 0 50f
 xhigh vdd 0 ib_por por ck_high mid rst_high restart
 chigh rst_high 0 50f
-xlatched vdd 0 ib_por por ck_low 0 rst_latched restart
+rlatched low_v1 0 1k
+xlatched vdd 0 ib_por por ck_low low_v1 rst_latched restart
 clatched rst_latched 0 50f
 vcell vdd vdd_run 0
 xrun vdd_run 0 ib_por por ck_run swing rst_run restart

@@ -14,13 +14,13 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Floating-gate charge at ss_cold after por.** With only the standard pseudo-resistors on during por, the gates at ss_cold lagged their inputs by up to 0.25 V, so OTA4 left por with a large offset and the oscillator locked with its integrators at the rails. lvt PMOS switches, each in an n-well on its gate side, now join every input to its gate while por is high, and NMOS switches do the same for the class AB sink gates. In DC the switch bodies must sit on a terminal of the switch, because a junction to a rail outweighs the off pseudo-resistor and moves the operating point.
 
-**Oscillator latches after a large start-up overshoot at ss_cold (open).** At ss_cold the amplitude overshoots to about 0.5 V before the amplitude loop takes hold, v1 reaches the rail, and OTA2, whose gates then sit near 0.4 V, drops below the input range of its NMOS pair. The oscillator then stays at v1 = v2 = 0 and v3 = 1.58 V. Three attempts were made, each with an osc run at ss_cold:
+**Oscillator latches after a large start-up overshoot at ss_cold.** At ss_cold the amplitude overshoots to about 0.5 V before the amplitude loop takes hold, v1 reaches the rail, and OTA2, whose gates then sit near 0.4 V, drops below the input range of its NMOS pair. The oscillator then stays at v1 = v2 = 0 and v3 = 1.58 V. Three attempts were made, each with an osc run at ss_cold:
 
 1. An lvt pair and 0.8 pF from each gate to vcm, so that a gate moves 0.56 of its inputs' average. The normal start now oscillates, but released from the latched state (osc_latched) the circuit falls into another one, v1 near 0.25 V with v2 and v3 at VDD.
 2. A W 16, L 2 pair, M5 at L 8, M6 at W 1 and 0.72 pF of attenuation, which gives the miota_range bench 22 to 37 mV of margin on the schematic at ss_cold and ff_hot. The normal start at ss_cold oscillates (49.0 kHz, 217 to 223 mV), but the start-up took 2.55 ms and osc_latched still stays latched at tt and ss_cold. On the extracted cell the range margin is 9.9 mV at tt and -17.7 mV at ss_cold.
 3. The damping triode pair at twice the W/L, so the error amplifier has room at ss_cold (margin to VDD 44 mV before, 238 mV after). The start-up at ss_cold stays at 2.55 ms.
 
-The input range still does not cover the forced state. A restart block now gets the circuit out of it (see Restart), and only the recovery time at ss_cold remains open.
+The input range still does not cover the forced state. A restart block now gets the circuit out of it (see Restart).
 
 **Attenuated gates amplified the pair's systematic offset.** With the gates at 0.58 of their inputs, a gate offset reaches outR 1.7 times larger, and ota_loop refused its operating point at ff_hot (outR 30 mV off). The cause was M11, the load of the gain node, pushed into triode: d2 sat at 1.69 V with VDD at 1.9 V because the 4/0.5 output source needed only 0.2 V of gate drive. M6 is now 1/1, which puts d2 at 1.44 V, and the gate offset fell from 15 to 6 mV.
 
@@ -40,7 +40,7 @@ The input range still does not cover the forced state. A restart block now gets 
 
 **Tap switches limited by the supply at ss.** The first cut's 2 um standard nfet with a 2 um lvt pfet measured 11 kOhm at ss, -20 C and 1.7 V, about 4% of Rset. lvt devices 8 um wide (two fingers) give 0.81 kOhm there and 0.23 kOhm at ff and 85 C. The rset_damp switches are 1/1.2 as wide so that their share keeps the 1.2 ratio.
 
-**Lock at -20 C and 1.7 V beyond ss_cold (open).** The trim reach runs of the core latch with v1 near 0 V at -20 C and 1.7 V with ss devices at every passive corner and also with tt devices and passives high. With ss devices and passives low the core does not start at code 15 at 27 C either (about 80 kHz). This is the lock of the MI-OTA input range listed under miota, not a fault of the strings.
+**Lock at -20 C and 1.7 V beyond ss_cold (open).** The trim reach runs of the core latch with v1 near 0 V at -20 C and 1.7 V with ss devices at every passive corner and also with tt devices and passives high. With ss devices and passives low the core does not start at code 15 at 27 C either (about 80 kHz). This is the lock of the MI-OTA input range listed under miota, not a fault of the strings. The reach runs simulate the core alone, without the restart block that restarts the whole circuit from such a state (see Restart); the whole circuit was not run at these pairings.
 
 ## Amplitude loop
 
@@ -58,7 +58,7 @@ The input range still does not cover the forced state. A restart block now gets 
 
 **Released from the latched state, the core kept the gate charge of the hold.** The osc_latched bench holds v1 = v2 = 0 V and v3 at VDD - 0.12 V through the supply ramp and por, so por joins every MI-OTA input to its gate at those levels, and the gates keep that charge after the release. In signoff sim of osc_latched on commit 41c3d19 the core at tt settled into an oscillation around v1 = 0.2 V (35.2 kHz, 99.5 mV) that never crossed vcm, and at ss_cold it stayed near v1 = 0.17 V with v2 and v3 at about 0.15 V, oscillating by a few tens of mV, so the bench found no cycles. In both states CKOUT stops. The restart block (cells/restart.sch) times each level of CKOUT, and when one lasts 0.62 to 1.29 ms after por (ff_hot to ss_cold) it repeats por on the core and erramp for 23 to 41 us (a faster third timer is described below). The gates are then set again where the nodes are at that moment, because por joins v1 to vcm through OTA2's input switches and v3 to v1 through OTA4's, and the error amplifier is preset as at power-up.
 
-**Pulling the integrating nodes to vcm slowed the run to a halt.** The first restart block also pulled v1, v2 and v3 to vcm through three lvt switches while its pulse was high. During por and each pulse these switches joined vcm to nodes that the osc_latched bench holds through 1 kOhm at 0 V and near VDD, which asks some hundreds of microamperes of vcm_buf. The bench's own deck at tt, run directly in ngspice, had not finished after 16 minutes of CPU against 3 minutes without the switches, and signoff sim at ff_hot timed out after the bench's 15 minutes. At ss_cold it finished, with the amplitude still settling at 4 ms. Without the switches the runs took their usual time and recovered into the right oscillation, so they were dropped (doc/attempts/recovery_latched_vcm_pull.md).
+**Pulling the integrating nodes to vcm slowed the runs fivefold or more.** The first restart block also pulled v1, v2 and v3 to vcm through three lvt switches while its pulse was high. During por and each pulse these switches joined vcm to nodes that the osc_latched bench holds through 1 kOhm at 0 V and near VDD, which asks some hundreds of microamperes of vcm_buf. The bench's own deck at tt, run directly in ngspice, had not finished after 16 minutes of CPU against 3 minutes without the switches, and signoff sim at ff_hot timed out after the bench's 15 minutes. At ss_cold it finished, with the amplitude still settling at 4 ms. Without the switches the runs took their usual time and recovered into the right oscillation, so they were dropped (doc/attempts/recovery_latched_vcm_pull.md).
 
 **Recovery from the latched state at ss_cold took 2.78 ms.** With the CKOUT timers alone, the restart at ss_cold fired 1.29 ms after por, which is 0.92 ms after the release, and the start-up that followed took 1.82 ms, so recover_ms read 2.78 ms (48.93 kHz, 210.0 mV, signoff sim of osc_latched on commit 28e541c). That time-out cannot be made shorter, because it must outlast a start's growth from noise, about 0.46 ms to the comparator's hysteresis at the slowest growth of 20,000 per s. A start from noise keeps v1 near vcm, however, while every latched state we saw holds v1 far below it. A third timer now runs only while CKOUT is low and v1 is below about 0.5 V (an nfet on v1 against 10 nA), and it restarts the core after 31 to 58 us. While the bench holds the latched state, that timer repeats por about every 0.1 ms, so a restart follows the release within about 0.1 ms. With it, osc_latched recovers in 0.91 ms at tt, 1.51 ms at ss_cold and 0.83 ms at ff_hot (signoff sim on commit fb32fba), and osc at the three corners shows no restart.
 

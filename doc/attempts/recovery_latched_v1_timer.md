@@ -32,4 +32,7 @@ from 2 to 10 us after por on and never pauses for more than 14 us: tt 50.81 kHz,
 to 194.6 mV, 90.68 deg, 0.35%, 64.84 uW, 0.79 us. THD at ss_cold reads 0.33% against 0.25% on
 commit 41c3d19, yet harmonics 2 to 5 of VOUT2 taken on a finer grid (2000 points a cycle) agree
 within 0.01% between the two runs. The difference lies in how the 256 points a cycle of the THD
-measurement catch the 0.3 us switch kicks. Kept: the three rows are met at the three corners.
+measurement catch the 0.3 us switch kicks. At the points where the start is slowest and where
+the power is highest (ss_cold at 85 C and 1.7 V, ff_hot at -20 C and 1.9 V) osc shows no restart
+either, with start-up 2.61 and 0.75 ms and power 50.52 and 77.09 uW. Kept: the three rows are met
+at the three corners.
