@@ -20,7 +20,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 2. A W 16, L 2 pair, M5 at L 8, M6 at W 1 and 0.72 pF of attenuation, which gives the miota_range bench 22 to 37 mV of margin on the schematic at ss_cold and ff_hot. The normal start at ss_cold oscillates (49.0 kHz, 217 to 223 mV), but the start-up took 2.55 ms and osc_latched still stays latched at tt and ss_cold. On the extracted cell the range margin is 9.9 mV at tt and -17.7 mV at ss_cold.
 3. The damping triode pair at twice the W/L, so the error amplifier has room at ss_cold (margin to VDD 44 mV before, 238 mV after). The start-up at ss_cold stays at 2.55 ms.
 
-The lock from a forced state remains, and it is listed in pending with the start-up rows. The input_range row is met since the level-shifted FVF tail (Gate range short, below), and osc_latched has not been run on it.
+The lock from a forced state remains, and it is listed in pending with the start-up rows. The input_range row is met since the level-shifted FVF tail (Gate range short, below), but osc_latched on that design (signoff sim at ss_cold, -20 C and 1.7 V, and at tt) still gives no figure at ss_cold, where v1, v2 and v3 stay between 0 and 0.3 V after the release, and at tt it settles into 34.8 kHz at 90.6 mV. A gate range that covers v1 at a rail is therefore not enough to leave the latched state.
 
 **Attenuated gates amplified the pair's systematic offset.** With the gates at 0.58 of their inputs, a gate offset reaches outR 1.7 times larger, and ota_loop refused its operating point at ff_hot (outR 30 mV off). The cause was M11, the load of the gain node, pushed into triode: d2 sat at 1.69 V with VDD at 1.9 V because the 4/0.5 output source needed only 0.2 V of gate drive. M6 is now 1/1, which puts d2 at 1.44 V, and the gate offset fell from 15 to 6 mV.
 
@@ -32,7 +32,7 @@ The lock from a forced state remains, and it is listed in pending with the start
 
 **Floating-gate DC drifted at 85 C.** At DC the inputs of each MI-OTA reach its gates only through the pseudo-resistors, whose conductance depends exponentially on the voltages across them. Hot, with tt or ss devices, the uneven dividers moved the DC operating point of the loop until v1 sat 150 mV and v2 550 mV below vcm, and VOUT2 clipped (THD 29 to 37%). Each bridge is now a symmetric pair with its gates and body on a well that two MIMs hold at the middle of the swing, and the por switch shares that well. The 85 C runs give 0.36 to 0.91% THD on the extracted core.
 
-**OTA4 short of margin on the loaded v1.** OTA4's outR is v1 itself, which carries the inputs of OTA1 to OTA3, the buffer, the comparator and the peak detector, where OTA1 to OTA3 drive only their own Rset and feedback capacitor. OTA4 therefore had the lowest margin of the four at every corner (57.2 degrees at tt with the ota_loop states mended, below). The nulling resistor Rz was 100 um of 0.35 um res_high_po, about 110 kOhm, not the 570 kOhm that the schematic's note gave, so the compensation zero sat near 7 MHz and did little for OTA4's output pole. Rz is now 250 um (280 kOhm at tt), which moves the zero near OTA4's unity gain. Run with ota_loop at each length on the extracted cell: twice the length gave 65.5 degrees at tt and 62.3 at ff_hot, and three times gave 70.7 at tt but only 49.0 at ss_cold, at OTA1. Above the zero the loop gain of a lightly loaded OTA flattens at about the feedback share times gm times Rz, which comes near 1 with the pair cold, so OTA1's unity gain jumped from 1.8 to 4.9 MHz. At 2.5 times the smallest margin is 69.3 degrees at tt, 71.5 at ss_cold and 66.1 at ff_hot, at OTA4 in the outR2-high state, and OTA1 crosses at 3.7 to 4.1 MHz at ss_cold with 75.7 degrees or more.
+**OTA4 short of margin on the loaded v1.** OTA4's outR is v1 itself, which carries the inputs of OTA1 to OTA3, the buffer, the comparator and the peak detector, where OTA1 to OTA3 drive only their own Rset and feedback capacitor. OTA4 therefore had the lowest margin of the four at every corner (57.2 degrees at tt with the ota_loop states mended, below). The nulling resistor Rz was 100 um of 0.35 um res_high_po, about 110 kOhm, not the 570 kOhm that the schematic's note gave, so the compensation zero sat near 7 MHz and did little for OTA4's output pole. Rz is now 250 um (280 kOhm at tt), which moves the zero near OTA4's unity gain. With Rz's segments lengthened in the extracted netlist, ota_loop gave 65.5 degrees at tt and 62.3 at ff_hot for twice the length. Drawn at three times the length, Rz gave 70.7 degrees at tt but only 49.0 at ss_cold, at OTA1. Above the zero the loop gain of a lightly loaded OTA flattens at about the feedback share times gm times Rz, which comes near 1 with the pair cold, so OTA1's unity gain jumped from 1.8 to 4.9 MHz. At 2.5 times the smallest margin is 69.3 degrees at tt, 71.5 at ss_cold and 66.1 at ff_hot, at OTA4 in the outR2-high state, and OTA1 crosses at 3.7 to 4.1 MHz at ss_cold with 75.7 degrees or more.
 
 **Gate range short at ss_cold and ff_hot.** The pair keeps outR within 10 mV of inp1 + inp2 - inn while its common source x stays above the saturation voltage of the FVF tail M5 and below Vgs of M5 less the saturation voltage of M1, because M1's drain d1 was M5's gate. That window is about one threshold of M5 wide and follows the thresholds, while the gates swing about VDD/2, so on commit 4d14294 it sat high at ss_cold (-17.7 mV of margin at the low end) and low at ff_hot (15.7 mV at the top). Three sizing attempts are recorded with the input_range row (24 um attenuation capacitors, a wider M5, both), and each traded the range against the floating-gate error at outR or against the other corner. M5's gate is now d1s, about 120 mV below d1 through Rls (480 kOhm, bypassed by the 0.2 pF Cls) and the 0.25 uA sink Mls, and M5 is W 0.9 instead of 0.5. M1 keeps its drain voltage at the top while the wider M5 saturates lower at the bottom. M10 supplies the extra current, so each OTA draws about 0.25 uA more. Three things were learnt on the way:
 
@@ -40,7 +40,7 @@ The lock from a forced state remains, and it is listed in pending with the start
 - Mls sits at about 0.85 V of drain against 0.63 V on Mnb, so at ss_cold it sank 287 nA instead of 250 nA. With M10 at W 3, M1 then ran 12% below M2, which moved outR by -12 to -15 mV at every corner (ota_loop's centre states at -7.4, -11.5 and -3.5 mV at tt, ss_cold and ff_hot) and raised the THD of VOUT2 at ff_hot, 85 C and 1.9 V to 0.62%. M10 is now W 3.1, which gives -4.1, -8.4 and +0.2 mV and 0.38%.
 - The settled floating-gate error that miota_fg prints fell from 18.4 to 10.9 mV at tt with M10 at W 3, and reads 12.9 mV at tt, 12.2 mV at ss_cold and 14.3 mV at ff_hot with W 3.1 (21.8 mV at ff_hot before). The bench reads outR's systematic offset along with the gate error, and the two now partly cancel, so this is not a better floating gate. The mismatch samples have not been run.
 
-With all of it (signoff sim on commit 4d14294 with the level-shifted tail) the range margin is 75.7 mV at tt, 27.5 mV at ss_cold and 28.8 mV at ff_hot, and the smallest outR loop margin is 66.6 degrees at tt, 68.7 at ss_cold and 63.6 at ff_hot. The osc bench at tt gives 50.76 kHz on code 9, 90.69 degrees, 0.31% THD, 211.7 to 217.0 mV and 68.5 uW (66.9 uW before), and at ff_hot, 85 C and 1.9 V 66.7 uW. The other supply and temperature points, where the power row's 77.0 uW lies, have not been run.
+With all of it (signoff sim on commit 4d14294 with the level-shifted tail) the range margin is 75.7 mV at tt, 27.5 mV at ss_cold and 28.8 mV at ff_hot, and the smallest outR loop margin is 66.6 degrees at tt, 68.7 at ss_cold and 63.6 at ff_hot. The osc bench at tt gives 50.76 kHz on code 9, 90.69 degrees, 0.31% THD, 211.7 to 217.0 mV and 68.5 uW (66.9 uW before), and at ff_hot, 85 C and 1.9 V 66.7 uW. At ff_hot, -20 C and 1.9 V, where the power row had its largest figure, the circuit now draws 78.5 uW against 77.0 uW before. At ss_cold it starts in 1.97 ms (2.01 ms before) and gives 48.88 kHz on code 15 and 220.1 to 225.4 mV. The other supply and temperature points have not been run.
 
 ## rset_trim and rset_damp
 
