@@ -172,7 +172,7 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
      - The trim was centred 3% low and short of the reach over the pairings of transistors
        and passives.
      - high
-     - Rset at w = 1.41 um (width term 0.8%), 16 taps of 2.99% recentred on 274.5 kOhm;
+     - Rset at w = 1.41 um (width term 0.8%), 16 taps of 2.99% recentred on 274.55 kOhm;
        osc prints the reach (code 0 and code 15) at 27 C and says when it picks an end
        code.
      - osc at every corner and point (row frequency); ``make trim-reach`` over every

@@ -13,7 +13,7 @@ GRID = 0.005
 
 # Rset at the middle code. Move this one figure to recentre the trim: every tap and both
 # strings follow it.
-R_CODE8 = 274.5e3
+R_CODE8 = 274.55e3
 
 TAPS = 16
 MIDDLE = 8

@@ -51,7 +51,7 @@ With all of it (signoff sim on commit 4d14294 with the level-shifted tail) the r
 **Frequency at ss, 85 C below 46.5 kHz (sign-off corners).** At the locked corners both ends of the
 trim are in use: ss_cold takes code 15 and ff_hot code 0, and with the centre at 280 kOhm the worst
 points were 45.75 kHz (ss_cold, 85 C, 1.7 V) and 52.43 kHz (ff_hot, -20 C, 1.9 V). Their ratio, 1.146,
-fits inside 53.5/46.5 = 1.151, so the centre moved to 274.5 kOhm, which gives 46.64 and 53.39 kHz
+fits inside 53.5/46.5 = 1.151, so the centre moved to 274.5 kOhm (274.55 kOhm in the end, where the grid of the strings keeps Rset3 at 1.2 Rset2), which gives 46.64 and 53.39 kHz
 there (signoff sim of osc on commit ecaa211 with the change, the second figure from the run's own
 trace with the hold-off below). The margin is about 0.2% at each end.
 
