@@ -6,7 +6,7 @@ S {}
 E {}
 T {erramp: PI integrator for the amplitude loop} 0 -160 0 0 0.4 0.4 {}
 T {Integrator gain is gm / (N C) and the zero sits at 1 / (2 pi N Rp C), where gm is the input pair, N the current ratio} 0 -270 0 0 0.25 0.25 {}
-T {of M8 to M10 (and M13 to M17, about 4.7 at W = 1.5, L = 5) and C is C1. Retune the gain with N (the W and L of M10 and M17)} 0 -240 0 0 0.25 0.25 {}
+T {of M8 to M10 (and M13 to M17, about 3.5 at W = 2, L = 5) and C is C1. Retune the gain with N (the W and L of M10 and M17)} 0 -240 0 0 0.25 0.25 {}
 T {and the zero with R2. Rp carries the whole pair current and C1 only 1/N of it, so Rp acts like N Rp in series with C1.} 0 -210 0 0 0.25 0.25 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
@@ -64,12 +64,12 @@ C {lab_pin.sym} 2700 200 0 0 {name=l30 sig_type=std_logic lab=a}
 C {lab_pin.sym} 2740 230 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2740 200 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {proportional path, 1:1} 2780 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=M10 L=5 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=M10 L=5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l33 sig_type=std_logic lab=c}
 C {lab_pin.sym} 180 460 0 0 {name=l34 sig_type=std_logic lab=a}
 C {lab_pin.sym} 220 490 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 460 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {integral path, about 1/4.7 of the left current, W = 1.5 for a 1.25 ms start-up at ss_cold} 260 480 0 0 0.2 0.2 {}
+T {integral path, about 1/3.5 of the left current, W = 2 for a 1.2 ms start-up at ss_cold} 260 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 460 0 0 {name=M11 L=20 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 490 0 0 {name=l37 sig_type=std_logic lab=c}
 C {lab_pin.sym} 540 460 0 0 {name=l38 sig_type=std_logic lab=c}
@@ -106,12 +106,12 @@ C {lab_pin.sym} 2340 460 0 0 {name=l58 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2380 430 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2380 460 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {sources the right current into out} 2420 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2720 460 0 0 {name=M17 L=5 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 460 0 0 {name=M17 L=5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2740 430 0 0 {name=l61 sig_type=std_logic lab=vm}
 C {lab_pin.sym} 2700 460 0 0 {name=l62 sig_type=std_logic lab=b}
 C {lab_pin.sym} 2740 490 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2740 460 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {integral path, about 1/4.7 of the right current} 2780 480 0 0 0.2 0.2 {}
+T {integral path, about 1/3.5 of the right current} 2780 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 720 0 0 {name=M18 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 750 0 0 {name=l65 sig_type=std_logic lab=oi}
 C {lab_pin.sym} 180 720 0 0 {name=l66 sig_type=std_logic lab=vm}

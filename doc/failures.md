@@ -84,13 +84,6 @@ of the last one kept, and the osc bench uses half its shortest cycle.
    amplitude over the ten mismatch samples 162.5 mV (signoff sim on commit 41c3d19 with the change,
    doc/attempts/startup_integral_again.md). The first try had failed on the bench's noise, not on
    the loop. Kept.
-5. After the MI-OTA change of the FVF tail, W = 2 drove the real-number model at ss_cold into a
-   quench: it overshot to 0.77 V, ctrl rose to 1.77 V and the oscillation died until it grew again
-   from almost zero, so the osc bench found no settled model at the middle code. The core on
-   transistors overshoots to 0.44 V there and settles by 0.8 ms, so the model's damping above 0.5 V
-   is too weak. A fourth triode reading at 0.75 V did not cure it. M10 and M17 are now W = 1.5:
-   start-up 1.25 ms at ss_cold and 1.47 ms at ss_cold, 85 C and 1.7 V (signoff sim on commit
-   d8e4d7d with the change, doc/attempts/startup_integral_again.md).
 
 **Phase over 92 degrees at ss, 85 C.** The phase of VOUT1 to VOUT2 grows with temperature, because
 the OTAs' own lag does, and the 50 fF of Cq from v3 to v2 centred it at tt. The points then lay from

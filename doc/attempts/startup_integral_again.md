@@ -29,19 +29,3 @@ Result, signoff sim on commit 41c3d19 with the change:
 Frequency, code and the model's effective C at tt are unchanged (code 9, 50.82 kHz, 11.59 pF). The
 envelope rings once after the overshoot (about 218, 231 and 212 mV at 1.2, 1.4 and 1.6 ms at ss_cold,
 -20 C) and is flat from 2 ms. Kept.
-
-## After the MI-OTA change
-
-With the level-shifted FVF tail of the MI-OTA (merge d8e4d7d), the real-number model at ss_cold no
-longer settled with W = 2. In the osc bench's trim run at 27 C and 1.8 V it grew from its start
-level, overshot to about 0.77 V, drove ctrl up to 1.77 V and damped the oscillation to nothing, then
-grew again from almost zero about 2 ms later, so the bench stopped with "the model does not
-oscillate at the middle code". The transistor core at the same point overshoots to 0.44 V and settles
-by 0.8 ms. M10 and M17 are now W = 1.5, which the model follows at ss_cold. Runs on commit d8e4d7d
-with each width (signoff sim of osc at ss_cold):
-
-| W of M10 and M17 | ss_cold, -20 C, 1.7 V: startup_ms | ss_cold, 85 C, 1.7 V: startup_ms | ss_cold, 85 C, 1.7 V: amp_max_mv |
-|---|---|---|---|
-| 1 | 1.98 | 2.60 | 246.1 |
-| 1.5 | 1.25 | 1.47 | 239.2 |
-| 2 | no figure, the model quenches | no figure, the model quenches | |
