@@ -20,7 +20,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 2. A W 16, L 2 pair, M5 at L 8, M6 at W 1 and 0.72 pF of attenuation, which gives the miota_range bench 22 to 37 mV of margin on the schematic at ss_cold and ff_hot. The normal start at ss_cold oscillates (49.0 kHz, 217 to 223 mV), but the start-up took 2.55 ms and osc_latched still stays latched at tt and ss_cold. On the extracted cell the range margin is 9.9 mV at tt and -17.7 mV at ss_cold.
 3. The damping triode pair at twice the W/L, so the error amplifier has room at ss_cold (margin to VDD 44 mV before, 238 mV after). The start-up at ss_cold stays at 2.55 ms.
 
-The input_range row is met since the level-shifted FVF tail (Gate range short, below), but osc_latched on that design without the restart block (signoff sim at ss_cold, -20 C and 1.7 V, and at tt) still gave no figure at ss_cold, where v1, v2 and v3 stay between 0 and 0.3 V after the release, and at tt it settled into 34.8 kHz at 90.6 mV. A gate range that covers v1 at a rail is therefore not enough to leave the latched state. The restart block gets the circuit out of it (see Restart).
+The input range still does not cover the forced state. A restart block now gets the circuit out of it (see Restart).
 
 **Attenuated gates amplified the pair's systematic offset.** With the gates at 0.58 of their inputs, a gate offset reaches outR 1.7 times larger, and ota_loop refused its operating point at ff_hot (outR 30 mV off). The cause was M11, the load of the gain node, pushed into triode: d2 sat at 1.69 V with VDD at 1.9 V because the 4/0.5 output source needed only 0.2 V of gate drive. M6 is now 1/1, which puts d2 at 1.44 V, and the gate offset fell from 15 to 6 mV.
 
@@ -31,16 +31,6 @@ The input_range row is met since the level-shifted FVF tail (Gate range short, b
 **The settled-gate bench needed its own operating point.** The first miota_fg took its AC operating point at ngspice's default gmin, which at -20 C outweighs the pseudo-resistors and put the class AB gates 140 mV off. The floating nodes are now held at DC through 1e9 H inductors at their capacitive levels, and the bench solves the averaged currents by Newton's method on each OTA, because bisection with a secant step on fb did not converge at -20 C.
 
 **Floating-gate DC drifted at 85 C.** At DC the inputs of each MI-OTA reach its gates only through the pseudo-resistors, whose conductance depends exponentially on the voltages across them. Hot, with tt or ss devices, the uneven dividers moved the DC operating point of the loop until v1 sat 150 mV and v2 550 mV below vcm, and VOUT2 clipped (THD 29 to 37%). Each bridge is now a symmetric pair with its gates and body on a well that two MIMs hold at the middle of the swing, and the por switch shares that well. The 85 C runs give 0.36 to 0.91% THD on the extracted core.
-
-**OTA4 short of margin on the loaded v1.** OTA4's outR is v1 itself, which carries the inputs of OTA1 to OTA3, the buffer, the comparator and the peak detector, where OTA1 to OTA3 drive only their own Rset and feedback capacitor. OTA4 therefore had the lowest margin of the four at every corner (57.2 degrees at tt with the ota_loop states mended, below). The nulling resistor Rz was 100 um of 0.35 um res_high_po, about 110 kOhm, not the 570 kOhm that the schematic's note gave, so the compensation zero sat near 7 MHz and did little for OTA4's output pole. Rz is now 250 um (280 kOhm at tt), which moves the zero near OTA4's unity gain. With Rz's segments lengthened in the extracted netlist, ota_loop gave 65.5 degrees at tt and 62.3 at ff_hot for twice the length. Drawn at three times the length, Rz gave 70.7 degrees at tt but only 49.0 at ss_cold, at OTA1. Above the zero the loop gain of a lightly loaded OTA flattens at about the feedback share times gm times Rz, which comes near 1 with the pair cold, so OTA1's unity gain jumped from 1.8 to 4.9 MHz. At 2.5 times the smallest margin is 69.3 degrees at tt, 71.5 at ss_cold and 66.1 at ff_hot, at OTA4 in the outR2-high state, and OTA1 crosses at 3.7 to 4.1 MHz at ss_cold with 75.7 degrees or more.
-
-**Gate range short at ss_cold and ff_hot.** The pair keeps outR within 10 mV of inp1 + inp2 - inn while its common source x stays above the saturation voltage of the FVF tail M5 and below Vgs of M5 less the saturation voltage of M1, because M1's drain d1 was M5's gate. That window is about one threshold of M5 wide and follows the thresholds, while the gates swing about VDD/2, so on commit 4d14294 it sat high at ss_cold (-17.7 mV of margin at the low end) and low at ff_hot (15.7 mV at the top). Three sizing attempts are recorded with the input_range row (24 um attenuation capacitors, a wider M5, both), and each traded the range against the floating-gate error at outR or against the other corner. M5's gate is now d1s, about 120 mV below d1 through Rls (480 kOhm, bypassed by the 0.2 pF Cls) and the 0.25 uA sink Mls, and M5 is W 0.9 instead of 0.5. M1 keeps its drain voltage at the top while the wider M5 saturates lower at the bottom. M10 supplies the extra current, so each OTA draws about 0.25 uA more. Three things were learnt on the way:
-
-- A first cut used 0.125 uA through 960 kOhm. It gave 30.3 mV of range margin at ss_cold and 39.5 mV at ff_hot, but the poly of Rls loaded d1 and took 7 degrees from every outR loop (59.1 degrees at ff_hot), and its 104 segments made Sparse take minutes over each state of ota_loop, which now uses KLU. Half the length at twice the current costs 3 degrees.
-- Mls sits at about 0.85 V of drain against 0.63 V on Mnb, so at ss_cold it sank 287 nA instead of 250 nA. With M10 at W 3, M1 then ran 12% below M2, which moved outR by -12 to -15 mV at every corner (ota_loop's centre states at -7.4, -11.5 and -3.5 mV at tt, ss_cold and ff_hot) and raised the THD of VOUT2 at ff_hot, 85 C and 1.9 V to 0.62%. M10 is now W 3.1, which gives -4.1, -8.4 and +0.2 mV and 0.38%.
-- The settled floating-gate error that miota_fg prints fell from 18.4 to 10.9 mV at tt with M10 at W 3, and reads 12.9 mV at tt, 12.2 mV at ss_cold and 14.3 mV at ff_hot with W 3.1 (21.8 mV at ff_hot before). The bench reads outR's systematic offset along with the gate error, and the two now partly cancel, so this is not a better floating gate. The mismatch samples have not been run.
-
-With all of it (signoff sim on commit 4d14294 with the level-shifted tail) the range margin is 75.7 mV at tt, 27.5 mV at ss_cold and 28.8 mV at ff_hot, and the smallest outR loop margin is 66.6 degrees at tt, 68.7 at ss_cold and 63.6 at ff_hot. The osc bench at tt gives 50.76 kHz on code 9, 90.69 degrees, 0.31% THD, 211.7 to 217.0 mV and 68.5 uW (66.9 uW before), and at ff_hot, 85 C and 1.9 V 66.7 uW. At ff_hot, -20 C and 1.9 V, where the power row had its largest figure, the circuit now draws 78.5 uW against 77.0 uW before. At ss_cold it starts in 1.97 ms (2.01 ms before) and gives 48.88 kHz on code 15 and 220.1 to 225.4 mV. The other supply and temperature points have not been run.
 
 ## rset_trim and rset_damp
 
@@ -116,11 +106,7 @@ wrong way (93.05 degrees at ss, 85 C with 10.5 um), so Cq now comes from v1: 8.5
 
 **A DC point off vcm is not a state of the swing.** With v2 and v3 simply held 0.2 V off vcm, the class AB gates of the MI-OTA, which move only through their capacitors, stayed at their DC bias, so the sense stage could sink no more than its quiescent current and sense2 rose by 100 mV. The pseudo-resistors also pulled the gates toward whichever input was furthest above their gate line. ota_loop now drives v2 and v3 along the swing in a transient from the DC point and pins every node at its value of each instant through 1 MH for the AC runs. At tt the centre margins agree with an unpinned run within 0.1 degree, and pins of 100 MH move the margins of OTA4 by under 0.01 degree.
 
-**MI-OTA offset at ff_hot (open).** At ff_hot each MI-OTA's outR sits 17 to 26 mV from inp1 + inp2 - inn, about 11 mV at the input, with the pair's drains at 0.78 and 1.68 V. That is over the 20 mV that ota_loop allows, so the bench gives no margin at ff_hot (the margins it shows there are 68.6 degrees or more). With the floating nodes held at their capacitive levels (next entry), the largest state error at ff_hot is 16.9 mV and the bench gives its margin there.
-
-**ota_loop took the gates of ss_cold from gmin.** The states deck solved its operating point at ngspice's default gmin, whose 1 TOhm at -20 C with ss devices outweighs the pseudo-resistors. The input gates sat 145 mV below vcm and the class AB gates g12 and g12s 133 mV below vb12, so M5 was in triode and the outR and sense stages ran at about 40 nA instead of 1 uA. The loops then lagged the swing, sense1 sat 26 mV off in the outR2-high state and the margins that the bench showed were 37 to 52 degrees. The deck now holds every floating node of each OTA at its capacitive level through 1e9 H, as miota_fg and the noise deck do, close to where the power-on pulse leaves them. With that change alone on the design of commit 41c3d19, the states at ss_cold lie within 9 mV and the smallest margin is 60.0 degrees at ss_cold, 57.2 at tt and 55.5 at ff_hot, each at OTA4 (see OTA4 under miota).
-
-**miota_range read ff_hot after its own excursion.** The bench ramped the inputs up to 1.7 V, back to vcm and down to 0.1 V in one transient. At 85 C the pseudo-resistors move charge while the top of the ramp drives the OTA out of its range, and 60 us after the return outR was still more than 10 mV off, so the downward ramp stopped at its first point and the low end read as vcm (margin -292 mV). Each excursion now starts from the checked operating point in a transient of its own. With that change (signoff sim of miota_range at the three corners on commit 1e2a78b) the margin is 26.3 mV at tt, -17.7 mV at ss_cold and 15.7 mV at ff_hot. The low end at tt moved from 0.613 to 0.596 V, because the old downward ramp there had also begun slightly off. ff_hot is now limited at the top (range 0.570 to 1.258 V against gate levels of 0.658 to 1.242 V).
+**MI-OTA offset at ff_hot (open).** At ff_hot each MI-OTA's outR sits 17 to 26 mV from inp1 + inp2 - inn, about 11 mV at the input, with the pair's drains at 0.78 and 1.68 V. That is over the 20 mV that ota_loop allows, so the bench gives no margin at ff_hot (the margins it shows there are 68.6 degrees or more).
 
 **The osc bench injected ten times the noise at ss_cold.** The OTA noise that the osc bench injects comes from .noise on one OTA with its string. At ss_cold (-20 C, 1.7 V) ngspice reached that deck's operating point only through its transient fallback, with the floating gates where leakage left them and outR 250 mV above vcm, and gave 15.5 pA/rtHz against 1.44 at tt. The whole circuit at ss_cold then carried 12 times the noise current: its envelope moved by 5 to 10% after the start-up, which held the start-up at 2.10 ms, put switch_kick at 3.78 us and recovery from ctrl at VDD at 2.06 ms. Without the noise sources the same run read 2.00 ms, 0.57 us and a flat envelope. The noise deck now holds the floating gates and wells at their capacitive levels through 1e9 H inductors, prints outR against vcm at the operating point and fails beyond 20 mV or on a transient fallback. With it (signoff sim on commit 9959db1 with the change): 1.32 pA/rtHz at ss_cold with outR 2.2 mV off, tt and ff_hot unchanged at 1.44 and 1.72 pA/rtHz; at ss_cold start-up 2.01 ms, switch_kick 0.58 us and recovery from ctrl at VDD 1.29 ms.
 
