@@ -140,13 +140,17 @@ def average(t, v, t_start, t_stop):
     return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (t[-1] - t[0]))
 
 
-def crossings(t, v, level, edge="rise", holdoff=0.0):
+def crossings(t, v, level, edge="rise", holdoff=0.0, band=0.0):
     """Times at which v crosses level, linearly interpolated.
 
-    A crossing within holdoff of the last one kept is dropped, so that a kick which takes the
-    signal back over the level just after it crossed does not count as another cycle."""
+    A rising crossing counts only once v has been more than band below level since the last
+    one counted (above, for a falling one), and a crossing within holdoff of the last one kept
+    is dropped. Either keeps a small kick that takes the signal back over the level from
+    counting as another cycle."""
     if not holdoff >= 0.0:
         raise ValueError(f"holdoff must be zero or positive, not {holdoff!r}")
+    if not band >= 0.0:
+        raise ValueError(f"band must be zero or positive, not {band!r}")
     t, (v,) = _check_trace(t, v)
     if edge == "rise":
         index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
@@ -154,6 +158,17 @@ def crossings(t, v, level, edge="rise", holdoff=0.0):
         index = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
     else:
         raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    if band > 0.0:
+        # armed once v has been beyond the band on the far side since the last kept crossing
+        far = v < level - band if edge == "rise" else v > level + band
+        armed_at = np.flatnonzero(far)
+        kept, previous = [], -1
+        for i in index:
+            after = np.searchsorted(armed_at, previous, side="right")
+            if after < armed_at.size and armed_at[after] <= i:
+                kept.append(i)
+                previous = i
+        index = np.array(kept, dtype=int)
     fraction = (level - v[index]) / (v[index + 1] - v[index])
     times = t[index] + fraction * (t[index + 1] - t[index])
     if holdoff == 0.0 or times.size == 0:
@@ -165,8 +180,8 @@ def crossings(t, v, level, edge="rise", holdoff=0.0):
     return np.array(kept)
 
 
-def _edges_after(t, v, level, t_start, count, edge="rise", holdoff=0.0):
-    times = crossings(t, v, level, edge, holdoff)
+def _edges_after(t, v, level, t_start, count, edge="rise", holdoff=0.0, band=0.0):
+    times = crossings(t, v, level, edge, holdoff, band)
     times = times[times >= t_start]
     if times.size < count:
         raise ValueError(f"{times.size} {edge} crossings of {level:g} after {t_start:g} s, need {count}")
@@ -179,19 +194,19 @@ def _whole_cycles(cycles):
     return int(cycles)
 
 
-def frequency(t, v, level, t_start, cycles, holdoff=0.0):
+def frequency(t, v, level, t_start, cycles, holdoff=0.0, band=0.0):
     """Frequency over whole periods between rising crossings after t_start."""
     cycles = _whole_cycles(cycles)
-    edges = _edges_after(t, v, level, t_start, cycles + 1, holdoff=holdoff)
+    edges = _edges_after(t, v, level, t_start, cycles + 1, holdoff=holdoff, band=band)
     return cycles / (edges[-1] - edges[0])
 
 
-def phase_deg(t, a, b, level_a, level_b, t_start, cycles, holdoff=0.0):
+def phase_deg(t, a, b, level_a, level_b, t_start, cycles, holdoff=0.0, band=0.0):
     """Phase in degrees by which a leads b, in (-180, 180]."""
     cycles = _whole_cycles(cycles)
     t, (a, b) = _check_trace(t, a, b)
-    edges_a = _edges_after(t, a, level_a, t_start, cycles + 1, holdoff=holdoff)
-    edges_b = crossings(t, b, level_b, "rise", holdoff)
+    edges_a = _edges_after(t, a, level_a, t_start, cycles + 1, holdoff=holdoff, band=band)
+    edges_b = crossings(t, b, level_b, "rise", holdoff, band)
 
     angles = []
     for start, stop in zip(edges_a[:-1], edges_a[1:]):

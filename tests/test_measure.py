@@ -246,6 +246,27 @@ def test_crossings_holdoff_bad_input():
             measure.crossings(t, v, 0.5, "rise", holdoff=holdoff)
 
 
+def test_crossings_band_ignores_a_blip_at_the_falling_crossing():
+    # a 2 mV blip just after each falling crossing takes the sine back over the level
+    t = np.linspace(0, 6 * PERIOD, 6 * 4000 + 1)
+    v = np.sin(2 * np.pi * F0 * (t - KICKED_EDGE))
+    since = np.mod(t - KICKED_EDGE - PERIOD / 2, PERIOD)
+    v = v + np.where((since >= 0.02 * PERIOD) & (since < 0.03 * PERIOD), 0.2, 0.0)
+    assert measure.crossings(t, v, 0.0, "rise").size == 12
+    kept = measure.crossings(t, v, 0.0, "rise", band=0.3)
+    assert np.allclose(kept, KICKED_EDGE + PERIOD * np.arange(6), atol=PERIOD / 4000)
+    assert measure.frequency(t, v, 0.0, 0.0, 4, band=0.3) == pytest.approx(F0, rel=1e-4)
+    falls = measure.crossings(t, -v, 0.0, "fall", band=0.3)
+    assert np.allclose(falls, kept, atol=PERIOD / 4000)
+
+
+def test_crossings_band_bad_input():
+    t, v = sine_trace(cycles=3)
+    for band in (-0.1, np.nan):
+        with pytest.raises(ValueError):
+            measure.crossings(t, v, 0.0, "rise", band=band)
+
+
 def test_frequency_and_phase_of_a_kicked_sine():
     t, v = kicked_sine()
     # without the hold-off each kick reads as a cycle, twice the frequency

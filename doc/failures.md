@@ -32,6 +32,14 @@ The input range still does not cover the forced state. A restart block now gets 
 
 **Floating-gate DC drifted at 85 C.** At DC the inputs of each MI-OTA reach its gates only through the pseudo-resistors, whose conductance depends exponentially on the voltages across them. Hot, with tt or ss devices, the uneven dividers moved the DC operating point of the loop until v1 sat 150 mV and v2 550 mV below vcm, and VOUT2 clipped (THD 29 to 37%). Each bridge is now a symmetric pair with its gates and body on a well that two MIMs hold at the middle of the swing, and the por switch shares that well. The 85 C runs give 0.36 to 0.91% THD on the extracted core.
 
+**Level-shifted FVF tail and longer Rz (reverted).** A fourth attempt at the gate range, with Rz at
+2.5 times its length for OTA4's margin on the loaded v1, met input_range and ota_stability on its own
+branch (75.7, 27.5 and 28.8 mV, 66.6, 68.7 and 63.6 degrees). In the whole circuit with the other
+changes of this round, the osc run at ff_hot, -20 C and 1.9 V no longer finished within the bench's
+15 minutes, and the model at ss_cold quenched. It was reverted (doc/attempts/input_range_level_shift.md).
+The bench changes that came with it, floating nodes held in ota_loop and one transient per excursion
+in miota_range, went out with it and are still to be taken up on their own.
+
 ## rset_trim and rset_damp
 
 **Trim centred low and short at the crossings.** With the strings at w = 0.35 um and 300 kOhm at the middle code, tt chose code 9 and the passive corners with the opposite transistor corner fell out of codes. The poly width term of the ss and ff corners added about 3% to the spread at that width. The strings are now drawn at w = 1.41 um from 48 equal units plus one segment a step, and the middle code was 286.5 kOhm, which balanced the two worst pairings (ss devices with passives low, ff devices with passives high). With the redesigned MI-OTA the centre moved to 280 kOhm, which puts tt on code 9, ss_cold on code 15 and ff_hot on code 0.
@@ -50,6 +58,11 @@ trace with the hold-off below). The margin is about 0.2% at each end.
 on the CKOUT edge just after VOUT1 crosses its centre, and there its kick took the pin back under
 the centre, so the crossing counted twice. measure.crossings now drops a crossing within a hold-off
 of the last one kept, and the osc bench uses half its shortest cycle.
+The same point still read 59.3 kHz after that, because the switch's opening edge, which falls
+on VOUT1's falling crossing, lifted the pin by a few mV back over a centre that sat a little low,
+half a period after the true rising crossing. A rising crossing now also needs VOUT1 to have been
+20 mV below the centre since the last one (measure.crossings, band), which gives 53.40 kHz and
+88.84 degrees from the same trace.
 
 **Tap switches limited by the supply at ss.** The first cut's 2 um standard nfet with a 2 um lvt pfet measured 11 kOhm at ss, -20 C and 1.7 V, about 4% of Rset. lvt devices 8 um wide (two fingers) give 0.81 kOhm there and 0.23 kOhm at ff and 85 C. The rset_damp switches are 1/1.2 as wide so that their share keeps the 1.2 ratio.
 
