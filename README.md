@@ -39,68 +39,41 @@ noise. In normal operation CKOUT toggles every 10 us, which clears both timers.
 
 ## Results
 
-Figures from `signoff run signoff/nenquad.toml` in `.ci/run` on a clean clone, with miota and cint drawn and extracted (every
-bench simulates their extracted netlists; the rset strings and the other blocks are
-schematics), at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, passives high,
-1.7 V, -20 C) and ff_hot (ff, passives low, 1.9 V, 85 C). The points are -20 and 85 C at 1.7 and
-1.9 V at every corner. Rows that are not met are listed, with their best figure and reason, in
-`signoff/pending`, which CI prints.
+Figures from `signoff run signoff/nenquad.toml` in the clean-clone `.ci/run` of commit 7c18427, with
+miota, cint and the Rset strings drawn and extracted (every bench simulates their extracted netlists;
+the other blocks are schematics), at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss,
+passives high, 1.7 V, -20 C) and ff_hot (ff, passives low, 1.9 V, 85 C). The points are -20 and 85 C
+at 1.7 and 1.9 V at every corner. That run ended in SIGNOFF FAIL: model_agreement had no figure at
+ss_cold, where the real-number model quenched after its start-up overshoot, and the planted
+trim_taps_reversed fault was not caught, because its build did not extract the drawn strings again.
+The fault's build now extracts the strings again, and model_agreement at ss_cold is listed as open;
+no whole run has been made since. Rows that are not met are listed, with their best
+figure and reason, in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function (kHz) | 46.5 to 53.5 | 50.82 (code 9) | 48.94 (code 15) | 48.94 (code 0) |
-| frequency at the points (kHz) | 46.5 to 53.5 | 48.67 to 52.04 | 45.75 to 49.05, 85 C misses | 48.86 to 52.43 |
-| startup (ms) | at most 2 | 1.11 | 2.01 | 0.81 |
-| phase (deg) | 88 to 92 | 90.58 | 90.13 | 90.70 |
-| phase at the points (deg) | 88 to 92 | 89.93 to 91.73 | 90.10 to 92.23 | 89.60 to 90.76 |
-| phase_mismatch, 10 samples at tt (deg) | 88 to 92 | 89.85 to 91.48 | | |
-| amplitude_low, amplitude_high (mV) | at least 160, at most 240 | 207.9, 213.0 | 218.4, 223.6 | 187.4, 193.8 |
-| amplitude, 10 samples at tt (mV) | at least 160 | 163.6 to 234.6 | | |
-| distortion, THD of VOUT2 (%) | at most 1 | 0.31 | 0.25 | 0.36 |
-| power at every corner and point (uW) | at most 80 | 53.2 to 76.9 | 50.5 to 74.6 | 56.7 to 77.0 |
-| switch_kick, back within 1 mV (us) | at most 2 | 0.76 | 0.58 | 0.73 |
-| ota_stability (deg) | at least 60 | 55.3 | no operating point | 55.3 |
-| model_agreement (%) | -2 to 2 | -0.50 | -0.25 | -1.00 |
+| function (kHz) | 46.5 to 53.5 | 50.26 (code 8) | 49.82 (code 15) | 49.84 (code 0) |
+| frequency at the points (kHz) | 46.5 to 53.5 | 48.16 to 51.47 | 46.64 to 49.95 | 49.75 to 53.40 |
+| startup, at every point (ms) | at most 2 | 0.62 to 0.79 | 1.01 to 1.48 | 0.54 |
+| phase, at every point (deg) | 88 to 92 | 89.01 to 90.82 | 89.27 to 91.45 | 88.84 to 90.07 |
+| phase_mismatch, 10 samples at tt (deg) | 88 to 92 | 89.08 to 91.26 | | |
+| amplitude at every point (mV) | 160 to 240 | 198.1 to 216.9 | 217.4 to 237.9 | 175.6 to 191.5 |
+| amplitude, 10 samples at tt (mV) | at least 160 | 177.9 to 253.8 | | |
+| distortion, THD of VOUT2 (%) | at most 1 | 0.28 to 0.46 | 0.26 to 0.85 | 0.36 to 0.49 |
+| power at every point (uW) | at most 80 | 53.2 to 76.9 | 50.4 to 74.6 | 56.8 to 77.1 |
+| switch_kick, back within 1 mV (us) | at most 2 | 0.76 | 0.57 | 0.74 |
+| recovery from the latched state (ms) | at most 2 | 0.68 | 0.79 | 0.60 |
+| ota_stability (deg) | at least 60 | 55.3 | 46.1 | 55.3 |
+| copy_phase (deg) | -0.3 to 0.3 | -0.26 | -0.32 | -0.22 |
 
-The error amplifier stays at least 237 mV from either rail at every corner
-(rows ea_margin_low and ea_margin_high). The frequency spread over the ten samples at code 9 is
-49.02 to 51.30 kHz. The settled floating-gate error (miota_fg) is 15.6 to 21.8 mV at outR
-against 20 mV, and the forced-state runs recover in 0.47 to 1.95 ms from the error amplifier at
-either rail. From the latched state only ff_hot recovers (1.29 ms); tt settles into a wrong
-oscillation (35.2 kHz, 99.5 mV) and ss_cold stays latched. The test-mode logic meets its bench,
-its reset test and timing after the stock OpenROAD flow (setup slack 102.6 ns slow, hold slack
-0.17 ns fast, no routing violation). In signoff/core.toml miota (28344 um2) and cint (8100 um2)
-pass DRC in the kit's KLayout deck and Magic's full rules and match in LVS. These figures are
-from the clean-clone `.ci/run` of commit 23dce72; doc/datasheet.md has every row.
-
-The Rset strings were drawn in commit 89e3676, after that run, so every bench now simulates
-their extracted netlists too. In `signoff run signoff/core.toml` on commit 8c4b6c5 rset_trim
-(8943 um2) and rset_damp (22130 um2) pass DRC and LVS as well. The osc bench at each corner's own
-point (`signoff sim signoff/nenquad.toml osc --corner C --samples 0 --at temp=T --at vdd=V`)
-gives these figures on the schematic strings (commit 41c3d19) and on the extracted ones (commit
-8c4b6c5):
-
-| Corner | Strings | f (kHz), code | phase (deg) | amplitude (mV) | THD (%) | startup (ms) |
-|---|---|---|---|---|---|---|
-| tt | schematic | 50.82 (9) | 90.58 | 207.9 to 213.0 | 0.31 | 1.11 |
-| tt | extracted | 50.82 (9) | 90.60 | 208.4 to 213.4 | 0.29 | 1.10 |
-| ss_cold | schematic | 48.94 (15) | 90.13 | 218.4 to 223.6 | 0.25 | 2.01 |
-| ss_cold | extracted | 48.94 (15) | 90.16 | 219.3 to 224.4 | 0.31 | 1.99 |
-| ff_hot | schematic | 48.94 (0) | 90.70 | 187.4 to 193.8 | 0.36 | 0.81 |
-| ff_hot | extracted | 48.96 (0) | 90.76 | 186.3 to 192.6 | 0.37 | 0.81 |
-
-At ss_cold and 85 C, the worst points, the extracted strings give 45.77 and 45.89 kHz, 92.29 and
-92.25 degrees, up to 244.7 and 246.1 mV and a start-up of 2.65 and 2.43 ms at 1.7 and 1.9 V
-(commit 6882b51). The schematic strings gave 45.75 kHz, 92.23 degrees, 244.5 mV and 2.57 ms at
-1.7 V (commit 41c3d19).
-
-The extraction adds the contact heads and wiring of every string node, which the kit's model
-leaves out, so each Gm lags a little more: at 50 kHz and code 8 the current out of rset_trim lags
-the voltage across it by 0.23 degrees at tt and 0.30 at ss_cold, against 0.18 and 0.24 on its
-schematic. The copy_phase row of miota_phase takes that voltage as the Rset current, so it now
-reads -0.33 degrees at ss_cold and misses its 0.3 degree limit there (doc/failures.md). The tuning
-bench at tt on commit 8c4b6c5 gives trim steps of 2.90 to 2.97% and a reach of -20.70 to +22.44%
-(2.91 to 2.99% and -20.72 to +22.48% on the schematic strings).
+The frequency reach is tight at both ends of the trim: ss_cold at 85 C and 1.7 V reads 46.64 kHz and
+ff_hot at -20 C and 1.9 V 53.40 kHz, each about 0.2% inside the specification's limits. The error
+amplifier stays at least 238 mV from either rail at every corner, and the forced-state runs recover
+in 0.60 to 1.18 ms. The settled floating-gate error (miota_fg) is 15.7 to 21.8 mV at outR against
+20 mV. The test-mode logic meets its bench, its reset test and timing after the stock OpenROAD flow
+(setup slack 102.6 ns slow, hold slack 0.17 ns fast, no routing violation). In signoff/core.toml the
+four drawn cells pass DRC in the kit's KLayout deck and Magic's full rules and match in LVS.
+doc/datasheet.md still holds the figures of the clean-clone run of commit 23dce72.
 
 The osc bench at tt from `make osc` (extracted core), in the clean-clone `.ci/run` of commit 23dce72:
 
@@ -147,7 +120,8 @@ Measured on this 8-core machine: one osc run with the extracted core alone takes
 (`signoff sim` at tt on commit b2260a8: block runs for the model's tuning curve, the noise run and
 a 4 ms transient of the whole circuit), and `.ci/run` on a clean clone with an empty HOME took
 24 min 5 s (179 CPU minutes) on commit 23dce72, with 25 osc runs, nine forced-state runs and
-three planted faults in the nenquad sign-off (and one in core's).
+three planted faults in the nenquad sign-off (and one in core's). On commit 7c18427, with the strings drawn and
+the restart block, the same run took 42 min 10 s, over the 30 minutes that CI is meant to stay within.
 
 ## Views
 

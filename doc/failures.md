@@ -87,6 +87,10 @@ half a period after the true rising crossing. A rising crossing now also needs V
    amplitude over the ten mismatch samples 162.5 mV (signoff sim on commit 41c3d19 with the change,
    doc/attempts/startup_integral_again.md). The first try had failed on the bench's noise, not on
    the loop. Kept.
+5. W = 2 drives the real-number model at ss_cold into a quench after its overshoot, which cost
+   model_agreement its ss_cold figure in the clean-clone .ci/run of commit 7c18427. W = 1.5 stopped
+   the model bench at ss_cold earlier, in its fit of C, so W = 2 stays and the model's damping above
+   0.5 V is open (doc/attempts/startup_integral_again.md).
 
 **Phase over 92 degrees at ss, 85 C.** The phase of VOUT1 to VOUT2 grows with temperature, because
 the OTAs' own lag does, and the 50 fF of Cq from v3 to v2 centred it at tt. The points then lay from

@@ -29,3 +29,25 @@ Result, signoff sim on commit 41c3d19 with the change:
 Frequency, code and the model's effective C at tt are unchanged (code 9, 50.82 kHz, 11.59 pF). The
 envelope rings once after the overshoot (about 218, 231 and 212 mV at 1.2, 1.4 and 1.6 ms at ss_cold,
 -20 C) and is flat from 2 ms. Kept.
+
+## The model at ss_cold
+
+With W = 2 the real-number model at ss_cold grows from its start level, overshoots to about 0.77 V,
+drives ctrl up to about 1.77 V and damps the oscillation to nothing, then grows again from almost
+zero about 2 ms later. The transistor core at the same point overshoots to 0.44 V and settles by
+0.8 ms, so the model's damping above 0.5 V is too weak. With the level-shifted MI-OTA tail (since
+reverted) the osc bench's trim stopped on it at ss_cold, and in the clean-clone .ci/run of commit
+7c18427 the model bench at ss_cold found only 10 cycles at the end of its run, so model_agreement had
+no figure there. A fourth triode reading at 0.75 V did not cure the quench. M10 and M17 are now
+W = 1.5 was tried. Runs with the level-shifted tail (signoff sim of osc at ss_cold):
+
+| W of M10 and M17 | ss_cold, -20 C, 1.7 V: startup_ms | ss_cold, 85 C, 1.7 V: startup_ms | ss_cold, 85 C, 1.7 V: amp_max_mv |
+|---|---|---|---|
+| 1 | 1.98 | 2.60 | 246.1 |
+| 1.5 | 1.25 | 1.47 | 239.2 |
+| 2 | no figure, the model quenches | no figure, the model quenches | |
+
+On the present MI-OTA, W = 1.5 did not help the model bench either: `signoff sim
+signoff/nenquad.toml model --corner ss_cold` stopped in the fit of C with "b has no rising crossing
+after 0.00228 s". W = 2 stays, and model_agreement at ss_cold is listed in signoff/pending until the
+model's damping at large swings follows the transistors.
