@@ -24,11 +24,9 @@ GRID_STEP = 0.25e-6
 GRID_SPAN = 0.3e-3
 KICK_TOLERANCE = 1e-3
 NOISE_STEP = 10e-6
-# The demodulator switch closes on a CKOUT edge, just after VOUT1 crossed its centre, and its
-# kick can take the pin back over the centre; crossings closer than this belong to one edge.
-HOLDOFF = SHORTEST_CYCLE / 2
-# The opening edge kicks VOUT1 by a few mV right at its falling crossing, which can take it back
-# over a centre that sits a little low; a rising crossing needs VOUT1 this far below the centre.
+# The demodulator switch kicks VOUT1 by a few mV on each CKOUT edge, right at a crossing, which
+# can take it back over a centre that sits a little off; a rising crossing needs VOUT1 this far
+# below the centre since the last one.
 BAND = 20e-3
 
 
@@ -161,7 +159,7 @@ def figures(env, data, *, kick=True):
     # settled window: ten whole cycles of VOUT1 that end one period before the run does, so
     # that the lagging outputs still complete theirs
     centre = [measure.average(t, v, RUN_TIME / 2, RUN_TIME) for v in outputs]
-    edges = measure.crossings(t, outputs[0], centre[0], "rise", HOLDOFF, BAND)
+    edges = measure.crossings(t, outputs[0], centre[0], "rise", BAND)
     if edges.size < SETTLED_CYCLES + 4:
         return stopped(env, data, edges.size)
     start = edges[-SETTLED_CYCLES - 3] + 0.5 * (edges[-1] - edges[-2])
@@ -169,9 +167,9 @@ def figures(env, data, *, kick=True):
     centre = [measure.average(t, v, first, stop) for v in outputs]
 
     result = {
-        "f_khz": measure.frequency(t, outputs[0], centre[0], start, SETTLED_CYCLES, HOLDOFF, BAND) / 1e3,
+        "f_khz": measure.frequency(t, outputs[0], centre[0], start, SETTLED_CYCLES, BAND) / 1e3,
         "phase_deg": measure.phase_deg(t, outputs[0], outputs[1], centre[0], centre[1], start,
-                                       SETTLED_CYCLES, HOLDOFF, BAND),
+                                       SETTLED_CYCLES, BAND),
         "thd2_pct": measure.thd_pct(t, outputs[1], start, SETTLED_CYCLES),
     }
 

@@ -140,15 +140,12 @@ def average(t, v, t_start, t_stop):
     return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (t[-1] - t[0]))
 
 
-def crossings(t, v, level, edge="rise", holdoff=0.0, band=0.0):
+def crossings(t, v, level, edge="rise", band=0.0):
     """Times at which v crosses level, linearly interpolated.
 
     A rising crossing counts only once v has been more than band below level since the last
-    one counted (above, for a falling one), and a crossing within holdoff of the last one kept
-    is dropped. Either keeps a small kick that takes the signal back over the level from
-    counting as another cycle."""
-    if not holdoff >= 0.0:
-        raise ValueError(f"holdoff must be zero or positive, not {holdoff!r}")
+    one counted (above, for a falling one), so that a kick smaller than band which takes the
+    signal back over the level does not count as another cycle."""
     if not band >= 0.0:
         raise ValueError(f"band must be zero or positive, not {band!r}")
     t, (v,) = _check_trace(t, v)
@@ -170,18 +167,11 @@ def crossings(t, v, level, edge="rise", holdoff=0.0, band=0.0):
                 previous = i
         index = np.array(kept, dtype=int)
     fraction = (level - v[index]) / (v[index + 1] - v[index])
-    times = t[index] + fraction * (t[index + 1] - t[index])
-    if holdoff == 0.0 or times.size == 0:
-        return times
-    kept = [times[0]]
-    for time in times[1:]:
-        if time - kept[-1] >= holdoff:
-            kept.append(time)
-    return np.array(kept)
+    return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def _edges_after(t, v, level, t_start, count, edge="rise", holdoff=0.0, band=0.0):
-    times = crossings(t, v, level, edge, holdoff, band)
+def _edges_after(t, v, level, t_start, count, edge="rise", band=0.0):
+    times = crossings(t, v, level, edge, band)
     times = times[times >= t_start]
     if times.size < count:
         raise ValueError(f"{times.size} {edge} crossings of {level:g} after {t_start:g} s, need {count}")
@@ -194,19 +184,19 @@ def _whole_cycles(cycles):
     return int(cycles)
 
 
-def frequency(t, v, level, t_start, cycles, holdoff=0.0, band=0.0):
+def frequency(t, v, level, t_start, cycles, band=0.0):
     """Frequency over whole periods between rising crossings after t_start."""
     cycles = _whole_cycles(cycles)
-    edges = _edges_after(t, v, level, t_start, cycles + 1, holdoff=holdoff, band=band)
+    edges = _edges_after(t, v, level, t_start, cycles + 1, band=band)
     return cycles / (edges[-1] - edges[0])
 
 
-def phase_deg(t, a, b, level_a, level_b, t_start, cycles, holdoff=0.0, band=0.0):
+def phase_deg(t, a, b, level_a, level_b, t_start, cycles, band=0.0):
     """Phase in degrees by which a leads b, in (-180, 180]."""
     cycles = _whole_cycles(cycles)
     t, (a, b) = _check_trace(t, a, b)
-    edges_a = _edges_after(t, a, level_a, t_start, cycles + 1, holdoff=holdoff, band=band)
-    edges_b = crossings(t, b, level_b, "rise", holdoff, band)
+    edges_a = _edges_after(t, a, level_a, t_start, cycles + 1, band=band)
+    edges_b = crossings(t, b, level_b, "rise", band)
 
     angles = []
     for start, stop in zip(edges_a[:-1], edges_a[1:]):

@@ -225,27 +225,6 @@ def kicked_sine(cycles=12, kick_delay=0.3e-6, kick=-0.5, width=0.2e-6):
     return t, v
 
 
-def test_crossings_holdoff_drops_a_kick_after_the_edge():
-    t, v = kicked_sine(cycles=3)
-    assert measure.crossings(t, v, 0.0, "rise").size == 6
-    kept = measure.crossings(t, v, 0.0, "rise", holdoff=PERIOD / 2)
-    assert np.allclose(kept, KICKED_EDGE + PERIOD * np.arange(3), atol=PERIOD / 4000)
-
-
-def test_crossings_holdoff_keeps_edges_a_period_apart():
-    t, v = sine_trace(cycles=3)
-    assert np.allclose(measure.crossings(t, v, 0.5, "rise", holdoff=0.9 * PERIOD),
-                       measure.crossings(t, v, 0.5, "rise"))
-    assert measure.crossings(t, v, 0.5, "rise", holdoff=1.1 * PERIOD).size == 2
-
-
-def test_crossings_holdoff_bad_input():
-    t, v = sine_trace(cycles=3)
-    for holdoff in (-1e-6, np.nan):
-        with pytest.raises(ValueError):
-            measure.crossings(t, v, 0.5, "rise", holdoff=holdoff)
-
-
 def test_crossings_band_ignores_a_blip_at_the_falling_crossing():
     # a 2 mV blip just after each falling crossing takes the sine back over the level
     t = np.linspace(0, 6 * PERIOD, 6 * 4000 + 1)
@@ -268,14 +247,14 @@ def test_crossings_band_bad_input():
 
 
 def test_frequency_and_phase_of_a_kicked_sine():
-    t, v = kicked_sine()
-    # without the hold-off each kick reads as a cycle, twice the frequency
+    t, v = kicked_sine(kick=-0.2)
+    # without the band each kick reads as a cycle, twice the frequency
     assert measure.frequency(t, v, 0.0, 0.5 * PERIOD, 8) > 1.5 * F0
-    assert measure.frequency(t, v, 0.0, 0.5 * PERIOD, 8, holdoff=PERIOD / 2) == pytest.approx(F0, rel=1e-4)
+    assert measure.frequency(t, v, 0.0, 0.5 * PERIOD, 8, band=0.3) == pytest.approx(F0, rel=1e-4)
     lagging = np.sin(2 * np.pi * F0 * (t - KICKED_EDGE) - np.pi / 2)
-    assert measure.phase_deg(t, v, lagging, 0.0, 0.0, 0.5 * PERIOD, 8, holdoff=PERIOD / 2) == \
+    assert measure.phase_deg(t, v, lagging, 0.0, 0.0, 0.5 * PERIOD, 8, band=0.3) == \
         pytest.approx(90.0, abs=0.05)
-    assert measure.phase_deg(t, lagging, v, 0.0, 0.0, 0.5 * PERIOD, 8, holdoff=PERIOD / 2) == \
+    assert measure.phase_deg(t, lagging, v, 0.0, 0.0, 0.5 * PERIOD, 8, band=0.3) == \
         pytest.approx(-90.0, abs=0.05)
 
 

@@ -51,18 +51,18 @@ trim are in use: ss_cold takes code 15 and ff_hot code 0, and with the centre at
 points were 45.75 kHz (ss_cold, 85 C, 1.7 V) and 52.43 kHz (ff_hot, -20 C, 1.9 V). Their ratio, 1.146,
 fits inside 53.5/46.5 = 1.151, so the centre moved to 274.5 kOhm (274.55 kOhm in the end, where the grid of the strings keeps Rset3 at 1.2 Rset2), which gives 46.64 and 53.39 kHz
 there (signoff sim of osc on commit ecaa211 with the change, the second figure from the run's own
-trace with the hold-off below). The margin is about 0.2% at each end.
+trace with the crossing band below). The margin is about 0.2% at each end.
 
 **A switch kick read as a cycle.** With the centre at 274.5 kOhm the osc bench at ff_hot, -20 C and
 1.9 V printed 59.3 kHz and 102.8 degrees, where CKOUT showed 53.4 kHz. The demodulator switch closes
 on the CKOUT edge just after VOUT1 crosses its centre, and there its kick took the pin back under
-the centre, so the crossing counted twice. measure.crossings now drops a crossing within a hold-off
-of the last one kept, and the osc bench uses half its shortest cycle.
-The same point still read 59.3 kHz after that, because the switch's opening edge, which falls
-on VOUT1's falling crossing, lifted the pin by a few mV back over a centre that sat a little low,
-half a period after the true rising crossing. A rising crossing now also needs VOUT1 to have been
-20 mV below the centre since the last one (measure.crossings, band), which gives 53.40 kHz and
-88.84 degrees from the same trace.
+the centre, so the crossing counted twice. A hold-off of half the shortest cycle mended that point
+but not the kick of the opening edge, which falls on VOUT1's falling crossing, half a period after
+the true rising one. A rising crossing now needs VOUT1 to have been 20 mV below the centre since the
+last one (measure.crossings, band), which covers both, and the hold-off was dropped: on the 34 osc
+traces of the clean-clone .ci/run of commit 7c18427 the band alone gives the same frequency, phase,
+amplitude and start-up as band and hold-off together. ff_hot, -20 C and 1.9 V then reads 53.40 kHz
+and 88.84 degrees.
 
 **Tap switches limited by the supply at ss.** The first cut's 2 um standard nfet with a 2 um lvt pfet measured 11 kOhm at ss, -20 C and 1.7 V, about 4% of Rset. lvt devices 8 um wide (two fingers) give 0.81 kOhm there and 0.23 kOhm at ff and 85 C. The rset_damp switches are 1/1.2 as wide so that their share keeps the 1.2 ratio.
 
