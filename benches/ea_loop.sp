@@ -1,6 +1,6 @@
 * erramp: Miller loop margin, preset, clamp and integration slope
 
-.param loopgain=0.1 stepon=0 porv=0 slopestep=0
+.param loopgain=0.1 stepon=0 porv=0 slopestep=0 park=0.55
 
 * supply, bias, reference
 vdd vdd 0 {vdd}
@@ -11,11 +11,11 @@ vpor por 0 pwl(0 0 50u 0 50.01u {porv} 200u {porv} 200.01u 0)
 * vrep stand-in
 vinn inn 0 0.55
 
-* A very slow bench loop (more gate drive, less amplitude) parks out near vcm + 0.55 V in
+* A very slow bench loop (more gate drive, less amplitude) parks out near vcm + park in
 * the operating point. Its filter holds still in a transient, so the loop is open there.
 rlp out outlp 1g
 clp outlp 0 1
-binp inp 0 v = v(inn) - {loopgain}*(v(outlp) - v(vcm) - 0.55) + {stepon}*0.02 + (time > 100u ? {slopestep} : 0)
+binp inp 0 v = v(inn) - {loopgain}*(v(outlp) - v(vcm) - {park}) + {stepon}*0.02 + (time > 100u ? {slopestep} : 0)
 
 * error amplifier with the triode gate load
 xea vdd 0 ib vcm por inp inn out erramp
@@ -103,5 +103,26 @@ echo "slope_v_per_s = $&slope"
 echo "integrator_gain_per_s = $&integrator_gain"
 echo "proportional_gain = $&proportional_gain"
 echo "zero_hz = $&zero_hz"
+
+* slew for a 200 mV error either way, which the peak detector gives at start-up: the pair
+* then steers its whole tail, so the integral path runs at a fixed rate. Read 100 to 200 us
+* after the step, past the proportional jump; the fall starts from a park near the top.
+alterparam slopestep=0.2
+reset
+tran 1u 300u 0 1u
+meas tran up_a find v(out) at=200u
+meas tran up_b find v(out) at=300u
+let slew_up = (up_b - up_a)/100u
+echo "slew_up_v_per_s = $&slew_up"
+alterparam slopestep=-0.2
+alterparam park=0.75
+reset
+tran 1u 300u 0 1u
+meas tran down_start find v(out) at=99u
+meas tran down_a find v(out) at=200u
+meas tran down_b find v(out) at=300u
+let slew_down = (down_a - down_b)/100u
+echo "slew_down_v_per_s = $&slew_down"
+echo "slew_down_start_v = $&down_start"
 .endc
 .end

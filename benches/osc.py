@@ -17,21 +17,28 @@ from nenquad.decks import (ROOT, TAPS, MIDDLE_CODE, TARGET_HZ, TRIM_TEMP, TRIM_V
                            core_frequency, noise_density)
 
 RUN_TIME = 4e-3
+# A forced start is released at RELEASE and recovers within about 1.2 ms at the corners, so its
+# run ends sooner; one that has not settled by then reports the run's length and misses its row.
+FORCED_RUN_TIME = 3e-3
 RAMP_TIME = 20e-6
 RELEASE = 0.5e-3
 KICK_WINDOW = 4e-6
 GRID_STEP = 0.25e-6
 GRID_SPAN = 0.3e-3
 KICK_TOLERANCE = 1e-3
-NOISE_STEP = 10e-6
+# Start-up noise: tones every NOISE_BIN across NOISE_BAND, which holds every frequency the
+# oscillator reaches, with phases drawn from a fixed seed
+NOISE_BAND = (20e3, 100e3)
+NOISE_BIN = 1e3
+START_NOISE_SEED = 1
 # The demodulator switch kicks VOUT1 by a few mV on each CKOUT edge, right at a crossing, which
 # can take it back over a centre that sits a little off; a rising crossing needs VOUT1 this far
 # below the centre since the last one.
 BAND = 20e-3
 
 
-def grid():
-    times = np.arange(RUN_TIME - GRID_SPAN, RUN_TIME, GRID_STEP)
+def grid(run_time):
+    times = np.arange(run_time - GRID_SPAN, run_time, GRID_STEP)
     return " ".join(f"{time:.9g} {index % 2}m" for index, time in enumerate(times))
 
 
@@ -49,8 +56,25 @@ def forcing(start):
     return "\n".join(lines)
 
 
+def noise_tones(density):
+    """White current noise of one-sided density `density` (A/rtHz), one OTA's worth into C1 and
+    two into C2, as one tone a bin with the bin's power, 2 * density^2 * NOISE_BIN in peak
+    squared, and a phase drawn from START_NOISE_SEED. A sine source puts no breakpoint into the
+    run, where a held random step (trrandom) put one at every step and cost a third of the run's
+    time points. With 1 kHz bins the pattern repeats every millisecond."""
+    rng = np.random.default_rng(START_NOISE_SEED)
+    frequencies = np.arange(NOISE_BAND[0], NOISE_BAND[1] + NOISE_BIN / 2, NOISE_BIN)
+    lines = []
+    for name, node, scale in (("c1", "xtop.v2", 1.0), ("c2", "xtop.v3", np.sqrt(2))):
+        amplitude = scale * density * np.sqrt(2 * NOISE_BIN)
+        for index, frequency in enumerate(frequencies):
+            lines.append(f"inoise_{name}_{index} 0 {node} sin(0 {amplitude:.4g} {frequency:g} 0 0 "
+                         f"{rng.uniform(0, 360):.2f})")
+    return "\n".join(lines)
+
+
 def whole_circuit(env, code, noise, start=None, *, switches=True, switch_clock_hz=None,
-                  supply_ramp=True):
+                  supply_ramp=True, run_time=RUN_TIME):
     bits = [(code >> bit) & 1 for bit in range(4)]
     high = "pwl(0 0 20u {vdd})" if supply_ramp else "{vdd}"
     trim = "\n".join(
@@ -84,10 +108,6 @@ rswclk swclk_drive swclk 1k
 {pins}
 xloads VOUT1 VOUT2 VOUT3 swclk bench 0 pin_loads
 cckout CKOUT 0 1p"""
-    # white current noise with the density of .noise, held for NOISE_STEP: one OTA's worth
-    # into C1 and two into C2; the hold's sinc droop at 50 kHz is made up, and the long
-    # step keeps breakpoints few
-    sigma = noise / np.sqrt(2 * NOISE_STEP) / np.sinc(TARGET_HZ * NOISE_STEP)
     text = f"""* whole circuit from a supply ramp at code {code}
 {header_text(env, env['temp'], env['vdd'])}
 .include {env['netlist']}
@@ -106,14 +126,15 @@ cflag TM_FLAG 0 1p
 cdone TM_DONE 0 1p
 xtop VDD 0 IBIAS TRIM0 TRIM1 TRIM2 TRIM3 VOUT1 VOUT2 VOUT3 CKOUT TM_CLK TM_RSTN TM_LOAD TM_SDI
 + TM_SDO TM_FLAG TM_DONE nenquad
-inoise1 0 xtop.v2 dc 0 trrandom(2 {NOISE_STEP:g} 0 {sigma:.4g} 0)
-inoise2 0 xtop.v3 dc 0 trrandom(2 {NOISE_STEP:g} 0 {sigma * np.sqrt(2):.4g} 0)
+
+* start-up noise with the density of .noise, {noise:.3g} A/rtHz an OTA
+{noise_tones(noise)}
 
 {loads}
 {forcing(start)}
 
 * time points every {GRID_STEP * 1e9:g} ns over the settled cycles, so the switch kick is resolved
-vgrid grid 0 pwl({grid()})
+vgrid grid 0 pwl({grid(run_time)})
 rgrid grid 0 1meg
 
 * ngspice cuts trtol to 1 for any XSPICE device, which quadruples the run time of the
@@ -124,7 +145,7 @@ set num_threads=1
 set xtrtol=7
 option gmin=1e-15 klu abstol=1e-11 vntol=1e-5
 save v(VOUT1) v(VOUT2) v(VOUT3) v(CKOUT) i(vvdd) v(xtop.ctrl) v(xtop.v1) v(xtop.v2) v(xtop.v3)
-tran 1u {RUN_TIME:g} uic
+tran 1u {run_time:g} uic
 wrdata whole.txt v(VOUT1) v(VOUT2) v(VOUT3) v(CKOUT) i(vvdd) v(xtop.ctrl) v(xtop.v1) v(xtop.v2) v(xtop.v3)
 .endc
 .end
@@ -138,15 +159,16 @@ def stopped(env, data, cycles):
     # no oscillation to measure: report zero frequency and amplitude, and nothing that needs a cycle
     print(f"whole: {cycles} cycles of VOUT1, the oscillator stopped or never started", file=sys.stderr)
     t = data["time"]
-    last = RUN_TIME - 0.5e-3
+    run_time = float(t[-1])
+    last = run_time - 0.5e-3
     swing = [0.5 * float(np.ptp(v[t >= last])) for v in (data["vout1"], data["vout2"], data["vout3"])]
-    ctrl = measure.average(t, data["ctrl"], last, RUN_TIME)
+    ctrl = measure.average(t, data["ctrl"], last, run_time)
     return {
         "f_khz": 0.0,
         "amp_min_mv": measure.smallest(swing) * 1e3,
         "amp_max_mv": measure.largest(swing) * 1e3,
-        "startup_ms": RUN_TIME * 1e3,
-        "power_uw": -env["vdd"] * measure.average(t, data["ivdd"], last, RUN_TIME) * 1e6,
+        "startup_ms": run_time * 1e3,
+        "power_uw": -env["vdd"] * measure.average(t, data["ivdd"], last, run_time) * 1e6,
         "ea_margin_low_mv": ctrl * 1e3,
         "ea_margin_high_mv": (env["vdd"] - ctrl) * 1e3,
     }
@@ -154,11 +176,12 @@ def stopped(env, data, cycles):
 
 def figures(env, data, *, kick=True):
     t = data["time"]
+    run_time = float(t[-1])
     outputs = [data["vout1"], data["vout2"], data["vout3"]]
 
     # settled window: ten whole cycles of VOUT1 that end one period before the run does, so
     # that the lagging outputs still complete theirs
-    centre = [measure.average(t, v, RUN_TIME / 2, RUN_TIME) for v in outputs]
+    centre = [measure.average(t, v, run_time / 2, run_time) for v in outputs]
     edges = measure.crossings(t, outputs[0], centre[0], "rise", BAND)
     if edges.size < SETTLED_CYCLES + 4:
         return stopped(env, data, edges.size)
@@ -185,7 +208,7 @@ def figures(env, data, *, kick=True):
         if abs(cycle[-1] - final) > 0.10 * final:
             # still moving at the end: the run length stands in, which fails the row as it must
             print("amplitude not settled within the run", file=sys.stderr)
-            settles.append(RUN_TIME)
+            settles.append(run_time)
         else:
             settles.append(measure.settle_time(times, cycle, 0.10, final))
     result["amp_min_mv"] = measure.smallest(amplitudes) * 1e3
@@ -265,7 +288,8 @@ def main():
         except BenchError as error:
             print(f"untrimmed point not measured: {error}", file=sys.stderr)
     noise = noise_density(env)
-    result = figures(env, whole_circuit(env, code, noise, start))
+    run_time = RUN_TIME if start is None else FORCED_RUN_TIME
+    result = figures(env, whole_circuit(env, code, noise, start, run_time=run_time))
     if start is not None:
         result = {"recover_ms": result["startup_ms"] - RELEASE * 1e3, "f_khz": result["f_khz"],
                   "amp_min_mv": result["amp_min_mv"]}

@@ -5,6 +5,13 @@
 // s^2 C1 C2 + s C1 (Gm3 - Gm2) + Gm1 Gm2 = 0. The amplitude loop holds the peak of
 // v1 and v3 at the detector's set point by raising Gm3 with the triode NMOS across
 // Rset3. Every parameter comes from block simulations at one corner, read from PARAMS.
+//
+// The OTAs' Gm holds within 0.1% from 20 mV to 0.7 V and their harmonics keep their ratio to
+// the fundamental over that range (block runs of miota with either string), so each OTA's
+// harmonic terms are scaled to the present amplitude A: i = Gm (v + c2 A0 v^2 / A +
+// c3 A0^2 v^3 / A^2), with c2 and c3 fitted at A0. The error amplifier's pair steers its whole
+// tail for a large error, so its integral and proportional paths share one current that
+// saturates: rate = S tanh(Ki e / S), d(integral)/dt = rate, ctrl = integral + Kp / Ki rate.
 
 `timescale 1ns / 1ps
 
@@ -23,7 +30,7 @@ module nenquad_model #(
   localparam int Taps = 16;
   localparam int TriodePoints = 64;
   localparam int Swings = 3;
-  localparam int Scalars = 22;
+  localparam int Scalars = 25;
   localparam real Pi = 3.14159265358979;
 
   // block figures
@@ -39,8 +46,10 @@ module nenquad_model #(
   real lag_trim, lag_damp;   // OTA phase lag at 50 kHz, rad
   real hd_trim2, hd_trim3;   // i = Gm (v + c2 v^2 + c3 v^3)
   real hd_damp2, hd_damp3;
+  real hd_amplitude;         // A0, the amplitude at which c2 and c3 were fitted
   real pk_gain, pk_offset, pk_droop;
   real ea_kp, ea_ki, ea_min, ea_max, ea_preset;
+  real ea_slew_up, ea_slew_down;  // integral path's rate for a large error either way, V/s
   real por_time, start_level, vdd;
   real swing_high, swing_low;  // OTA output compliance about vcm
 
@@ -52,8 +61,20 @@ module nenquad_model #(
   real tau_trim, tau_damp;
   int  code;
 
-  function automatic real shaped(input real x, input real c2, input real c3);
-    return x + c2 * x * x + c3 * x * x * x;
+  // harmonic terms of an OTA whose input swings with amplitude a about now
+  function automatic real shaped(input real x, input real c2, input real c3, input real a);
+    real s;
+    s = (a > (x < 0.0 ? -x : x)) ? a : (x < 0.0 ? -x : x);
+    if (s < 1.0e-12) return x;
+    return x + c2 * hd_amplitude * x * x / s + c3 * hd_amplitude * hd_amplitude * x * x * x / (s * s);
+  endfunction
+
+  // the error amplifier's current, as a rate of its integral path
+  function automatic real ea_rate(input real error);
+    real linear;
+    linear = ea_ki * error;
+    return (linear > 0.0) ? ea_slew_up * $tanh(linear / ea_slew_up)
+                          : ea_slew_down * $tanh(linear / ea_slew_down);
   endfunction
 
   function automatic real clamp(input real x, input real low, input real high);
@@ -108,6 +129,7 @@ module nenquad_model #(
       else if (key == "hd_trim3_per_v2") hd_trim3 = value;
       else if (key == "hd_damp2_per_v") hd_damp2 = value;
       else if (key == "hd_damp3_per_v2") hd_damp3 = value;
+      else if (key == "hd_amplitude_v") hd_amplitude = value;
       else if (key == "pk_gain") pk_gain = value;
       else if (key == "pk_offset_v") pk_offset = value;
       else if (key == "pk_droop_v_per_s") pk_droop = value;
@@ -116,6 +138,8 @@ module nenquad_model #(
       else if (key == "ea_min_v") ea_min = value;
       else if (key == "ea_max_v") ea_max = value;
       else if (key == "ea_preset_v") ea_preset = value;
+      else if (key == "ea_slew_up_v_per_s") ea_slew_up = value;
+      else if (key == "ea_slew_down_v_per_s") ea_slew_down = value;
       else if (key == "por_s") por_time = value;
       else if (key == "start_v") start_level = value;
       else if (key == "vdd_v") vdd = value;
@@ -146,7 +170,8 @@ module nenquad_model #(
     $fclose(fd);
     // every scalar once, and every table entry
     if (seen - tables != Scalars || tables != 2 * Taps + Swings + triode_count * (1 + Swings) ||
-        c_eff <= 0.0 || vdd <= 0.0 || triode_count < 2)
+        c_eff <= 0.0 || vdd <= 0.0 || triode_count < 2 || hd_amplitude <= 0.0 ||
+        ea_slew_up <= 0.0 || ea_slew_down <= 0.0)
       $fatal(1, "nenquad_model: %s is incomplete (%0d scalars, %0d table entries)", PARAMS,
              seen - tables, tables);
     for (int k = 2; k < triode_count; k++)
@@ -157,17 +182,20 @@ module nenquad_model #(
 
   // one integration step, the second integrator taking the first one's new value
   task automatic advance(input real dt, input bit powered);
-    real i1, i2, i3, peak, level;
+    real i1, i2, i3, peak, level, amplitude, rate;
 
     code = trim;
+    amplitude = (detector + pk_offset) / pk_gain;
     gm1 = gm_trim[code];
     gm2 = gm_trim[code];
-    gm3 = gm_damp[code] + triode(ctrl, (detector + pk_offset) / pk_gain);
+    gm3 = gm_damp[code] + triode(ctrl, amplitude);
 
+    // OTA2's input v2 - v1 swings sqrt(2) times v1
     v1 = -v3;
-    lagged1 += (shaped(v1, hd_trim2, hd_trim3) - lagged1) * dt / (tau_trim + dt);
-    lagged2 += (shaped(inp1_weight * v2 - v1, hd_trim2, hd_trim3) - lagged2) * dt / (tau_trim + dt);
-    lagged3 += (shaped(v1, hd_damp2, hd_damp3) - lagged3) * dt / (tau_damp + dt);
+    lagged1 += (shaped(v1, hd_trim2, hd_trim3, amplitude) - lagged1) * dt / (tau_trim + dt);
+    lagged2 += (shaped(inp1_weight * v2 - v1, hd_trim2, hd_trim3, 1.41421356 * amplitude) - lagged2)
+               * dt / (tau_trim + dt);
+    lagged3 += (shaped(v1, hd_damp2, hd_damp3, amplitude) - lagged3) * dt / (tau_damp + dt);
 
     if (powered) begin
       i1 = gm1 * lagged1;
@@ -182,10 +210,11 @@ module nenquad_model #(
     level = pk_gain * peak - pk_offset;
     detector = (level > detector) ? level : detector - pk_droop * dt;
 
-    // PI error amplifier, clamped, preset while powering up
-    if (powered) integral = clamp(integral + ea_ki * detector * dt, ea_min, ea_max);
+    // PI error amplifier with its slew, clamped, preset while powering up
+    rate = ea_rate(detector);
+    if (powered) integral = clamp(integral + rate * dt, ea_min, ea_max);
     else integral = ea_preset;
-    ctrl = clamp(integral + (powered ? ea_kp * detector : 0.0), ea_min, ea_max);
+    ctrl = clamp(integral + (powered ? ea_kp / ea_ki * rate : 0.0), ea_min, ea_max);
   endtask
 
   initial begin

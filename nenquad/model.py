@@ -220,7 +220,7 @@ def block_runs(env, prefix, temp, vdd, mismatch=False):
 
     amplifier = deck_figures(env, f"{prefix}_erramp", "benches/ea_loop.sp", temp, vdd, mismatch,
                              ["clamp_v", "out_max_v", "clamp_preset_v", "integrator_gain_per_s",
-                              "proportional_gain"])
+                              "proportional_gain", "slew_up_v_per_s", "slew_down_v_per_s"])
     power_on = deck_figures(env, f"{prefix}_por", "benches/por.sp", temp, vdd, mismatch,
                             ["por_width_us"])
 
@@ -237,6 +237,7 @@ def block_runs(env, prefix, temp, vdd, mismatch=False):
         "lag_damp_rad": float(damp[MIDDLE_CODE, 1]),
         "hd_trim2_per_v": float(trim[MIDDLE_CODE, 2]), "hd_trim3_per_v2": float(trim[MIDDLE_CODE, 3]),
         "hd_damp2_per_v": float(damp[MIDDLE_CODE, 2]), "hd_damp3_per_v2": float(damp[MIDDLE_CODE, 3]),
+        "hd_amplitude_v": AMPLITUDE,
         "pk_gain": gain,
         "pk_offset_v": gain * set_point - ripple / 2,
         "pk_droop_v_per_s": ripple * 2 * TARGET_HZ,
@@ -245,6 +246,8 @@ def block_runs(env, prefix, temp, vdd, mismatch=False):
         "ea_min_v": amplifier["clamp_v"],
         "ea_max_v": amplifier["out_max_v"],
         "ea_preset_v": amplifier["clamp_preset_v"],
+        "ea_slew_up_v_per_s": amplifier["slew_up_v_per_s"],
+        "ea_slew_down_v_per_s": amplifier["slew_down_v_per_s"],
         "por_s": power_on["por_width_us"] * 1e-6,
         "swing_high_v": swing_high,
         "swing_low_v": swing_low,

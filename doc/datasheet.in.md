@@ -309,7 +309,10 @@ Its frequency and phase at the middle code are fitted to a short transient of th
 transistors, and the steps from code to code come from the transconductance of each tap. The
 amplitude comes from the peak detector and error amplifier block runs, and the start-up from the
 power-on pulse and the noise level at which the oscillation starts. Each OTA also carries its lag
-at 50 kHz, its second and third harmonic and its output swing.
+at 50 kHz, its second and third harmonic and its output swing. The OTAs' Gm does not change with
+the swing up to 0.7 V and their harmonics keep their ratio to the fundamental, so the model scales
+its harmonic terms to the present amplitude. The error amplifier slews at the rate its block run
+measures for a large error, which shapes the start-up overshoot.
 
 The model has no noise, and the supply and temperature stay those of the parameter file for the
 whole run. It leaves out the output buffers, the pin loads and the demodulator switch kick,

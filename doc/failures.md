@@ -89,8 +89,8 @@ and 88.84 degrees.
    the loop. Kept.
 5. W = 2 drives the real-number model at ss_cold into a quench after its overshoot, which cost
    model_agreement its ss_cold figure in the clean-clone .ci/run of commit 7c18427. W = 1.5 stopped
-   the model bench at ss_cold earlier, in its fit of C, so W = 2 stays and the model's damping above
-   0.5 V is open (doc/attempts/startup_integral_again.md).
+   the model bench at ss_cold earlier, in its fit of C, so W = 2 stays. The quench was the model's
+   fault, not the loop's (see Model below).
 
 **Phase over 92 degrees at ss, 85 C.** The phase of VOUT1 to VOUT2 grows with temperature, because
 the OTAs' own lag does, and the 50 fF of Cq from v3 to v2 centred it at tt. The points then lay from
@@ -98,6 +98,25 @@ the OTAs' own lag does, and the 50 fF of Cq from v3 to v2 centred it at tt. The 
 wrong way (93.05 degrees at ss, 85 C with 10.5 um), so Cq now comes from v1: 8.5 um gave 91.20 and
 88.57 degrees at those two points (signoff sim on commit 41c3d19 with the erramp change), and
 7.9 um centres the span.
+
+## Model
+
+**The model quenched at ss_cold after its start-up overshoot.** Each OTA's harmonics were a
+polynomial, i = Gm (v + c2 v^2 + c3 v^3), fitted at 0.2 V (c3 = 0.26 per V^2 for rset_trim at
+ss_cold, code 15), which at 0.7 V raised the model's Gm by about 9%. The transistors do no such
+thing: gm_sweep of miota with either string at ss_cold, code 15, read the same Gm within 0.1% at
+0.02, 0.2, 0.35, 0.5 and 0.7 V, and harmonic ratios that stay near 0.4% for the second and fall
+for the third as the amplitude grows, where a polynomial's would grow with it. So the model grew to
+its output clamp near 0.78 V. Its error amplifier was also linear and ran ctrl up at 1.4 V/ms, where
+erramp's pair steers its whole tail for so large an error and slews at 0.31 V/ms (ea_loop with 200 mV
+steps). ctrl overshot to 1.68 V and damped the oscillation to nothing, and the model grew again from
+almost zero 2 ms later. The model now scales each OTA's harmonic terms to the present amplitude
+(c2 A0 v^2 / A and c3 A0^2 v^3 / A^2, which leaves them as fitted at A0 = 0.2 V), and its error
+amplifier's current saturates at the slew that ea_loop measures, shared by the integral and
+proportional paths. With these, signoff sim of model at ss_cold settles at 210 to 211 mV from 2.1 ms
+and reads freq_err_pct = -0.21% (49.71 kHz against 49.82 kHz on transistors). The model still
+overshoots to about 0.78 V, where the transistors, kicked by the supply ramp, start near 0.53 V;
+beyond the triode's largest swing read (0.5 V) the model holds its damping.
 
 ## Restart
 
@@ -126,6 +145,19 @@ wrong way (93.05 degrees at ss, 85 C with 10.5 um), so Cq now comes from v1: 8.5
 **MI-OTA offset at ff_hot (open).** At ff_hot each MI-OTA's outR sits 17 to 26 mV from inp1 + inp2 - inn, about 11 mV at the input, with the pair's drains at 0.78 and 1.68 V. That is over the 20 mV that ota_loop allows, so the bench gives no margin at ff_hot (the margins it shows there are 68.6 degrees or more).
 
 **The osc bench injected ten times the noise at ss_cold.** The OTA noise that the osc bench injects comes from .noise on one OTA with its string. At ss_cold (-20 C, 1.7 V) ngspice reached that deck's operating point only through its transient fallback, with the floating gates where leakage left them and outR 250 mV above vcm, and gave 15.5 pA/rtHz against 1.44 at tt. The whole circuit at ss_cold then carried 12 times the noise current: its envelope moved by 5 to 10% after the start-up, which held the start-up at 2.10 ms, put switch_kick at 3.78 us and recovery from ctrl at VDD at 2.06 ms. Without the noise sources the same run read 2.00 ms, 0.57 us and a flat envelope. The noise deck now holds the floating gates and wells at their capacitive levels through 1e9 H inductors, prints outR against vcm at the operating point and fails beyond 20 mV or on a transient fallback. With it (signoff sim on commit 9959db1 with the change): 1.32 pA/rtHz at ss_cold with outR 2.2 mV off, tt and ff_hot unchanged at 1.44 and 1.72 pA/rtHz; at ss_cold start-up 2.01 ms, switch_kick 0.58 us and recovery from ctrl at VDD 1.29 ms.
+
+**The whole-circuit runs spent a third of their time on the noise steps.** The osc bench drew its
+start-up noise from trrandom, which holds each value for 10 us and puts a breakpoint at every step,
+and ngspice shrinks its step after every breakpoint. The 30 osc, osc_latched, osc_ea_low, osc_ea_high
+and model runs then took most of the 36 minutes of the sign-off's spec check in the clean-clone
+.ci/run of commit 7c18427, over the 30 minutes that CI has. The noise is now a tone every 1 kHz from
+20 to 100 kHz with the power of its bin and phases from a fixed seed, which puts no breakpoint into
+the run. Over the first 1.2 ms at tt the run took 19410 Newton iterations against 32294, and the
+settled figures at tt stayed within the run-to-run spread (signoff sim of osc at tt: 50.268 kHz,
+89.65 deg, 205.8 to 209.4 mV, THD 0.33%, against 50.26 kHz, 89.64 deg, 206.5 to 210.1 mV and 0.30%
+in the run of 7c18427). ngspice's bypass option halved the time again but moved the amplitude by 8 mV
+and the switch kick's settling from 0.7 to 3.1 us, so it is not used. The forced starts end at 3 ms:
+they are released at 0.5 ms and recovered within 1.25 ms at every corner of the run of 7c18427.
 
 **sense_loop took its margins at an operating point it did not show.** At ss_cold ngspice's gmin and source stepping fail on the sense loop bench and its transient fallback gives the operating point, which signoff notes, while the deck printed only the margin. The deck now prints sense and outR against vcm and the current into the output source at that point, and the rows sense_loop_sense_op and sense_loop_outr_op hold them within 20 mV. Run at the three corners on commit 3a11bb7 (signoff sim): sense -1.29 to 0.26 mV, outR -0.37 to 12.1 mV, output current -43 to -15 nA.
 

@@ -51,3 +51,5 @@ On the present MI-OTA, W = 1.5 did not help the model bench either: `signoff sim
 signoff/nenquad.toml model --corner ss_cold` stopped in the fit of C with "b has no rising crossing
 after 0.00228 s". W = 2 stays, and model_agreement at ss_cold is listed in signoff/pending until the
 model's damping at large swings follows the transistors.
+
+The quench was the model's own: its harmonic terms raised its Gm at large swings, and its error amplifier had no slew. Both are mended in the model (doc/failures.md, under Model).
