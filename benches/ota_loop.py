@@ -12,11 +12,13 @@ sys.path.insert(0, str(ROOT))
 from benches.osc import (BenchError, MIDDLE_CODE, TAPS, TARGET_HZ, environment,  # noqa: E402
                          header_text, run_deck, selection, taps)
 from nenquad import measure  # noqa: E402
+from nenquad.decks import coupling, mean_of  # noqa: E402
 
 AMPLITUDE = 0.2
 STATE_TOLERANCE = 0.02
 PIN_TOLERANCE = 1e-3
 PIN_HENRY = 1e6
+HOLD_HENRY = 1e9
 RAMP_CYCLES = 2
 CORE_PORTS = ("vcm", "v1", "v2", "v3")
 
@@ -118,6 +120,19 @@ xpk vdd 0 ipk iamp v1 v3 vcm vpk vrep peakdet
 """
 
 
+def holds(otas):
+    # every floating node of each OTA, held at DC at its capacitive level
+    lines = []
+    for ota, nets in otas.items():
+        ports = [top_name(nets[port]) for port in ("inp1", "inp2", "inn", "fb")]
+        levels = coupling(*ports, cell=lambda part: f"xcore.x{ota}.{part}",
+                          well=lambda part: top_name(nets[part]))
+        for index, (node, ends) in enumerate(levels.items()):
+            lines.append(f"bhold_{ota}_{index} hold_{ota}_{index} 0 v={mean_of(ends)}\n"
+                         f"lhold_{ota}_{index} hold_{ota}_{index} {node} {HOLD_HENRY:g}")
+    return "\n".join(lines)
+
+
 def no_transient_op(name, log):
     if re.search(r"transient op started|source stepping failed", log, re.I):
         raise BenchError(f"{name}: no DC operating point, ngspice fell back to a transient one")
@@ -127,7 +142,7 @@ def no_transient_op(name, log):
 # only through their capacitors, so a DC point with v2 and v3 held off vcm is not a state
 # the core passes through. We drive v2 and v3 along the swing from the DC point instead,
 # and the AC runs pin every node at the instant's value.
-def core_states(env):
+def core_states(env, otas):
     vcm = env["vdd"] / 2
     period = 1 / TARGET_HZ
     ramp = RAMP_CYCLES * period
@@ -138,8 +153,11 @@ def core_states(env):
 bv2 v2 0 v = {vcm:g} - {AMPLITUDE:g}*min(time/{ramp:g}, 1)*cos({omega:.8g}*time)
 bv3 v3 0 v = {vcm:g} - {AMPLITUDE:g}*min(time/{ramp:g}, 1)*sin({omega:.8g}*time)
 
-* The operating point converges only with the default gmin. Its 1 TOhm across each
-* junction holds every floating gate at the mean of its inputs, where the capacitors put it.
+* The operating point converges only with the default gmin, whose 1 TOhm at -20 C outweighs
+* the pseudo-resistors and left the gates of ss_cold 145 mV low. The floating nodes start
+* where the power-on pulse puts them instead, through inductors that are open in the swing.
+{holds(otas)}
+
 .control
 set num_threads=1
 set filetype=ascii
@@ -156,7 +174,7 @@ write states_tran.raw
     swept = measure.read_raw(env["run"] / "states_tran.raw")
 
     nodes = [name[2:-1] for name in centre if name.startswith("v(") and "#" not in name]
-    nodes = [node for node in nodes if node not in DRIVEN]
+    nodes = [node for node in nodes if node not in DRIVEN and not node.startswith("hold_")]
     for node in ("v1", "v2", "v3"):
         if node not in nodes:
             raise BenchError(f"states: {node} missing from the operating point")
@@ -266,7 +284,7 @@ def main():
     checked += [nets["sense"] for nets in otas.values()]
 
     # the states must be those of the swing, within the tolerance
-    nodes, states = core_states(env)
+    nodes, states = core_states(env, otas)
     problems = []
     for state, phase in STATES.items():
         expected = expected_levels(otas, vcm, phase, states[state])

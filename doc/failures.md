@@ -40,6 +40,8 @@ changes of this round, the osc run at ff_hot, -20 C and 1.9 V no longer finished
 The bench changes that came with it, floating nodes held in ota_loop and one transient per excursion
 in miota_range, went out with it and are still to be taken up on their own.
 
+**OTA4 short of margin on the loaded v1.** OTA4's outR is v1 itself, which carries the inputs of OTA1 to OTA3, the buffer, the comparator and the peak detector, where OTA1 to OTA3 drive only their own Rset and feedback capacitor. OTA4 therefore had the lowest margin of the four at every corner (57.2 degrees at tt with the ota_loop states mended, below). The nulling resistor Rz was 100 um of 0.35 um res_high_po, about 110 kOhm, not the 570 kOhm that the schematic's note gave, so the compensation zero sat near 7 MHz and did little for OTA4's output pole. Rz is now 250 um (280 kOhm at tt), which moves the zero near OTA4's unity gain. Run with ota_loop at each length on the extracted cell: twice the length gave 65.5 degrees at tt and 62.3 at ff_hot, and three times gave 70.7 at tt but only 49.0 at ss_cold, at OTA1. Above the zero the loop gain of a lightly loaded OTA flattens at about the feedback share times gm times Rz, which comes near 1 with the pair cold, so OTA1's unity gain jumped from 1.8 to 4.9 MHz. At 2.5 times the smallest margin is 69.3 degrees at tt, 71.5 at ss_cold and 66.1 at ff_hot, at OTA4 in the outR2-high state, and OTA1 crosses at 3.7 to 4.1 MHz at ss_cold with 75.7 degrees or more.
+
 ## rset_trim and rset_damp
 
 **Trim centred low and short at the crossings.** With the strings at w = 0.35 um and 300 kOhm at the middle code, tt chose code 9 and the passive corners with the opposite transistor corner fell out of codes. The poly width term of the ss and ff corners added about 3% to the spread at that width. The strings are now drawn at w = 1.41 um from 48 equal units plus one segment a step, and the middle code was 286.5 kOhm, which balanced the two worst pairings (ss devices with passives low, ff devices with passives high). With the redesigned MI-OTA the centre moved to 280 kOhm, which puts tt on code 9, ss_cold on code 15 and ff_hot on code 0.
@@ -142,7 +144,9 @@ beyond the triode's largest swing read (0.5 V) the model holds its damping.
 
 **A DC point off vcm is not a state of the swing.** With v2 and v3 simply held 0.2 V off vcm, the class AB gates of the MI-OTA, which move only through their capacitors, stayed at their DC bias, so the sense stage could sink no more than its quiescent current and sense2 rose by 100 mV. The pseudo-resistors also pulled the gates toward whichever input was furthest above their gate line. ota_loop now drives v2 and v3 along the swing in a transient from the DC point and pins every node at its value of each instant through 1 MH for the AC runs. At tt the centre margins agree with an unpinned run within 0.1 degree, and pins of 100 MH move the margins of OTA4 by under 0.01 degree.
 
-**MI-OTA offset at ff_hot (open).** At ff_hot each MI-OTA's outR sits 17 to 26 mV from inp1 + inp2 - inn, about 11 mV at the input, with the pair's drains at 0.78 and 1.68 V. That is over the 20 mV that ota_loop allows, so the bench gives no margin at ff_hot (the margins it shows there are 68.6 degrees or more).
+**MI-OTA offset at ff_hot (open).** At ff_hot each MI-OTA's outR sits 17 to 26 mV from inp1 + inp2 - inn, about 11 mV at the input, with the pair's drains at 0.78 and 1.68 V. That is over the 20 mV that ota_loop allows, so the bench gives no margin at ff_hot (the margins it shows there are 68.6 degrees or more). With the floating nodes held at their capacitive levels (next entry), the largest state error at ff_hot is 16.9 mV and the bench gives its margin there.
+
+**ota_loop took the gates of ss_cold from gmin.** The states deck solved its operating point at ngspice's default gmin, whose 1 TOhm at -20 C with ss devices outweighs the pseudo-resistors. The input gates sat 145 mV below vcm and the class AB gates g12 and g12s 133 mV below vb12, so M5 was in triode and the outR and sense stages ran at about 40 nA instead of 1 uA. The loops then lagged the swing, sense1 sat 26 mV off in the outR2-high state and the margins that the bench showed were 37 to 52 degrees. The deck now holds every floating node of each OTA at its capacitive level through 1e9 H, as miota_fg and the noise deck do, close to where the power-on pulse leaves them. With that change alone on the design of commit 41c3d19, the states at ss_cold lie within 9 mV and the smallest margin is 60.0 degrees at ss_cold, 57.2 at tt and 55.5 at ff_hot, each at OTA4 (see OTA4 under miota).
 
 **The osc bench injected ten times the noise at ss_cold.** The OTA noise that the osc bench injects comes from .noise on one OTA with its string. At ss_cold (-20 C, 1.7 V) ngspice reached that deck's operating point only through its transient fallback, with the floating gates where leakage left them and outR 250 mV above vcm, and gave 15.5 pA/rtHz against 1.44 at tt. The whole circuit at ss_cold then carried 12 times the noise current: its envelope moved by 5 to 10% after the start-up, which held the start-up at 2.10 ms, put switch_kick at 3.78 us and recovery from ctrl at VDD at 2.06 ms. Without the noise sources the same run read 2.00 ms, 0.57 us and a flat envelope. The noise deck now holds the floating gates and wells at their capacitive levels through 1e9 H inductors, prints outR against vcm at the operating point and fails beyond 20 mV or on a transient fallback. With it (signoff sim on commit 9959db1 with the change): 1.32 pA/rtHz at ss_cold with outR 2.2 mV off, tt and ff_hot unchanged at 1.44 and 1.72 pA/rtHz; at ss_cold start-up 2.01 ms, switch_kick 0.58 us and recovery from ctrl at VDD 1.29 ms.
 
