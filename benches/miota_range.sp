@@ -36,33 +36,44 @@ echo "gate share of inp1 = $&share"
 * outR = inp1 + inp2 - inn = level while the gates are in range. A DC sweep can't serve,
 * because the gates' DC at -20 C rests on pseudo-resistors as high as gmin, so the level is
 * ramped from vcm in 100 us, which the gates follow through their capacitors as in the core.
-* up to 1.7 V, back and settled, then down to 0.1 V, in one run so that the gates keep their charge
-alter @vlevel[pwl] = [ 0 $start 20u $start 120u 1.7 140u $start 200u $start 300u 0.1 ]
-tran 0.1u 300u
+* Each excursion starts from the operating point above. At 85 C the pseudo-resistors move
+* charge during the upward one, so a downward ramp that followed it in the same run began
+* with the OTA still off its operating point.
+
+* up to 1.7 V
+alter @vlevel[pwl] = [ 0 $start 20u $start 120u 1.7 ]
+tran 0.1u 120u
 let limit = abs(v(outr) - v(level) - op1.offset)
-let low = $start
 let high = $start
 let index = 0
 let count = length(limit)
-let rising = 1
-let falling = 0
+let tracking = 1
 while index < count
   if time[index] > 20u
-    if rising
+    if tracking
       if limit[index] > 0.01
-        let rising = 0
+        let tracking = 0
       else
         let high = v(xota.g2)[index]
       end
     end
   end
-  if time[index] > 200u
-    if falling = 0
-      let falling = 1
-    end
-    if falling = 1
+  let index = index + 1
+end
+
+* down to 0.1 V
+alter @vlevel[pwl] = [ 0 $start 20u $start 120u 0.1 ]
+tran 0.1u 120u
+let limit = abs(v(outr) - v(level) - op1.offset)
+let low = $start
+let index = 0
+let count = length(limit)
+let tracking = 1
+while index < count
+  if time[index] > 20u
+    if tracking
       if limit[index] > 0.01
-        let falling = 2
+        let tracking = 0
       else
         let low = v(xota.g2)[index]
       end
@@ -70,6 +81,8 @@ while index < count
   end
   let index = index + 1
 end
+let high = tran1.high
+
 if high - low < 0.1
   echo "outR tracks its input over less than 100 mV"
   quit 1

@@ -148,6 +148,8 @@ beyond the triode's largest swing read (0.5 V) the model holds its damping.
 
 **ota_loop took the gates of ss_cold from gmin.** The states deck solved its operating point at ngspice's default gmin, whose 1 TOhm at -20 C with ss devices outweighs the pseudo-resistors. The input gates sat 145 mV below vcm and the class AB gates g12 and g12s 133 mV below vb12, so M5 was in triode and the outR and sense stages ran at about 40 nA instead of 1 uA. The loops then lagged the swing, sense1 sat 26 mV off in the outR2-high state and the margins that the bench showed were 37 to 52 degrees. The deck now holds every floating node of each OTA at its capacitive level through 1e9 H, as miota_fg and the noise deck do, close to where the power-on pulse leaves them. With that change alone on the design of commit 41c3d19, the states at ss_cold lie within 9 mV and the smallest margin is 60.0 degrees at ss_cold, 57.2 at tt and 55.5 at ff_hot, each at OTA4 (see OTA4 under miota).
 
+**miota_range read ff_hot after its own excursion.** The bench ramped the inputs up to 1.7 V, back to vcm and down to 0.1 V in one transient. At 85 C the pseudo-resistors move charge while the top of the ramp drives the OTA out of its range, and 60 us after the return outR was still more than 10 mV off, so the downward ramp stopped at its first point and the low end read as vcm (margin -292 mV). Each excursion now starts from the checked operating point in a transient of its own. With that change (signoff sim of miota_range at the three corners on commit 1e2a78b) the margin is 26.3 mV at tt, -17.7 mV at ss_cold and 15.7 mV at ff_hot. The low end at tt moved from 0.613 to 0.596 V, because the old downward ramp there had also begun slightly off. ff_hot is now limited at the top (range 0.570 to 1.258 V against gate levels of 0.658 to 1.242 V).
+
 **The osc bench injected ten times the noise at ss_cold.** The OTA noise that the osc bench injects comes from .noise on one OTA with its string. At ss_cold (-20 C, 1.7 V) ngspice reached that deck's operating point only through its transient fallback, with the floating gates where leakage left them and outR 250 mV above vcm, and gave 15.5 pA/rtHz against 1.44 at tt. The whole circuit at ss_cold then carried 12 times the noise current: its envelope moved by 5 to 10% after the start-up, which held the start-up at 2.10 ms, put switch_kick at 3.78 us and recovery from ctrl at VDD at 2.06 ms. Without the noise sources the same run read 2.00 ms, 0.57 us and a flat envelope. The noise deck now holds the floating gates and wells at their capacitive levels through 1e9 H inductors, prints outR against vcm at the operating point and fails beyond 20 mV or on a transient fallback. With it (signoff sim on commit 9959db1 with the change): 1.32 pA/rtHz at ss_cold with outR 2.2 mV off, tt and ff_hot unchanged at 1.44 and 1.72 pA/rtHz; at ss_cold start-up 2.01 ms, switch_kick 0.58 us and recovery from ctrl at VDD 1.29 ms.
 
 **The whole-circuit runs spent a third of their time on the noise steps.** The osc bench drew its
