@@ -47,7 +47,7 @@ mos("nfet",4*X,y,"M12",4*P["sinkW"],P["copyL"],"outr","g12","vss","vss","outR si
 y=480
 mim(0,y,"Cab",10,10,"g12","d2","0.2 pF, three times the sink's gate")
 mim(X,y,"Cc",13,13,"outr","cz","Miller, 2.1 MHz unity gain on v1 with its 1.5 pF of input capacitors")
-res(2*X,y,"Rz",0.35,200,"cz","d2","nulling resistor, 225 kOhm puts the zero near the unity gain of OTA4 on the loaded v1")
+res(2*X,y,"Rz",0.35,215,"cz","d2","nulling resistor, 240 kOhm puts the zero near the unity gain of OTA4 on the loaded v1")
 res(3*X,y,"Rls",0.35,434,"d1","d1s","level shift, 480 kOhm at 0.25 uA")
 mim(4*X,y,"Cls",10,10,"d1","d1s","bypass of Rls, so the FVF loop sees no pole at the tail gate")
 # input capacitors: the gate on the top plate, the driven input on the bottom plate
