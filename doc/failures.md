@@ -32,15 +32,47 @@ The input range still does not cover the forced state. A restart block now gets 
 
 **Floating-gate DC drifted at 85 C.** At DC the inputs of each MI-OTA reach its gates only through the pseudo-resistors, whose conductance depends exponentially on the voltages across them. Hot, with tt or ss devices, the uneven dividers moved the DC operating point of the loop until v1 sat 150 mV and v2 550 mV below vcm, and VOUT2 clipped (THD 29 to 37%). Each bridge is now a symmetric pair with its gates and body on a well that two MIMs hold at the middle of the swing, and the por switch shares that well. The 85 C runs give 0.36 to 0.91% THD on the extracted core.
 
-**Level-shifted FVF tail and longer Rz (reverted).** A fourth attempt at the gate range, with Rz at
-2.5 times its length for OTA4's margin on the loaded v1, met input_range and ota_stability on its own
-branch (75.7, 27.5 and 28.8 mV, 66.6, 68.7 and 63.6 degrees). In the whole circuit with the other
-changes of this round, the osc run at ff_hot, -20 C and 1.9 V no longer finished within the bench's
-15 minutes, and the model at ss_cold quenched. It was reverted (doc/attempts/input_range_level_shift.md).
-The bench changes that came with it, floating nodes held in ota_loop and one transient per excursion
-in miota_range, went out with it and are still to be taken up on their own.
+**Gate range short at ss_cold and ff_hot.** The pair keeps outR within 10 mV of inp1 + inp2 - inn
+while its common source x stays above the saturation voltage of the FVF tail M5 and below Vgs of M5
+less the saturation voltage of M1, because M1's drain d1 was M5's gate. That window is about one
+threshold of M5 wide and follows the thresholds, while the gates swing about VDD/2, so it sat high at
+ss_cold (-17.7 mV of range margin at the low end) and low at ff_hot (15.7 mV at the top). Three sizing
+attempts are recorded with the input_range row (24 um attenuation capacitors, a wider M5, both), and
+each traded the range against the floating-gate error at outR or against the other corner. M5's
+gate is now d1s, about 120 mV below d1 through Rls (480 kOhm, bypassed by the 0.2 pF Cls) and the
+0.25 uA sink Mls, and M5 is W 0.9 instead of 0.5. M1 keeps its drain voltage at the top while the
+wider M5 saturates lower at the bottom. M10 supplies the extra current, so each OTA draws about
+0.25 uA more. Three things were learnt on the way:
 
-**OTA4 short of margin on the loaded v1.** OTA4's outR is v1 itself, which carries the inputs of OTA1 to OTA3, the buffer, the comparator and the peak detector, where OTA1 to OTA3 drive only their own Rset and feedback capacitor. OTA4 therefore had the lowest margin of the four at every corner (57.2 degrees at tt with the ota_loop states mended, below). The nulling resistor Rz was 100 um of 0.35 um res_high_po, about 110 kOhm, not the 570 kOhm that the schematic's note gave, so the compensation zero sat near 7 MHz and did little for OTA4's output pole. Rz is now 250 um (280 kOhm at tt), which moves the zero near OTA4's unity gain. Run with ota_loop at each length on the extracted cell: twice the length gave 65.5 degrees at tt and 62.3 at ff_hot, and three times gave 70.7 at tt but only 49.0 at ss_cold, at OTA1. Above the zero the loop gain of a lightly loaded OTA flattens at about the feedback share times gm times Rz, which comes near 1 with the pair cold, so OTA1's unity gain jumped from 1.8 to 4.9 MHz. At 2.5 times the smallest margin is 69.3 degrees at tt, 71.5 at ss_cold and 66.1 at ff_hot, at OTA4 in the outR2-high state, and OTA1 crosses at 3.7 to 4.1 MHz at ss_cold with 75.7 degrees or more.
+- A first cut used 0.125 uA through 960 kOhm. The poly of Rls loaded d1 and took 7 degrees from every
+  outR loop, and its 104 segments made Sparse take minutes over each state of ota_loop, which now
+  uses KLU. Half the length at twice the current costs 3 degrees.
+- Mls sits at about 0.85 V of drain against 0.63 V on Mnb, so at ss_cold it sank 287 nA instead of
+  250 nA. With M10 at W 3, M1 then ran 12% below M2 and moved outR by -12 to -15 mV at every corner.
+  M10 is now W 3.1.
+- The settled floating-gate error that miota_fg prints fell from 18.4 to 12.9 mV at tt. The bench
+  reads outR's systematic offset along with the gate error, and the two now partly cancel, so this
+  is not a better floating gate, and the mismatch samples still reach 28.4 mV.
+
+The tail first came in together with Rz at 250 um, and the whole circuit at ff_hot, -20 C and 1.9 V
+then ran past the osc bench's 15 minutes, so both were reverted (doc/attempts/input_range_level_shift.md).
+The slow run was Rz's alone (below). With Rz at 215 um the tail gives a range margin of 75.7, 27.5 and
+28.8 mV at tt, ss_cold and ff_hot (signoff sim of miota_range on commit fbd6906).
+
+**OTA4 short of margin on the loaded v1.** OTA4's outR is v1 itself, which carries the inputs of
+OTA1 to OTA3, the buffer, the comparator and the peak detector, where OTA1 to OTA3 drive only their own
+Rset and feedback capacitor. OTA4 therefore had the lowest margin of the four at every corner (55.3
+degrees at tt and 46.1 at ss_cold in the clean-clone .ci/run of commit 7c18427). The nulling resistor
+Rz was 100 um of 0.35 um res_high_po, about 110 kOhm, not the 570 kOhm that the schematic's note gave,
+so the compensation zero sat near 7 MHz and did little for OTA4's output pole. Above the zero the loop
+gain of a lightly loaded OTA flattens at about the feedback share times gm times Rz, which comes near
+1 with the pair cold: three times the length gave only 49.0 degrees at ss_cold, at OTA1, and 2.5 times
+(250 um) gave 66 to 72 degrees in ota_loop but broke the whole circuit at ff_hot, -20 C and 1.9 V into
+an oscillation near 13 MHz about 80 us after the supply ramp, with v1 swinging from 0.03 to 1.12 V.
+ota_loop runs only tt, ss_cold and ff_hot (85 C), so it never saw the cold ff pair. Rz is now 215 um
+(about 240 kOhm). With the level-shifted tail the smallest margin is 60.2 degrees at ff_hot and 61.8
+at ff_hot, -20 C and 1.9 V (signoff sim of ota_loop on commit fbd6906), and the osc deck at that
+point runs 300 us without the oscillation. The attempts are recorded with the ota_stability row.
 
 ## rset_trim and rset_damp
 

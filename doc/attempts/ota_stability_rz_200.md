@@ -1,0 +1,12 @@
+# outR loop margin: Rz at 200 um
+
+Row: ota_stability (ota_loop.pm_deg, at least 60 degrees).
+
+Rz at 200 um (about 225 kOhm), 20% under the length that oscillated at ff and -20 C.
+
+Result with the old FVF tail (signoff sim of ota_loop at each corner, osc at ff_hot, -20 C and
+1.9 V, on c468ef5 with the change): 64.9, 68.5 and 61.7 degrees at tt, ss_cold and ff_hot. The osc
+run at ff_hot, -20 C and 1.9 V stays clean (53.35 kHz, 88.83 degrees, 77.1 uW) and takes as long as
+before. With the level-shifted FVF tail added for the input range, the margins fall to 62.6, 66.5
+and 59.3 degrees (60.9 at ff_hot, -20 C and 1.9 V), so ff_hot misses by 0.7 degrees. Rz then went to
+215 um (ota_stability_rz_215.md).
