@@ -32,13 +32,47 @@ The input range still does not cover the forced state. A restart block now gets 
 
 **Floating-gate DC drifted at 85 C.** At DC the inputs of each MI-OTA reach its gates only through the pseudo-resistors, whose conductance depends exponentially on the voltages across them. Hot, with tt or ss devices, the uneven dividers moved the DC operating point of the loop until v1 sat 150 mV and v2 550 mV below vcm, and VOUT2 clipped (THD 29 to 37%). Each bridge is now a symmetric pair with its gates and body on a well that two MIMs hold at the middle of the swing, and the por switch shares that well. The 85 C runs give 0.36 to 0.91% THD on the extracted core.
 
-**Level-shifted FVF tail and longer Rz (reverted).** A fourth attempt at the gate range, with Rz at
-2.5 times its length for OTA4's margin on the loaded v1, met input_range and ota_stability on its own
-branch (75.7, 27.5 and 28.8 mV, 66.6, 68.7 and 63.6 degrees). In the whole circuit with the other
-changes of this round, the osc run at ff_hot, -20 C and 1.9 V no longer finished within the bench's
-15 minutes, and the model at ss_cold quenched. It was reverted (doc/attempts/input_range_level_shift.md).
-The bench changes that came with it, floating nodes held in ota_loop and one transient per excursion
-in miota_range, went out with it and are still to be taken up on their own.
+**Gate range short at ss_cold and ff_hot.** The pair keeps outR within 10 mV of inp1 + inp2 - inn
+while its common source x stays above the saturation voltage of the FVF tail M5 and below Vgs of M5
+less the saturation voltage of M1, because M1's drain d1 was M5's gate. That window is about one
+threshold of M5 wide and follows the thresholds, while the gates swing about VDD/2, so it sat high at
+ss_cold (-17.7 mV of range margin at the low end) and low at ff_hot (15.7 mV at the top). Three sizing
+attempts are recorded with the input_range row (24 um attenuation capacitors, a wider M5, both), and
+each traded the range against the floating-gate error at outR or against the other corner. M5's
+gate is now d1s, about 120 mV below d1 through Rls (480 kOhm, bypassed by the 0.2 pF Cls) and the
+0.25 uA sink Mls, and M5 is W 0.9 instead of 0.5. M1 keeps its drain voltage at the top while the
+wider M5 saturates lower at the bottom. M10 supplies the extra current, so each OTA draws about
+0.25 uA more. Three things were learnt on the way:
+
+- A first cut used 0.125 uA through 960 kOhm. The poly of Rls loaded d1 and took 7 degrees from every
+  outR loop, and its 104 segments made Sparse take minutes over each state of ota_loop, which now
+  uses KLU. Half the length at twice the current costs 3 degrees.
+- Mls sits at about 0.85 V of drain against 0.63 V on Mnb, so at ss_cold it sank 287 nA instead of
+  250 nA. With M10 at W 3, M1 then ran 12% below M2 and moved outR by -12 to -15 mV at every corner.
+  M10 is now W 3.1.
+- The settled floating-gate error that miota_fg prints fell from 18.4 to 12.9 mV at tt. The bench
+  reads outR's systematic offset along with the gate error, and the two now partly cancel, so this
+  is not a better floating gate, and the mismatch samples still reach 28.4 mV.
+
+The tail first came in together with Rz at 250 um, and the whole circuit at ff_hot, -20 C and 1.9 V
+then ran past the osc bench's 15 minutes, so both were reverted (doc/attempts/input_range_level_shift.md).
+The slow run was Rz's alone (below). With Rz at 215 um the tail gives a range margin of 75.7, 27.5 and
+28.8 mV at tt, ss_cold and ff_hot (signoff sim of miota_range on commit fbd6906).
+
+**OTA4 short of margin on the loaded v1.** OTA4's outR is v1 itself, which carries the inputs of
+OTA1 to OTA3, the buffer, the comparator and the peak detector, where OTA1 to OTA3 drive only their own
+Rset and feedback capacitor. OTA4 therefore had the lowest margin of the four at every corner (55.3
+degrees at tt and 46.1 at ss_cold in the clean-clone .ci/run of commit 7c18427). The nulling resistor
+Rz was 100 um of 0.35 um res_high_po, about 110 kOhm, not the 570 kOhm that the schematic's note gave,
+so the compensation zero sat near 7 MHz and did little for OTA4's output pole. Above the zero the loop
+gain of a lightly loaded OTA flattens at about the feedback share times gm times Rz, which comes near
+1 with the pair cold: three times the length gave only 49.0 degrees at ss_cold, at OTA1, and 2.5 times
+(250 um) gave 66 to 72 degrees in ota_loop but broke the whole circuit at ff_hot, -20 C and 1.9 V into
+an oscillation near 13 MHz about 80 us after the supply ramp, with v1 swinging from 0.03 to 1.12 V.
+ota_loop runs only tt, ss_cold and ff_hot (85 C), so it never saw the cold ff pair. Rz is now 215 um
+(about 240 kOhm). With the level-shifted tail the smallest margin is 60.2 degrees at ff_hot and 61.8
+at ff_hot, -20 C and 1.9 V (signoff sim of ota_loop on commit fbd6906), and the osc deck at that
+point runs 300 us without the oscillation. The attempts are recorded with the ota_stability row.
 
 ## rset_trim and rset_damp
 
@@ -142,7 +176,11 @@ beyond the triode's largest swing read (0.5 V) the model holds its damping.
 
 **A DC point off vcm is not a state of the swing.** With v2 and v3 simply held 0.2 V off vcm, the class AB gates of the MI-OTA, which move only through their capacitors, stayed at their DC bias, so the sense stage could sink no more than its quiescent current and sense2 rose by 100 mV. The pseudo-resistors also pulled the gates toward whichever input was furthest above their gate line. ota_loop now drives v2 and v3 along the swing in a transient from the DC point and pins every node at its value of each instant through 1 MH for the AC runs. At tt the centre margins agree with an unpinned run within 0.1 degree, and pins of 100 MH move the margins of OTA4 by under 0.01 degree.
 
-**MI-OTA offset at ff_hot (open).** At ff_hot each MI-OTA's outR sits 17 to 26 mV from inp1 + inp2 - inn, about 11 mV at the input, with the pair's drains at 0.78 and 1.68 V. That is over the 20 mV that ota_loop allows, so the bench gives no margin at ff_hot (the margins it shows there are 68.6 degrees or more).
+**MI-OTA offset at ff_hot (open).** At ff_hot each MI-OTA's outR sits 17 to 26 mV from inp1 + inp2 - inn, about 11 mV at the input, with the pair's drains at 0.78 and 1.68 V. That is over the 20 mV that ota_loop allows, so the bench gives no margin at ff_hot (the margins it shows there are 68.6 degrees or more). With the floating nodes held at their capacitive levels (next entry), the largest state error at ff_hot is 16.9 mV and the bench gives its margin there.
+
+**ota_loop took the gates of ss_cold from gmin.** The states deck solved its operating point at ngspice's default gmin, whose 1 TOhm at -20 C with ss devices outweighs the pseudo-resistors. The input gates sat 145 mV below vcm and the class AB gates g12 and g12s 133 mV below vb12, so M5 was in triode and the outR and sense stages ran at about 40 nA instead of 1 uA. The loops then lagged the swing, sense1 sat 26 mV off in the outR2-high state and the margins that the bench showed were 37 to 52 degrees. The deck now holds every floating node of each OTA at its capacitive level through 1e9 H, as miota_fg and the noise deck do, close to where the power-on pulse leaves them. With that change alone on the design of commit 41c3d19, the states at ss_cold lie within 9 mV and the smallest margin is 60.0 degrees at ss_cold, 57.2 at tt and 55.5 at ff_hot, each at OTA4 (see OTA4 under miota).
+
+**miota_range read ff_hot after its own excursion.** The bench ramped the inputs up to 1.7 V, back to vcm and down to 0.1 V in one transient. At 85 C the pseudo-resistors move charge while the top of the ramp drives the OTA out of its range, and 60 us after the return outR was still more than 10 mV off, so the downward ramp stopped at its first point and the low end read as vcm (margin -292 mV). Each excursion now starts from the checked operating point in a transient of its own. With that change (signoff sim of miota_range at the three corners on commit 1e2a78b) the margin is 26.3 mV at tt, -17.7 mV at ss_cold and 15.7 mV at ff_hot. The low end at tt moved from 0.613 to 0.596 V, because the old downward ramp there had also begun slightly off. ff_hot is now limited at the top (range 0.570 to 1.258 V against gate levels of 0.658 to 1.242 V).
 
 **The osc bench injected ten times the noise at ss_cold.** The OTA noise that the osc bench injects comes from .noise on one OTA with its string. At ss_cold (-20 C, 1.7 V) ngspice reached that deck's operating point only through its transient fallback, with the floating gates where leakage left them and outR 250 mV above vcm, and gave 15.5 pA/rtHz against 1.44 at tt. The whole circuit at ss_cold then carried 12 times the noise current: its envelope moved by 5 to 10% after the start-up, which held the start-up at 2.10 ms, put switch_kick at 3.78 us and recovery from ctrl at VDD at 2.06 ms. Without the noise sources the same run read 2.00 ms, 0.57 us and a flat envelope. The noise deck now holds the floating gates and wells at their capacitive levels through 1e9 H inductors, prints outR against vcm at the operating point and fails beyond 20 mV or on a transient fallback. With it (signoff sim on commit 9959db1 with the change): 1.32 pA/rtHz at ss_cold with outR 2.2 mV off, tt and ff_hot unchanged at 1.44 and 1.72 pA/rtHz; at ss_cold start-up 2.01 ms, switch_kick 0.58 us and recovery from ctrl at VDD 1.29 ms.
 
