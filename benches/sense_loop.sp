@@ -8,6 +8,9 @@ xota vdd 0 ib vcm por vcm vcm vcm outr outr sense sensefb out w1 w2 w3 w4 w5 w6 
 xwells 0 w1 w2 w3 w4 w5 w6 well_junctions
 .include $ROOT/spice/core.spice
 xrset outr sense 0 sky130_fd_pr__res_high_po W=0.35 L=300.9
+* The strings' lead capacitor loads sense wherever outR holds still and costs OTA1 to OTA3
+* 2.5 to 4.4 degrees of margin. OTA4's resistor has none, so this is the worse case.
+xcff sense outr sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 vout out vcm 0
 vinj sensefb sense dc 0 ac 0
 iinj 0 sensefb dc 0 ac 0

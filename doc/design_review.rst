@@ -67,7 +67,8 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
        the integrator by 1.5 to 2 degrees.
      - high
      - Rset returns into a sense node held at vcm by its own amplifier, and only that
-       stage's current is copied.
+       stage's current is copied. A MIM across each string cancels the string's own
+       distributed lag.
      - miota_phase (row copy_phase) at every corner; phase_deg in osc.
    * - D7
      - With its body at VSS the triode device needed over 1.62 V of gate at ss_cold.

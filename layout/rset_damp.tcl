@@ -14,6 +14,7 @@ foreach device $devices {
         Mtri0 { set triode [list [dict get $sizes W] [dict get $sizes L]] }
         Cga   { set cga [dict get $sizes W] }
         Cgb   { set cgb [dict get $sizes W] }
+        Cff   { set lead [dict get $sizes W] }
         Rg*   { set feed_length [expr {$feed_length + [dict get $sizes L]}] }
         Ru0   { set unit_top [expr {[dict get $sizes L] + 4.16}] }
     }
@@ -23,6 +24,7 @@ lassign [draw_string $devices] taps height width
 # odd taps switch below the string, even taps above it, and b leaves under the bottom row
 set y_b -13.5
 lassign [tap_switches $taps $height $width $nfet $pfet $y_b] xw xb y_vdd
+lead_cap $lead $xb
 
 # gate feed above the units: 101 segments, so that gt sits at the bottom left
 # and ctrl at the top right. Their extra heads add 0.6% to 10 MOhm.

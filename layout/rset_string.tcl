@@ -231,3 +231,24 @@ proc tap_switches {taps height width nfet pfet {y_b ""}} {
     pin b m2 [expr {$xb - 0.25}] [expr {$y_b - 0.2}] [expr {$xb + 0.25}] [expr {$y_b + 0.2}]
     return [list $xw $xb [lindex $below 0]]
 }
+
+# Lead capacitor right of the b strap at xb. Its bottom plate faces the substrate, so it
+# goes on a, the driven end, which reaches it on metal3 along the bottom pads. The top
+# plate joins b at the strap on metal4.
+proc lead_cap {size xb} {
+    global string_pad
+    lassign $string_pad(a) x1 - x2
+    set xa [expr {($x1 + $x2) / 2.0}]
+    set ya 1.4
+    set xc [expr {$xb + 3.0}]
+    set yc 0.9
+    via1 $xa $ya
+    via2 $xa $ya
+    rect m3 $xa [expr {$ya - 0.25}] $xc [expr {$ya + 0.25}]
+    rect m3 [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + $size + 0.2}] [expr {$yc + $size + 0.2}]
+    mim_plate $xc $yc [expr {$xc + $size}] [expr {$yc + $size}]
+    set yb [expr {$yc + $size - 1.0}]
+    via2 $xb $yb
+    via3 $xb $yb
+    rect m4 $xb [expr {$yb - 0.25}] [expr {$xc + 1.0}] [expr {$yb + 0.25}]
+}

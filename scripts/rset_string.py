@@ -43,6 +43,12 @@ HEAD_MISMATCH = 0.063
 # 1 MOhm gate feed of the triode pair, narrow to save area
 FEED_WIDTH = 0.35
 
+# Phase-lead MIM from a to b, about a sixth of the string's capacitance to substrate. A
+# distributed RC into a virtual ground lags by w R C / 6, and w R Cff cancels it over the
+# corners, because both scale with R. Over the trim C grows with R as well, which leaves
+# about 0.1 degrees either way at codes 0 and 15. 5 um suits rset_damp's longer units too.
+LEAD_SIZE = 5.0
+
 
 def effective_width(width):
     return width - 0.001 - 0.0672 * max(0.69 - width, 0)
@@ -183,6 +189,12 @@ def schematic(name, centre, width, units, scale, damp):
                       label(x - 20, 800, "vss", n := n + 1)]
             previous = node
         lines.append("T {1 MOhm each, far below the AGC loop's needs and far above 50 kHz} 1320 840 0 0 0.2 0.2 {}")
+
+    # lead capacitor, its bottom plate on the driven end so that the plate's own load stays off b
+    lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} 0 -150 0 0 {{name=Cff W={LEAD_SIZE:g} L={LEAD_SIZE:g} MF=1 "
+                 f"model=cap_mim_m3_1 spiceprefix=X}}")
+    lines += [label(0, -180, "b", n := n + 1), label(0, -120, "a", n := n + 1)]
+    lines.append("T {cancels the string's distributed lag, w R C / 6, at 50 kHz} 20 -110 0 0 0.2 0.2 {}")
 
     ports = ["vdd", "vss", "a", "b"] + (["ctrl", "vcm"] if damp else []) \
         + [f"sel{k}" for k in range(TAPS)] + [f"selb{k}" for k in range(TAPS)]

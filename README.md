@@ -89,7 +89,9 @@ doc/layout_rset_trim.png, doc/layout_rset_damp.png):
 Each Rset string is one row of the kit's res_high_po cells at w = 1.41 um, the 48 units and
 then the 15 steps, all the same way up and joined top and bottom in turn, with a dummy of its
 neighbour's length at each end. The tap switches sit above and below the steps, each next to its
-tap. rset_damp also carries its triode pair in a p-well of its own at the left, the 10 MOhm gate
+tap. A 5 um MIM right of the string, from a on its bottom plate to b on its top plate,
+cancels the string's own distributed lag at 50 kHz, so that each OTA's current stays in phase with
+v/Rset. rset_damp also carries its triode pair in a p-well of its own at the left, the 10 MOhm gate
 feed above the units and the two divider capacitors over the feed.
 
 ## Running it

@@ -68,7 +68,7 @@ and 88.84 degrees.
 
 **Lock at -20 C and 1.7 V beyond ss_cold (open).** The trim reach runs of the core latch with v1 near 0 V at -20 C and 1.7 V with ss devices at every passive corner and also with tt devices and passives high. With ss devices and passives low the core does not start at code 15 at 27 C either (about 80 kHz). This is the lock of the MI-OTA input range listed under miota, not a fault of the strings. The reach runs simulate the core alone, without the restart block that restarts the whole circuit from such a state (see Restart); the whole circuit was not run at these pairings.
 
-**copy_phase misses at ss_cold on the extracted strings (open).** Magic gives each contact head of a res_high_po 0.84 fF to substrate, which the kit's model leaves out beyond about 1 um at each end, so every unit node of the extracted string carries 0.88 fF to vss and every tap 5 to 7 fF. Alone, with b held at vdd/2 and code 8, the current out of the string then lags the voltage across it by 0.232 degrees at 50 kHz at tt, 0.296 at ss_cold and 0.176 at ff_hot, against 0.184, 0.242 and 0.134 on its schematic (AC runs of rset_trim at each corner, ngspice in signoff's hs compatibility mode). Taking the unit-node capacitances out gives back 0.045 degrees at ss_cold, and the taps' only 0.007. miota_phase reads the Rset current as the voltage across the string, so its copy_phase now reads -0.264, -0.328 and -0.230 degrees at tt, ss_cold and ff_hot (signoff sim of miota_phase on commit 8c4b6c5, -0.213, -0.271 and -0.180 on the schematic strings of commit 41c3d19), and misses -0.3 at ss_cold. Against the current that actually enters the sense node, measured through a 0 V source in a copy of the same deck, the copy lags by only 0.019 to 0.025 degrees at the three corners, so the figure is the string's own lag. Moving the sense node to the middle contacts of the switches made it worse (doc/attempts/copy_phase_switch_diffusion.md).
+**copy_phase missed at ss_cold on the extracted strings.** Magic gives each contact head of a res_high_po 0.84 fF to substrate, which the kit's model leaves out beyond about 1 um at each end, so every unit node of the extracted string carries 0.88 fF to vss and every tap 5 to 7 fF. Alone, with b held at vdd/2 and code 8, the current out of the string then lags the voltage across it by 0.232 degrees at 50 kHz at tt, 0.296 at ss_cold and 0.176 at ff_hot, against 0.184, 0.242 and 0.134 on its schematic (AC runs of rset_trim at each corner, ngspice in signoff's hs compatibility mode). Taking the unit-node capacitances out gives back 0.045 degrees at ss_cold, and the taps' only 0.007. miota_phase reads the Rset current as the voltage across the string, so its copy_phase now reads -0.264, -0.328 and -0.230 degrees at tt, ss_cold and ff_hot (signoff sim of miota_phase on commit 8c4b6c5, -0.213, -0.271 and -0.180 on the schematic strings of commit 41c3d19), and misses -0.3 at ss_cold. Against the current that actually enters the sense node, measured through a 0 V source in a copy of the same deck, the copy lags by only 0.019 to 0.025 degrees at the three corners, so the figure is the string's own lag. Moving the sense node to the middle contacts of the switches made it worse (doc/attempts/copy_phase_switch_diffusion.md). Each string now carries a 5 um MIM from a to b, about a sixth of its capacitance to substrate, so that w R Cff cancels the w R C / 6 of the distributed line at every corner, and copy_phase reads 0.026, 0.040 and -0.007 degrees at tt, ss_cold and ff_hot (signoff sim of miota_phase on commit c468ef5 with the change). The oscillator's phase fell by 0.25 to 0.29 degrees to 88.55 to 91.19 degrees over the extreme points, and the sense loop's margin to 61.95 degrees at ff_hot (doc/attempts/copy_phase_lead_cap.md, doc/attempts/copy_phase_lead_cq.md).
 
 ## Amplitude loop
 
