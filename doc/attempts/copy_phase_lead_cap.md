@@ -27,7 +27,8 @@ the passive corners the right way (high at ss_cold, where the string lags most).
 
 ## Results
 
-Every run below is `signoff sim` on commit c468ef5 with the change, on the extracted cells
+Every run below is `signoff sim` on commit c468ef5 with the change (the design of ee98016,
+where miota_phase and sense_loop give the same figures again), on the extracted cells
 (`make netlists cosim extract` first). The "before" figures of miota_phase and sense_loop come
 from the same commands on c468ef5 without the change, the others from the clean-clone .ci/run of
 commit 7c18427. The osc bench has injected its start-up noise as seeded tones since c468ef5, and
@@ -45,6 +46,7 @@ bench's.
 | tuning, tt: reach_low_pct, reach_high_pct, step_max_pct | -20.755, 22.477, 2.971 | -20.736, 22.463, 2.966 |
 | sense_loop, pm_deg at tt, ss_cold, ff_hot | 67.53, 66.41, 64.43 | 63.99, 61.98, 61.95 |
 | model, tt: freq_err_pct | -0.516 | -0.478 |
+| miota_fg, ff_hot, 85 C, 1.9 V: fg_out_mv | 21.8 | 21.77 |
 | ota_loop, pm_deg at tt, ff_hot | 54.12, 54.10 | 54.11, 54.09 |
 
 Commands:
@@ -58,6 +60,7 @@ Commands:
     signoff sim signoff/nenquad.toml sense_loop --samples 0
     signoff sim signoff/nenquad.toml ota_loop --samples 0
     signoff sim signoff/nenquad.toml model --corner tt --samples 0
+    signoff sim signoff/nenquad.toml miota_fg --corner ff_hot --samples 0 --at temp=85 --at vdd=1.9
 
 The row reads the middle code. The lag grows with the square of the string's length and the
 lead only in proportion, so the copy now leads at code 15 and lags at code 0. Scratch copies of
@@ -75,7 +78,8 @@ trim rows at tt did not move by more than 0.04%.
 The sense_loop bench represents Rset by OTA4's single resistor. Cff loads the sense node
 wherever outR holds still, so the bench now carries the same MIM from outR to sense. The margin
 of the sense loop falls by 2.5 to 4.4 degrees, to 61.95 degrees at ff_hot against 60. OTA4,
-which has no Cff, keeps the former figures. In ota_loop the margins of OTA1 to OTA3 move by at
+which has no Cff, keeps the former figures. A smaller MIM buys little: in scratch copies of the
+sense_loop decks, 4 um gives 62.77, 62.11 and 65.13 degrees at ff_hot, ss_cold and tt. In ota_loop the margins of OTA1 to OTA3 move by at
 most 1.2 degrees, and OTA4 still sets the row. At ss_cold the bench stops on its state check
 (sense1 31.4 mV and sense3 27.9 mV off vcm) as it did in the run of 7c18427 (37.5 and 27.9 mV),
 and the margins it prints before stopping are within 1.2 degrees of that run's.
