@@ -79,8 +79,9 @@ The sense_loop bench represents Rset by OTA4's single resistor. Cff loads the se
 wherever outR holds still, so the bench now carries the same MIM from outR to sense. The margin
 of the sense loop falls by 2.5 to 4.4 degrees, to 61.95 degrees at ff_hot against 60. OTA4,
 which has no Cff, keeps the former figures. A smaller MIM buys little: in scratch copies of the
-sense_loop decks, 4 um gives 62.77, 62.11 and 65.13 degrees at ff_hot, ss_cold and tt. In ota_loop the margins of OTA1 to OTA3 move by at
-most 1.2 degrees, and OTA4 still sets the row. At ss_cold the bench stops on its state check
+sense_loop decks, 4 um gives 62.77, 62.11 and 65.13 degrees at ff_hot, ss_cold and tt.
+
+In ota_loop the margins of OTA1 to OTA3 move by at most 1.2 degrees, and OTA4 still sets the row. At ss_cold the bench stops on its state check
 (sense1 31.4 mV and sense3 27.9 mV off vcm) as it did in the run of 7c18427 (37.5 and 27.9 mV),
 and the margins it prints before stopping are within 1.2 degrees of that run's.
 
