@@ -158,10 +158,12 @@ bv3 v3 0 v = {vcm:g} - {AMPLITUDE:g}*min(time/{ramp:g}, 1)*sin({omega:.8g}*time)
 * where the power-on pulse puts them instead, through inductors that are open in the swing.
 {holds(otas)}
 
+* KLU here too: with Sparse the transient's own operating point stopped at ff_hot on a
+* well diode once the Rset strings carried their lead capacitor
 .control
 set num_threads=1
 set filetype=ascii
-option gmin=1e-12
+option gmin=1e-12 klu
 op
 write states_op.raw
 tran 20n {ramp + period:g} {ramp:g} 20n

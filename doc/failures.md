@@ -197,6 +197,12 @@ in the run of 7c18427). ngspice's bypass option halved the time again but moved 
 and the switch kick's settling from 0.7 to 3.1 us, so it is not used. The forced starts end at 3 ms:
 they are released at 0.5 ms and recovered within 1.25 ms at every corner of the run of 7c18427.
 
+**ota_loop's states stopped at ff_hot with the strings' lead capacitor.** The transient that drives
+v2 and v3 along the swing computes its own operating point, and with Sparse that stopped at ff_hot on
+a well diode ("timestep too small" at the initial point) once each Rset string carried its lead
+capacitor, although the separate operating point before it converged. The states deck now uses KLU,
+as the margin decks already did.
+
 **sense_loop took its margins at an operating point it did not show.** At ss_cold ngspice's gmin and source stepping fail on the sense loop bench and its transient fallback gives the operating point, which signoff notes, while the deck printed only the margin. The deck now prints sense and outR against vcm and the current into the output source at that point, and the rows sense_loop_sense_op and sense_loop_outr_op hold them within 20 mV. Run at the three corners on commit 3a11bb7 (signoff sim): sense -1.29 to 0.26 mV, outR -0.37 to 12.1 mV, output current -43 to -15 nA.
 
 ## Blocks from the first cut

@@ -21,3 +21,8 @@ in all (commit ee4aa29). The real-number model at ss_cold quenched after its sta
 the erramp at twice the integral current, so the osc bench found no settled model there. Which of
 Rz and the level-shifted tail slows the run was not isolated. Reverted in ee4aa29, and the rows stay
 open with their earlier figures.
+
+The slow run was later traced to Rz alone, which at 250 um made the whole circuit oscillate near
+13 MHz at ff_hot, -20 C and 1.9 V (doc/attempts/ota_stability_rz_250.md). The level-shifted tail came
+back with Rz at 215 um (commit fbd6906): miota_range gives 75.7, 27.5 and 28.8 mV at tt, ss_cold and
+ff_hot, and the osc bench at ff_hot, -20 C and 1.9 V runs in the usual time (53.34 kHz, 78.6 uW).
