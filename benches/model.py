@@ -27,10 +27,12 @@ def main():
         corner_params = run / "corner.params"
         model.write_parameters(corner_params, corner,
                                f"model parameters at {env['temp']:g} C and {env['vdd']:g} V")
-    predicted = model.figures(model.run_model(run, corner_params, code, osc.RUN_TIME, "model"))
+    predicted = model.figures(model.run_model(run, corner_params, code, osc.SHORT_RUN_TIME,
+                                              "model"))
 
     # the whole circuit on transistors at the same corner and code
-    measured = osc.figures(env, osc.whole_circuit(env, code, noise_density(env)), kick=False)
+    measured = osc.figures(env, osc.whole_circuit(env, code, noise_density(env),
+                                                  run_time=osc.SHORT_RUN_TIME), kick=False)
     if measured["f_khz"] <= 0:
         raise BenchError("the whole circuit did not oscillate, so there is nothing to compare")
 

@@ -17,13 +17,14 @@ from nenquad.decks import (ROOT, TAPS, MIDDLE_CODE, TARGET_HZ, TRIM_TEMP, TRIM_V
                            core_frequency, noise_density)
 
 RUN_TIME = 4e-3
-# A forced start is released at RELEASE and recovers within about 1.2 ms at the corners, so its
-# run ends sooner; one that has not settled by then reports the run's length and misses its row.
-FORCED_RUN_TIME = 3e-3
+# Runs that no amplitude limit at the hot ss points reads end sooner: the forced starts, which are
+# released at RELEASE and recover within about 1.2 ms, the mismatch samples at tt and the model
+# bench's transistor run. One that has not settled by then reports the run's length and misses.
+SHORT_RUN_TIME = 3e-3
 RAMP_TIME = 20e-6
 RELEASE = 0.5e-3
 KICK_WINDOW = 4e-6
-GRID_STEP = 0.25e-6
+GRID_STEP = 0.5e-6
 GRID_SPAN = 0.3e-3
 KICK_TOLERANCE = 1e-3
 # Start-up noise: tones every NOISE_BIN across NOISE_BAND, which holds every frequency the
@@ -288,7 +289,7 @@ def main():
         except BenchError as error:
             print(f"untrimmed point not measured: {error}", file=sys.stderr)
     noise = noise_density(env)
-    run_time = RUN_TIME if start is None else FORCED_RUN_TIME
+    run_time = RUN_TIME if start is None and not sampled else SHORT_RUN_TIME
     result = figures(env, whole_circuit(env, code, noise, start, run_time=run_time))
     if start is not None:
         result = {"recover_ms": result["startup_ms"] - RELEASE * 1e3, "f_khz": result["f_khz"],

@@ -16,14 +16,13 @@ set transistors {
     M2a    nfetlvt 8    2    d2    g2      x     vss  pair
     M2b    nfetlvt 8    2    d2    g2      x     vss  pair
     M1b    nfetlvt 8    2    d1    g1      x     vss  pair
-    M5     nfet    0.9  8    x     d1s     vss   vss  n
-    Mls    nfet    2    2    d1s   vb12    vss   vss  n
+    M5     nfet    0.5  8    x     d1      vss   vss  n
     M12    nfet    8    2    outr  g12     vss   vss  n
     M12s   nfet    2    2    sense g12s    vss   vss  n
     M13s   nfet    2    2    out   g12s    vss   vss  n
     Minvp  pfetlvt 0.42 0.35 porb  por     vdd   vdd  p
     Mb     pfetlvt 2    4    ib    ib      vdd   vdd  p
-    M10    pfetlvt 3.1  4    d1    ib      vdd   vdd  p
+    M10    pfetlvt 2    4    d1    ib      vdd   vdd  p
     M11    pfetlvt 2    4    d2    ib      vdd   vdd  p
     Mb2    pfetlvt 1    4    vb12  ib      vdd   vdd  p
     Ms3    pfetlvt 8    2    ds1   ds1     vdd   vdd  p
@@ -54,9 +53,8 @@ set transistors {
 # res_high_po in the NMOS row, 0.35 um wide, split into an even number of
 # segments so that both ends face the channel: name length segments ends
 set resistors {
-    Rz   215 26 d2  cz
+    Rz   200 24 d2  cz
     Rzs  100 12 ds2 czs
-    Rls  434 52 d1 d1s
 }
 
 # MIMs: name size top bottom row. Row a is above the PMOS row, row b below the
@@ -90,13 +88,12 @@ set mims {
     Cas  10   g12s  ds2   b
     Ccs  10   sense czs   b
     Cco  10   out   czs   b
-    Cls  10   d1    d1s   b
 }
 
 # channel tracks, bottom to top. The gates g1 and g2 lie between quiet bias
 # tracks, away from each other and from the gain nodes d1 and d2.
 set nets {
-    vss sensefb xs ds1 ds2 czs sense out g12s d1s x d1 d2 cz outr g12 porb por
+    vss sensefb xs ds1 ds2 czs sense out g12s x d1 d2 cz outr g12 porb por
     inp1 inp2 inn fb vb12 g1 ib g2 vcm w1 w2 w3 w4 w5 w6 vdd
 }
 

@@ -21,7 +21,7 @@ def res(x,y,name,W,Lg,p,m,note=None):
     lab(x,y-30,p); lab(x,y+30,m); lab(x-20,y,"vss",0)
     if note: txt(x+20,y+40,note)
 
-P=dict(prw=0.42, prl=1, ccw=13, inpair="nlvt", pairw=16, pairl=2, tailw=0.9, taill=8, attw=19, copyW=8, copyL=2, sinkW=2)
+P=dict(prw=0.42, prl=1, ccw=13, inpair="nlvt", pairw=16, pairl=2, tailw=0.5, taill=8, attw=19, copyW=8, copyL=2, sinkW=2)
 for a in sys.argv[1:]:
     k,v=a.split("="); P[k]=type(P[k])(v) if not isinstance(P[k],str) else v
 
@@ -32,24 +32,21 @@ X=320
 # bias
 y=0
 mos("plvt",0,y,"Mb",2,4,"ib","ib","vdd","vdd","bias diode, long L for mirror accuracy")
-mos("plvt",X,y,"M10",3.1,4,"d1","ib","vdd","vdd","0.5 uA for M1 and the level shift's 0.25 uA, which Mls exceeds at its higher drain voltage")
+mos("plvt",X,y,"M10",2,4,"d1","ib","vdd","vdd","0.5 uA into the FVF node")
 mos("plvt",2*X,y,"M11",2,4,"d2","ib","vdd","vdd","0.5 uA load of the gain node")
 mos("plvt",3*X,y,"Mb2",1,4,"vb12","ib","vdd","vdd","0.25 uA class AB reference")
 mos("nfet",4*X,y,"Mnb",P["sinkW"],P["copyL"],"vb12","vb12","vss","vss","class AB reference, same L as the sinks it sets")
-mos("nfet",5*X,y,"Mls",P["sinkW"],P["copyL"],"d1s","vb12","vss","vss","level shift sink, a copy of Mnb")
 # input pair, FVF, output
 y=240
 mos(P["inpair"],0,y,"M1",P["pairw"],P["pairl"],"d1","g1","x","vss","FVF input, lvt for the low end of the gate range, large area for offset")
 mos(P["inpair"],X,y,"M2",P["pairw"],P["pairl"],"d2","g2","x","vss","matches M1")
-mos("nfet",2*X,y,"M5",P["tailw"],P["taill"],"x","d1s","vss","vss","FVF tail, gate 120 mV below d1, so M1 keeps its drain at the top of the gate range and M5 saturates low at the bottom")
+mos("nfet",2*X,y,"M5",P["tailw"],P["taill"],"x","d1","vss","vss","FVF tail, narrow so its Vgs keeps M1 saturated at ff_hot")
 mos("plvt",3*X,y,"M6",1,1,"outr","d2","vdd","vdd","outR source, small so its Vsg keeps M11 out of triode at ff_hot")
 mos("nfet",4*X,y,"M12",4*P["sinkW"],P["copyL"],"outr","g12","vss","vss","outR sink, four times Mnb, 1 uA keeps the output pole above the loaded v1 pole")
 y=480
 mim(0,y,"Cab",10,10,"g12","d2","0.2 pF, three times the sink's gate")
 mim(X,y,"Cc",13,13,"outr","cz","Miller, 2.1 MHz unity gain on v1 with its 1.5 pF of input capacitors")
-res(2*X,y,"Rz",0.35,215,"cz","d2","nulling resistor, 240 kOhm puts the zero near the unity gain of OTA4 on the loaded v1")
-res(3*X,y,"Rls",0.35,434,"d1","d1s","level shift, 480 kOhm at 0.25 uA")
-mim(4*X,y,"Cls",10,10,"d1","d1s","bypass of Rls, so the FVF loop sees no pole at the tail gate")
+res(2*X,y,"Rz",0.35,200,"cz","d2","nulling resistor, 225 kOhm puts the zero near the unity gain of OTA4 on the loaded v1")
 # input capacitors: the gate on the top plate, the driven input on the bottom plate
 y=720
 ends=[("inp1","g2"),("inp2","g2"),("inn","g1"),("fb","g1"),("vb12","g12"),("vb12","g12s")]

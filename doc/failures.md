@@ -32,32 +32,23 @@ The input range still does not cover the forced state. A restart block now gets 
 
 **Floating-gate DC drifted at 85 C.** At DC the inputs of each MI-OTA reach its gates only through the pseudo-resistors, whose conductance depends exponentially on the voltages across them. Hot, with tt or ss devices, the uneven dividers moved the DC operating point of the loop until v1 sat 150 mV and v2 550 mV below vcm, and VOUT2 clipped (THD 29 to 37%). Each bridge is now a symmetric pair with its gates and body on a well that two MIMs hold at the middle of the swing, and the por switch shares that well. The 85 C runs give 0.36 to 0.91% THD on the extracted core.
 
-**Gate range short at ss_cold and ff_hot.** The pair keeps outR within 10 mV of inp1 + inp2 - inn
-while its common source x stays above the saturation voltage of the FVF tail M5 and below Vgs of M5
-less the saturation voltage of M1, because M1's drain d1 was M5's gate. That window is about one
-threshold of M5 wide and follows the thresholds, while the gates swing about VDD/2, so it sat high at
-ss_cold (-17.7 mV of range margin at the low end) and low at ff_hot (15.7 mV at the top). Three sizing
-attempts are recorded with the input_range row (24 um attenuation capacitors, a wider M5, both), and
-each traded the range against the floating-gate error at outR or against the other corner. M5's
-gate is now d1s, about 120 mV below d1 through Rls (480 kOhm, bypassed by the 0.2 pF Cls) and the
-0.25 uA sink Mls, and M5 is W 0.9 instead of 0.5. M1 keeps its drain voltage at the top while the
-wider M5 saturates lower at the bottom. M10 supplies the extra current, so each OTA draws about
-0.25 uA more. Three things were learnt on the way:
-
-- A first cut used 0.125 uA through 960 kOhm. The poly of Rls loaded d1 and took 7 degrees from every
-  outR loop, and its 104 segments made Sparse take minutes over each state of ota_loop, which now
-  uses KLU. Half the length at twice the current costs 3 degrees.
-- Mls sits at about 0.85 V of drain against 0.63 V on Mnb, so at ss_cold it sank 287 nA instead of
-  250 nA. With M10 at W 3, M1 then ran 12% below M2 and moved outR by -12 to -15 mV at every corner.
-  M10 is now W 3.1.
-- The settled floating-gate error that miota_fg prints fell from 18.4 to 12.9 mV at tt. The bench
-  reads outR's systematic offset along with the gate error, and the two now partly cancel, so this
-  is not a better floating gate, and the mismatch samples still reach 28.4 mV.
-
-The tail first came in together with Rz at 250 um, and the whole circuit at ff_hot, -20 C and 1.9 V
-then ran past the osc bench's 15 minutes, so both were reverted (doc/attempts/input_range_level_shift.md).
-The slow run was Rz's alone (below). With Rz at 215 um the tail gives a range margin of 75.7, 27.5 and
-28.8 mV at tt, ss_cold and ff_hot (signoff sim of miota_range on commit fbd6906).
+**Gate range short at ss_cold and ff_hot (open).** The pair keeps outR within 10 mV of
+inp1 + inp2 - inn while its common source x stays above the saturation voltage of the FVF tail M5 and
+below Vgs of M5 less the saturation voltage of M1, because M1's drain d1 is M5's gate. That window is
+about one threshold of M5 wide and follows the thresholds, while the gates swing about VDD/2, so it
+sits high at ss_cold and low at ff_hot. Three sizing attempts are recorded with the input_range row
+(24 um attenuation capacitors, a wider M5, both), and each traded the range against the
+floating-gate error at outR or against the other corner. A fourth moved M5's gate about 120 mV below
+d1 through Rls (480 kOhm, bypassed by 0.2 pF) and a 0.25 uA sink, with M5 at W 0.9 and M10 at W 3.1.
+It gave 75.7, 27.5 and 28.8 mV of range margin at tt, ss_cold and ff_hot, and it was reverted twice:
+first together with Rz at 250 um, and then with Rz at 215 um, when the clean-clone .ci/run of commit
+0339ab8 found the whole circuit at tt, -20 C and 1.9 V oscillating near 12.5 MHz after the power-on
+pulse (v1 from 0.01 to 1.6 V, extrema every 40 ns) and the switch kick at ff settling in 2.3 to 2.7 us
+instead of 0.6 to 0.7 us. Along the way we learnt that Rls at 0.125 uA and 960 kOhm loaded d1 and took
+7 degrees from every outR loop, and that Mls, at a higher drain voltage than Mnb, sank 15% more than
+its copy and moved outR by -12 to -15 mV until M10 was widened. The level-shifted tail also brought
+the settled floating-gate figure down to 12 to 19 mV, only because outR's systematic offset then partly
+cancels the gate error. The input range stays open (doc/attempts/input_range_*.md).
 
 **OTA4 short of margin on the loaded v1.** OTA4's outR is v1 itself, which carries the inputs of
 OTA1 to OTA3, the buffer, the comparator and the peak detector, where OTA1 to OTA3 drive only their own
@@ -65,14 +56,14 @@ Rset and feedback capacitor. OTA4 therefore had the lowest margin of the four at
 degrees at tt and 46.1 at ss_cold in the clean-clone .ci/run of commit 7c18427). The nulling resistor
 Rz was 100 um of 0.35 um res_high_po, about 110 kOhm, not the 570 kOhm that the schematic's note gave,
 so the compensation zero sat near 7 MHz and did little for OTA4's output pole. Above the zero the loop
-gain of a lightly loaded OTA flattens at about the feedback share times gm times Rz, which comes near
-1 with the pair cold: three times the length gave only 49.0 degrees at ss_cold, at OTA1, and 2.5 times
-(250 um) gave 66 to 72 degrees in ota_loop but broke the whole circuit at ff_hot, -20 C and 1.9 V into
-an oscillation near 13 MHz about 80 us after the supply ramp, with v1 swinging from 0.03 to 1.12 V.
-ota_loop runs only tt, ss_cold and ff_hot (85 C), so it never saw the cold ff pair. Rz is now 215 um
-(about 240 kOhm). With the level-shifted tail the smallest margin is 60.2 degrees at ff_hot and 61.8
-at ff_hot, -20 C and 1.9 V (signoff sim of ota_loop on commit fbd6906), and the osc deck at that
-point runs 300 us without the oscillation. The attempts are recorded with the ota_stability row.
+gain of an OTA flattens at about the feedback share times gm times Rz, which comes near 1 with the
+pair cold. Three times the length gave only 49.0 degrees at ss_cold, at OTA1. 250 um gave 66 to 72
+degrees in ota_loop but broke the whole circuit at ff_hot, -20 C and 1.9 V into an oscillation near
+13 MHz about 80 us after the supply ramp, and 215 um with the level-shifted tail did the same at tt,
+-20 C and 1.9 V. ota_loop runs only tt, ss_cold and ff_hot (85 C) and reads phase margin at the first
+crossing, so it saw neither. Rz is now 200 um (about 225 kOhm). The osc bench's deck runs 600 us at
+each -20 C point (tt, ss_cold and ff_hot at 1.7 and 1.9 V) without the oscillation, in 977 to 1345
+time points. The attempts are recorded with the ota_stability row.
 
 ## rset_trim and rset_damp
 

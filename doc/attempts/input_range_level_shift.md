@@ -26,3 +26,6 @@ The slow run was later traced to Rz alone, which at 250 um made the whole circui
 13 MHz at ff_hot, -20 C and 1.9 V (doc/attempts/ota_stability_rz_250.md). The level-shifted tail came
 back with Rz at 215 um (commit fbd6906): miota_range gives 75.7, 27.5 and 28.8 mV at tt, ss_cold and
 ff_hot, and the osc bench at ff_hot, -20 C and 1.9 V runs in the usual time (53.34 kHz, 78.6 uW).
+The clean-clone .ci/run of commit 0339ab8 then found the whole circuit at tt, -20 C and 1.9 V
+oscillating near 12.5 MHz with Rz at 215 um, and the switch kick at ff settling in 2.3 to 2.7 us, so
+the level-shifted tail was reverted a second time (doc/attempts/ota_stability_rz_215.md).
