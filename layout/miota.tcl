@@ -53,7 +53,7 @@ set transistors {
 # res_high_po in the NMOS row, 0.35 um wide, split into an even number of
 # segments so that both ends face the channel: name length segments ends
 set resistors {
-    Rz   200 24 d2  cz
+    Rz   100 12 d2  cz
     Rzs  100 12 ds2 czs
 }
 

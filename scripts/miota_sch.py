@@ -46,7 +46,7 @@ mos("nfet",4*X,y,"M12",4*P["sinkW"],P["copyL"],"outr","g12","vss","vss","outR si
 y=480
 mim(0,y,"Cab",10,10,"g12","d2","0.2 pF, three times the sink's gate")
 mim(X,y,"Cc",13,13,"outr","cz","Miller, 2.1 MHz unity gain on v1 with its 1.5 pF of input capacitors")
-res(2*X,y,"Rz",0.35,200,"cz","d2","nulling resistor, 225 kOhm puts the zero near the unity gain of OTA4 on the loaded v1")
+res(2*X,y,"Rz",0.35,100,"cz","d2","nulling resistor, 570 kOhm puts the zero near the unity gain for 70 deg")
 # input capacitors: the gate on the top plate, the driven input on the bottom plate
 y=720
 ends=[("inp1","g2"),("inp2","g2"),("inn","g1"),("fb","g1"),("vb12","g12"),("vb12","g12s")]

@@ -50,20 +50,21 @@ its copy and moved outR by -12 to -15 mV until M10 was widened. The level-shifte
 the settled floating-gate figure down to 12 to 19 mV, only because outR's systematic offset then partly
 cancels the gate error. The input range stays open (doc/attempts/input_range_*.md).
 
-**OTA4 short of margin on the loaded v1.** OTA4's outR is v1 itself, which carries the inputs of
-OTA1 to OTA3, the buffer, the comparator and the peak detector, where OTA1 to OTA3 drive only their own
-Rset and feedback capacitor. OTA4 therefore had the lowest margin of the four at every corner (55.3
-degrees at tt and 46.1 at ss_cold in the clean-clone .ci/run of commit 7c18427). The nulling resistor
-Rz was 100 um of 0.35 um res_high_po, about 110 kOhm, not the 570 kOhm that the schematic's note gave,
-so the compensation zero sat near 7 MHz and did little for OTA4's output pole. Above the zero the loop
-gain of an OTA flattens at about the feedback share times gm times Rz, which comes near 1 with the
-pair cold. Three times the length gave only 49.0 degrees at ss_cold, at OTA1. 250 um gave 66 to 72
-degrees in ota_loop but broke the whole circuit at ff_hot, -20 C and 1.9 V into an oscillation near
-13 MHz about 80 us after the supply ramp, and 215 um with the level-shifted tail did the same at tt,
--20 C and 1.9 V. ota_loop runs only tt, ss_cold and ff_hot (85 C) and reads phase margin at the first
-crossing, so it saw neither. Rz is now 200 um (about 225 kOhm). The osc bench's deck runs 600 us at
-each -20 C point (tt, ss_cold and ff_hot at 1.7 and 1.9 V) without the oscillation, in 977 to 1345
-time points. The attempts are recorded with the ota_stability row.
+**OTA4 short of margin on the loaded v1 (open).** OTA4's outR is v1 itself, which carries the
+inputs of OTA1 to OTA3, the buffer, the comparator and the peak detector, where OTA1 to OTA3 drive only
+their own Rset and feedback capacitor. OTA4 therefore has the lowest margin of the four at every corner.
+The nulling resistor Rz is 100 um of 0.35 um res_high_po, about 110 kOhm, not the 570 kOhm that the
+schematic's note gave, so the compensation zero sits near 7 MHz and does little for OTA4's output pole.
+Above the zero the loop gain of an OTA flattens at about the feedback share times gm times Rz, which
+comes near 1 with the pair cold, and every longer Rz that met the row broke the whole circuit somewhere
+at -20 C: three times the length gave only 49.0 degrees at ss_cold, at OTA1; 250 um oscillated near
+13 MHz at ff_hot, -20 C and 1.9 V about 80 us after the supply ramp; 215 um with the level-shifted tail
+oscillated near 12.5 MHz at tt, -20 C and 1.9 V; and 200 um, which ota_loop gave 64.9, 68.5 and 61.7
+degrees, ran quietly for 600 us at every -20 C point but then stalled the osc run at tt, -20 C and
+1.9 V past the bench's 15 minutes in the clean-clone .ci/run of commit 07e8249 (the deck of that point,
+run to 1 ms, took over 17 minutes, where Rz at 100 um runs it in 58 s with 1444 time points). ota_loop
+runs only tt, ss_cold and ff_hot (85 C) and reads the phase margin at the first crossing, so it saw none
+of this. Rz is back at 100 um, and the row stays open with the attempts recorded under ota_stability.
 
 ## rset_trim and rset_damp
 
