@@ -39,43 +39,43 @@ noise. In normal operation CKOUT toggles every 10 us, which clears both timers.
 
 ## Results
 
-Figures from `signoff run signoff/nenquad.toml` in the clean-clone `.ci/run` of commit 7c18427, with
+Figures from `signoff run signoff/nenquad.toml` in the clean-clone `.ci/run` of commit 1716e42, with
 miota, cint and the Rset strings drawn and extracted (every bench simulates their extracted netlists;
 the other blocks are schematics), at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss,
 passives high, 1.7 V, -20 C) and ff_hot (ff, passives low, 1.9 V, 85 C). The points are -20 and 85 C
-at 1.7 and 1.9 V at every corner. That run ended in SIGNOFF FAIL: model_agreement had no figure at
-ss_cold, where the real-number model quenched after its start-up overshoot, and the planted
-trim_taps_reversed fault was not caught, because its build did not extract the drawn strings again.
-The fault's build now extracts the strings again, and model_agreement at ss_cold is listed as open;
-no whole run has been made since. Rows that are not met are listed, with their best
-figure and reason, in `signoff/pending`, which CI prints.
+at 1.7 and 1.9 V at every corner. That run exited 0 after 29 min with SIGNOFF OPEN for nenquad and
+for core: every row that failed is on `signoff/pending`, which CI prints, with its best figure and
+reason. The three planted faults of nenquad and the one of core were caught.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function (kHz) | 46.5 to 53.5 | 50.26 (code 8) | 49.82 (code 15) | 49.84 (code 0) |
-| frequency at the points (kHz) | 46.5 to 53.5 | 48.16 to 51.47 | 46.64 to 49.95 | 49.75 to 53.40 |
-| startup, at every point (ms) | at most 2 | 0.62 to 0.79 | 1.01 to 1.48 | 0.54 |
-| phase, at every point (deg) | 88 to 92 | 89.01 to 90.82 | 89.27 to 91.45 | 88.84 to 90.07 |
-| phase_mismatch, 10 samples at tt (deg) | 88 to 92 | 89.08 to 91.26 | | |
-| amplitude at every point (mV) | 160 to 240 | 198.1 to 216.9 | 217.4 to 237.9 | 175.6 to 191.5 |
-| amplitude, 10 samples at tt (mV) | at least 160 | 177.9 to 253.8 | | |
-| distortion, THD of VOUT2 (%) | at most 1 | 0.28 to 0.46 | 0.26 to 0.85 | 0.36 to 0.49 |
-| power at every point (uW) | at most 80 | 53.2 to 76.9 | 50.4 to 74.6 | 56.8 to 77.1 |
-| switch_kick, back within 1 mV (us) | at most 2 | 0.76 | 0.57 | 0.74 |
-| recovery from the latched state (ms) | at most 2 | 0.68 | 0.79 | 0.60 |
-| ota_stability (deg) | at least 60 | 55.3 | 46.1 | 55.3 |
-| copy_phase (deg) | -0.3 to 0.3 | -0.26 | -0.32 | -0.22 |
+| function (kHz) | 46.5 to 53.5 | 50.26 (code 8) | 49.81 (code 15) | 49.85 (code 0) |
+| frequency at the points (kHz) | 46.5 to 53.5 | 48.15 to 51.47 | 46.64 to 49.94 | 49.75 to 53.37 |
+| startup, at every point (ms) | at most 2 | 0.63 to 0.72 | 0.85 to 1.48 | 0.54 to 0.57 |
+| phase, at every point (deg) | 88 to 92 | 88.76 to 90.57 | 89.03 to 91.25 | 88.55 to 89.78 |
+| phase_mismatch, 10 samples at tt (deg) | 88 to 92 | 88.11 to 89.95 | | |
+| amplitude at every point (mV) | 160 to 240 | 196.9 to 215.2 | 216.0 to 237.2 | 175.0 to 189.9 |
+| amplitude, 10 samples at tt (mV) | at least 160 | 164.2 to 228.7 | | |
+| distortion, THD of VOUT2 (%) | at most 1 | 0.30 to 0.39 | 0.27 to 0.85 | 0.32 to 0.40 |
+| power at every point (uW) | at most 80 | 53.1 to 76.8 | 50.4 to 74.6 | 56.7 to 77.1 |
+| switch_kick, back within 1 mV (us) | at most 2 | 0.73 | 0.67 | 0.92 |
+| recovery from the latched state (ms) | at most 2 | 0.57 | 0.78 | 0.70 |
+| model_agreement (%) | -2 to 2 | -0.47 | -0.25 | -0.99 |
+| copy_phase (deg) | -0.3 to 0.3 | 0.03 | 0.04 | -0.01 |
+| ota_stability (deg) | at least 60 | 56.1 | 58.8 | 54.3 |
+| input_range (mV) | at least 20 | 26.3 | -17.7 | 15.8 |
+| floating_gates_settled (mV) | at most 20 | 18.4 | 16.0 | 21.8 |
 
 The frequency reach is tight at both ends of the trim: ss_cold at 85 C and 1.7 V reads 46.64 kHz and
-ff_hot at -20 C and 1.9 V 53.40 kHz, each about 0.2% inside the specification's limits. The error
-amplifier stays at least 238 mV from either rail at every corner, and the forced-state runs recover
-in 0.60 to 1.18 ms. The settled floating-gate error (miota_fg) is 15.7 to 21.8 mV at outR against
-20 mV. The test-mode logic meets its bench, its reset test and timing after the stock OpenROAD flow
-(setup slack 102.6 ns slow, hold slack 0.17 ns fast, no routing violation). In signoff/core.toml the
-four drawn cells pass DRC in the kit's KLayout deck and Magic's full rules and match in LVS.
-doc/datasheet.md still holds the figures of the clean-clone run of commit 23dce72.
+ff_hot at -20 C and 1.9 V 53.37 kHz, each about 0.3% inside the specification's limits, and the
+lowest mismatch sample's phase, 88.11 degrees, is 0.11 degrees inside. The error amplifier stays at
+least 245 mV from either rail at every corner, and the forced-state runs recover in 0.57 to 1.25 ms.
+The test-mode logic meets its bench, its reset test and timing after the stock OpenROAD flow (setup
+slack 102.6 ns slow, hold slack 0.17 ns fast, no routing violation). In signoff/core.toml the four
+drawn cells pass DRC in the kit's KLayout deck and Magic's full rules and match in LVS.
+doc/datasheet.md holds the figures of the same run.
 
-The osc bench at tt from `make osc` (extracted core), in the clean-clone `.ci/run` of commit 23dce72:
+The osc bench at tt from `make osc` (extracted core), in the clean-clone `.ci/run` of commit 1716e42:
 
 ![VOUT1 to VOUT3 at tt](doc/osc_tt.png)
 
@@ -118,12 +118,11 @@ list. Python packages come from `requirements.txt`, and both commands install th
 
 `make signoff` runs the whole sign-off, as `.ci/run` does after `make test`.
 
-Measured on this 8-core machine: one osc run with the extracted core alone takes 3 min 12 s
-(`signoff sim` at tt on commit b2260a8: block runs for the model's tuning curve, the noise run and
-a 4 ms transient of the whole circuit), and `.ci/run` on a clean clone with an empty HOME took
-24 min 5 s (179 CPU minutes) on commit 23dce72, with 25 osc runs, nine forced-state runs and
-three planted faults in the nenquad sign-off (and one in core's). On commit 7c18427, with the strings drawn and
-the restart block, the same run took 42 min 10 s, over the 30 minutes that CI is meant to stay within.
+Measured on this 8-core machine: `.ci/run` on a clean clone with an empty HOME took 29 min (1739 s)
+on commit 1716e42, with 25 osc runs, nine forced-state runs, three model runs, three test-mode runs
+and three planted faults in the nenquad sign-off (and one in core's). In that run the osc run at tt
+took 5 min with every core busy: 77 s of block runs for the model's tuning curve and the noise run,
+then 224 s for the 4 ms transient of the whole circuit.
 
 ## Views
 

@@ -272,7 +272,7 @@ next.
 
 The code nearest 50 kHz and the reach of the trim at each point of the tuning run:
 
-From `make tuning` on cb06eef-dirty:
+From `make tuning` on 125a4d2-dirty:
 
 | point | code nearest 50 kHz | its frequency | reach at code 0 | reach at code 15 |
 |---|---|---|---|---|

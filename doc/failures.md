@@ -188,6 +188,12 @@ settled figures at tt stayed within the run-to-run spread (signoff sim of osc at
 in the run of 7c18427). ngspice's bypass option halved the time again but moved the amplitude by 8 mV
 and the switch kick's settling from 0.7 to 3.1 us, so it is not used. The forced starts end at 3 ms:
 they are released at 0.5 ms and recovered within 1.25 ms at every corner of the run of 7c18427.
+That was not enough: the grid of time points that resolves the switch kick, every 0.25 us over the
+last 0.3 ms, still took about half of each run's points, because ngspice shortens its step after
+every breakpoint. Every 0.5 us serves as well (taking every other grid point out of three finished
+runs of 0339ab8 moved the THD by at most 0.003% and the kick's settling by under 1 ns), and the
+mismatch samples at tt and the model bench's transistor run now end at 3 ms too, since no amplitude
+limit at the hot ss points reads them. The clean-clone .ci/run of commit 1716e42 then took 29 min.
 
 **ota_loop's states stopped at ff_hot with the strings' lead capacitor.** The transient that drives
 v2 and v3 along the swing computes its own operating point, and with Sparse that stopped at ff_hot on
