@@ -272,7 +272,7 @@ next.
 
 The code nearest 50 kHz and the reach of the trim at each point of the tuning run:
 
-From `make tuning` on 125a4d2-dirty:
+From `make tuning` on c831aee:
 
 | point | code nearest 50 kHz | its frequency | reach at code 0 | reach at code 15 |
 |---|---|---|---|---|
