@@ -256,8 +256,7 @@ def margins(env, ota, nets, nodes, states, checked):
 vinj fb_break {driver} dc 0 ac 0
 iinj 0 fb_break dc 0 ac 0
 
-* KLU, because Sparse took minutes over each state once the pins reached the segments of the
-* level-shift resistor in every OTA. On the cell without it both gave the same margins.
+* KLU, as in the states deck
 .control
 set num_threads=1
 option gmin=1e-15 klu
