@@ -17,6 +17,12 @@ from nenquad.decks import (ROOT, TAPS, MIDDLE_CODE, TARGET_HZ, TRIM_TEMP, TRIM_V
                            core_frequency, noise_density)
 
 RUN_TIME = 4e-3
+# At 85 C the floating gates settle over milliseconds, so a settled run goes on to SETTLE_TIME
+# and prints how far each figure moved over its last DRIFT_SPAN
+SETTLE_TIME = 12e-3
+DRIFT_SPAN = 1e-3
+DRIFTING = {"f_khz": "f_drift_khz", "phase_fund_deg": "phase_fund_drift_deg",
+            "thd2_pct": "thd2_drift_pct", "amp_max_mv": "amp_max_drift_mv"}
 # Runs that no amplitude limit at the hot ss points reads end sooner: the forced starts, which are
 # released at RELEASE and recover within about 1.2 ms, the mismatch samples at tt and the model
 # bench's transistor run. One that has not settled by then reports the run's length and misses.
@@ -38,8 +44,8 @@ START_NOISE_SEED = 1
 BAND = 20e-3
 
 
-def grid(run_time):
-    times = np.arange(run_time - GRID_SPAN, run_time, GRID_STEP)
+def grid(ends):
+    times = np.concatenate([np.arange(end - GRID_SPAN, end, GRID_STEP) for end in sorted(ends)])
     return " ".join(f"{time:.9g} {index % 2}m" for index, time in enumerate(times))
 
 
@@ -75,7 +81,7 @@ def noise_tones(density):
 
 
 def whole_circuit(env, code, noise, start=None, *, switches=True, switch_clock_hz=None,
-                  supply_ramp=True, run_time=RUN_TIME):
+                  supply_ramp=True, run_time=RUN_TIME, settle=False):
     bits = [(code >> bit) & 1 for bit in range(4)]
     high = "pwl(0 0 20u {vdd})" if supply_ramp else "{vdd}"
     trim = "\n".join(
@@ -135,7 +141,7 @@ xtop VDD 0 IBIAS TRIM0 TRIM1 TRIM2 TRIM3 VOUT1 VOUT2 VOUT3 CKOUT TM_CLK TM_RSTN 
 {forcing(start)}
 
 * time points every {GRID_STEP * 1e9:g} ns over the settled cycles, so the switch kick is resolved
-vgrid grid 0 pwl({grid(run_time)})
+vgrid grid 0 pwl({grid([run_time, run_time - DRIFT_SPAN] if settle else [run_time])})
 rgrid grid 0 1meg
 
 * ngspice cuts trtol to 1 for any XSPICE device, which quadruples the run time of the
@@ -194,6 +200,8 @@ def figures(env, data, *, kick=True):
         "f_khz": measure.frequency(t, outputs[0], centre[0], start, SETTLED_CYCLES, BAND) / 1e3,
         "phase_deg": measure.phase_deg(t, outputs[0], outputs[1], centre[0], centre[1], start,
                                        SETTLED_CYCLES, BAND),
+        "phase_fund_deg": measure.fundamental_phase_deg(t, outputs[0], outputs[1], first, stop,
+                                                        SETTLED_CYCLES),
         "thd2_pct": measure.thd_pct(t, outputs[1], start, SETTLED_CYCLES),
     }
 
@@ -257,12 +265,23 @@ def figures(env, data, *, kick=True):
     return result
 
 
+def drift(env, data, result):
+    # the same figures one DRIFT_SPAN earlier, from the run cut there
+    earlier = {name: values[data["time"] <= data["time"][-1] - DRIFT_SPAN] for name, values in data.items()}
+    before = figures(env, earlier, kick=False)
+    if before["f_khz"] == 0:
+        raise BenchError(f"whole: no oscillation {DRIFT_SPAN * 1e3:g} ms before the end")
+    return {label: result[name] - before[name] for name, label in DRIFTING.items()}
+
+
 def main():
-    start = None
+    start, settle = None, False
     if len(sys.argv) == 3 and sys.argv[1] == "--start" and sys.argv[2] in ("latched", "ea_low", "ea_high"):
         start = sys.argv[2]
+    elif sys.argv[1:] == ["--settle"]:
+        settle = True
     elif len(sys.argv) != 1:
-        raise BenchError(f"usage: osc.py [--start latched|ea_low|ea_high], not {sys.argv[1:]}")
+        raise BenchError(f"usage: osc.py [--start latched|ea_low|ea_high | --settle], not {sys.argv[1:]}")
     env = environment()
     code, curve, parameters = model.trim_code(env, TRIM_TEMP, TRIM_VDD)
     capacitance = parameters["c_eff_f"]
@@ -280,8 +299,8 @@ def main():
     # whole circuit is still measured
     sampled = re.search(r"MC_MM_SWITCH\s*=\s*1", env["header"].read_text(), re.I)
     untrimmed = None
-    if start is not None or sampled:
-        print("untrimmed point not run: no row reads it under mismatch or a forced start",
+    if start is not None or sampled or settle:
+        print("untrimmed point not run: no row reads it under mismatch, a forced start or a settled run",
               file=sys.stderr)
     else:
         try:
@@ -290,7 +309,12 @@ def main():
             print(f"untrimmed point not measured: {error}", file=sys.stderr)
     noise = noise_density(env)
     run_time = RUN_TIME if start is None and not sampled else SHORT_RUN_TIME
-    result = figures(env, whole_circuit(env, code, noise, start, run_time=run_time))
+    if settle:
+        run_time = SETTLE_TIME
+    data = whole_circuit(env, code, noise, start, run_time=run_time, settle=settle)
+    result = figures(env, data)
+    if settle:
+        result.update(drift(env, data, result))
     if start is not None:
         result = {"recover_ms": result["startup_ms"] - RELEASE * 1e3, "f_khz": result["f_khz"],
                   "amp_min_mv": result["amp_min_mv"]}

@@ -210,6 +210,35 @@ def phase_deg(t, a, b, level_a, level_b, t_start, cycles, band=0.0):
     return mean + 360.0 if mean <= -180.0 else float(mean)
 
 
+def fundamental_phase_deg(t, a, b, t_start, t_stop, cycles, harmonics=5):
+    """Phase in degrees by which the fundamental of a leads that of b, in (-180, 180].
+
+    Both are fitted over exactly `cycles` periods from t_start to t_stop, each sample
+    weighted by its share of the time, so harmonics and offsets that move the crossings
+    leave the figure alone."""
+    cycles = _whole_cycles(cycles)
+    harmonics = _harmonics_count(harmonics)
+    t, (a, b) = _check_trace(t, a, b)
+    if not (np.isfinite(t_start) and np.isfinite(t_stop) and t[0] <= t_start < t_stop <= t[-1]):
+        raise ValueError(f"window {t_start!r} to {t_stop!r} is not inside the trace")
+    inside = (t > t_start) & (t < t_stop)
+    ends = np.array([t_start, t_stop])
+    a = np.concatenate(([np.interp(t_start, t, a)], a[inside], [np.interp(t_stop, t, a)]))
+    b = np.concatenate(([np.interp(t_start, t, b)], b[inside], [np.interp(t_stop, t, b)]))
+    t = np.concatenate((ends[:1], t[inside], ends[1:]))
+    period = (t_stop - t_start) / cycles
+    weights = _trapezoid_weights(t)
+    angles = []
+    for v in (a, b):
+        # v = mean + c cos(w (t - t_start)) + s sin(w (t - t_start)) + harmonics
+        _, cosine, sine = _harmonic_fit(t, v, weights, t_start, period, harmonics)[:3]
+        if np.hypot(cosine, sine) == 0:
+            raise ValueError("no fundamental")
+        angles.append(np.arctan2(-sine, cosine))
+    lead = np.degrees(np.angle(np.exp(1j * (angles[0] - angles[1]))))
+    return lead + 360.0 if lead <= -180.0 else float(lead)
+
+
 def thd_pct(t, v, t_start, cycles=10, harmonics=10, points_per_cycle=256):
     """THD in percent over exactly `cycles` periods, harmonics 2 to `harmonics`."""
     cycles = _whole_cycles(cycles)

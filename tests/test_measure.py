@@ -310,6 +310,57 @@ def test_phase_needs_enough_cycles():
         measure.phase_deg(t, a, a, 0.0, 0.0, 0.0, 8)
 
 
+# fundamental_phase_deg
+
+@pytest.mark.parametrize("lead_deg", [90.0, -90.0, 88.5, 91.7, 179.0])
+def test_fundamental_phase_of_leading_and_lagging_signals(lead_deg):
+    t = uneven_time(12 * PERIOD, 24000)
+    a = 0.9 + 0.2 * np.sin(2 * np.pi * F0 * t)
+    b = 0.85 + 0.15 * np.sin(2 * np.pi * F0 * t - np.radians(lead_deg))
+    assert measure.fundamental_phase_deg(t, a, b, PERIOD, 11 * PERIOD, 10) == \
+        pytest.approx(lead_deg, abs=0.002)
+    assert measure.fundamental_phase_deg(t, b, a, PERIOD, 11 * PERIOD, 10) == \
+        pytest.approx(-lead_deg if lead_deg != 180 else 180, abs=0.002)
+
+
+def test_fundamental_phase_ignores_harmonics_that_move_the_crossings():
+    # a second harmonic shifts the crossings of b by about a degree, not its fundamental
+    t = uneven_time(12 * PERIOD, 24000, seed=3)
+    w = 2 * np.pi * F0 * t
+    a = np.sin(w)
+    b = np.sin(w - np.radians(90)) + 0.02 * np.sin(2 * w + np.pi / 2)
+    crossing = measure.phase_deg(t, a, b, 0.0, 0.0, PERIOD, 10)
+    assert abs(crossing - 90.0) > 0.5
+    assert measure.fundamental_phase_deg(t, a, b, PERIOD, 11 * PERIOD, 10) == pytest.approx(90.0, abs=0.002)
+
+
+def test_fundamental_phase_of_sine_and_cosine_quadrature():
+    t, sine = sine_trace(cycles=12)
+    cosine = np.cos(2 * np.pi * F0 * t)
+    assert measure.fundamental_phase_deg(t, sine, -cosine, 0.0, 10 * PERIOD, 10) == pytest.approx(90.0, abs=1e-6)
+    assert measure.fundamental_phase_deg(t, cosine, sine, 0.0, 10 * PERIOD, 10) == pytest.approx(90.0, abs=1e-6)
+
+
+def test_fundamental_phase_rejects_a_window_off_the_trace():
+    t, a = sine_trace(cycles=4)
+    with pytest.raises(ValueError):
+        measure.fundamental_phase_deg(t, a, a, 0.0, 10 * PERIOD, 10)
+    with pytest.raises(ValueError):
+        measure.fundamental_phase_deg(t, a, a, 2 * PERIOD, PERIOD, 1)
+
+
+def test_fundamental_phase_rejects_garbled_input():
+    t, a = sine_trace(cycles=12)
+    broken = a.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.fundamental_phase_deg(t, a, broken, 0.0, 10 * PERIOD, 10)
+    with pytest.raises(ValueError):
+        measure.fundamental_phase_deg(t, a, a[:-1], 0.0, 10 * PERIOD, 10)
+    with pytest.raises(ValueError):
+        measure.fundamental_phase_deg(t, a, np.zeros_like(a), 0.0, 10 * PERIOD, 10)
+
+
 # thd_pct
 
 def test_thd_of_one_percent_third_harmonic():
