@@ -30,6 +30,7 @@ PERTURBATION = 5e-3
 MAX_STEP = 30e-3
 PASSES = 2
 TOLERANCE = 1e-3
+MIRROR_STEPS = 16
 
 # inputs of each OTA as placed in the core, and the node its output drives
 ROLES = {
@@ -88,9 +89,9 @@ def circuit(env, forced, held=None):
         wells = " ".join(f"{role}_{well}" for well in WELLS)
         lines += [f"i{role} {role}_ib 0 0.5u",
                   f"x{role} vdd 0 {role}_ib vcm por {inp1} {inp2} {inn} {role}_fb {role}_outr "
-                  f"{role}_sense {role}_sense {role}_out {wells} miota",
+                  f"{role}_sense {role}_sense {role}_out {wells} {role}_wr miota",
                   f"v{role}_out {role}_out {drive} 0",
-                  f"x{role}_wells 0 {wells} well_junctions"]
+                  f"x{role}_wells 0 {wells} {role}_wr well_junctions"]
         if held:
             # the floating nodes' DC through inductors that are open at 50 kHz; g1 follows
             # fb so that the loop still sets outR
@@ -157,6 +158,10 @@ class Session:
                       f"bforce{index} force{index} 0 v=v(dc{index}) + {real:.6g}*cos(v(th)) "
                       f"- {imaginary:.6g}*sin(v(th))",
                       f"vsense{index} force{index} {name} 0"]
+        # Each leakage mirror's gate carries no swing, so a source holds it where the current
+        # it has to give is zero. ngspice's own operating point cannot find the femtoamperes of
+        # the mirror from the junction defaults at this gmin.
+        lines += [f"vwr{role} {role}_wr 0 {{vdd}}" for role in ROLES]
         lines.append(".end")
         deck = env["run"] / "forced.sp"
         deck.write_text("\n".join(lines) + "\n")
@@ -164,7 +169,51 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=env["run"], stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         self.count = 0
-        self.command(f"source {deck.name}\noption gmin=1e-18 abstol=1e-20 reltol=1e-5")
+        self.options = "option gmin=1e-18 abstol=1e-20 reltol=1e-5"
+        self.command(f"source {deck.name}\n{self.options}")
+        self.vdd = env["vdd"]
+        self.mirrors = self.hold_mirrors()
+        self.command(self.hold_text())
+
+    def hold_text(self):
+        return "\n".join(f"alter vwr{role} dc={value:.7f}" for role, value in self.mirrors.items())
+
+    def hold_mirrors(self):
+        # bisection on every mirror at once: above its level the replica well draws current
+        # from the source, below it the diode drives more into the source than the well takes
+        low = {role: self.vdd - 1.0 for role in ROLES}
+        high = {role: self.vdd for role in ROLES}
+        for step in range(MIRROR_STEPS + 1):
+            trial = {role: (low[role] + high[role]) / 2 if step else high[role] for role in ROLES}
+            drawn = self.mirror_currents(trial)
+            if step == 0:
+                if all(drawn[role] <= 0 for role in ROLES):
+                    return trial
+                continue
+            for role in ROLES:
+                if drawn[role] > 0:
+                    high[role] = trial[role]
+                else:
+                    low[role] = trial[role]
+        return {role: (low[role] + high[role]) / 2 for role in ROLES}
+
+    def mirror_currents(self, levels):
+        # current each held mirror gate takes from its source, positive above the mirror's level
+        commands = [f"alter vwr{role} dc={value:.7f}" for role, value in levels.items()]
+        commands.append("op")
+        commands += [f"print i(vwr{role})" for role in ROLES]
+        commands.append("destroy all")
+        result = {}
+        for line in self.command("\n".join(commands)):
+            found = re.match(r"\s*i\(vwr(ota\d)\)\s*=\s*(\S+)", line)
+            if found:
+                result[found.group(1)] = -float(found.group(2))
+            elif re.search(r"transient op started", line, re.I) or (
+                    re.search(r"error|singular", line, re.I) and not line.lstrip().startswith("Warning")):
+                raise BenchError(f"leakage mirror: {line.strip()}")
+        if sorted(result) != sorted(ROLES):
+            raise BenchError(f"leakage mirror: {len(result)} currents read, expected {len(ROLES)}")
+        return result
 
     def command(self, text):
         self.count += 1
@@ -183,9 +232,21 @@ class Session:
         # average current each forced node draws, at the given DC levels
         commands = [f"alter vdc{index} dc={values[name]:.7f}" for index, name in enumerate(self.names)]
         step = 6.283185307 / PHASES
-        commands.append(f"dc vth 0 {step * (PHASES - 1):.7f} {step:.7f}")
+        # the stop lies half a step past the last phase, so that rounding keeps all PHASES points
+        commands.append(f"dc vth 0 {step * (PHASES - 0.5):.7f} {step:.7f}")
         commands += [f"print mean(i(vsense{index}))" for index in range(len(self.names))]
         commands.append("destroy all")
+        try:
+            return self.sweep(commands)
+        except BenchError as error:
+            # A sweep that starts from the last one's solution can lose its way where the same
+            # point converges from the junction defaults, so it is run once more from a reset
+            # circuit, which forgets the altered sources.
+            print(f"quasi-static run again after a reset: {error}")
+            self.command(f"reset\n{self.options}\n{self.hold_text()}")
+            return self.sweep(commands)
+
+    def sweep(self, commands):
         result = {}
         for line in self.command("\n".join(commands)):
             found = re.match(r"\s*mean\(i\(vsense(\d+)\)\)\s*=\s*(\S+)", line)
@@ -193,6 +254,10 @@ class Session:
                 result[self.names[int(found.group(1))]] = float(found.group(2))
             elif re.search(r"error|singular|too small|failed", line, re.I) and not line.lstrip().startswith("Warning"):
                 raise BenchError(f"quasi-static run: {line.strip()}")
+            elif re.search(r"transient op started", line, re.I):
+                raise BenchError("quasi-static run: no DC point, ngspice fell back to a transient one")
+            elif re.match(r"\s*No. of Data Rows\s*:\s*(\d+)", line) and int(line.split(":")[1]) != PHASES:
+                raise BenchError(f"quasi-static run: {line.strip()}, expected {PHASES}")
         if len(result) != len(self.names):
             raise BenchError(f"quasi-static run: {len(result)} currents read, expected {len(self.names)}")
         return result
@@ -276,6 +341,7 @@ def main():
                            any(name.endswith(held_name) for held_name in HELD)})
         print(f"pass {attempt + 1}")
         session = Session(env, level, swing)
+        print("leakage mirror gates " + ", ".join(f"{role} {value:.4f} V" for role, value in session.mirrors.items()))
         try:
             solve(session, values, level)
         finally:

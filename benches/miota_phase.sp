@@ -5,8 +5,8 @@ vcm vcm 0 {vdd/2}
 ib ib 0 0.5u
 vpor por 0 pwl(0 {vdd} 20u {vdd} 20.1u 0)
 vin inn vcm sin(0 0.2 50k 40u)
-xota vdd 0 ib vcm por vcm vcm inn outr outr sense sense out w1 w2 w3 w4 w5 w6 miota
-xwells 0 w1 w2 w3 w4 w5 w6 well_junctions
+xota vdd 0 ib vcm por vcm vcm inn outr outr sense sense out w1 w2 w3 w4 w5 w6 wr miota
+xwells 0 w1 w2 w3 w4 w5 w6 wr well_junctions
 .include $ROOT/spice/core.spice
 xrset vdd 0 outr sense
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 

@@ -5,8 +5,8 @@ vcm vcm 0 pwl(0 0 20u {vdd/2})
 ib ib 0 pwl(0 0 20u 0.5u)
 ibpor ibpor 0 pwl(0 0 20u 0.1u)
 xpor vdd 0 ibpor por por
-xota vdd 0 ib vcm por vcm vcm vcm outr outr sense sense out w1 w2 w3 w4 w5 w6 miota
-xwells 0 w1 w2 w3 w4 w5 w6 well_junctions
+xota vdd 0 ib vcm por vcm vcm vcm outr outr sense sense out w1 w2 w3 w4 w5 w6 wr miota
+xwells 0 w1 w2 w3 w4 w5 w6 wr well_junctions
 .include $ROOT/spice/core.spice
 xrset outr sense 0 sky130_fd_pr__res_high_po W=0.35 L=300.9
 cout out 0 10p

@@ -9,9 +9,33 @@ vlevel level 0 dc {vdd/2} pwl(0 {vdd/2} 1 {vdd/2})
 vswing inp1 level dc 0 ac 1
 ib ib 0 0.5u
 vpor por 0 0
-xota vdd 0 ib vcm por inp1 level level outr outr sense sense out w1 w2 w3 w4 w5 w6 miota
-xwells 0 w1 w2 w3 w4 w5 w6 well_junctions
+xota vdd 0 ib vcm por inp1 level level outr outr sense sense out w1 w2 w3 w4 w5 w6 wr miota
+xwells 0 w1 w2 w3 w4 w5 w6 wr well_junctions
 .include $ROOT/spice/core.spice
+* Every floating node is held at its capacitive level through 1e9 H, which is open at the
+* signal, as the power-on pulse leaves it. A free operating point at -20 C rests on gmin and
+* on wherever the start of ngspice's transient fallback leaves the leakage mirror, which in
+* the circuit por holds off.
+bhold1 hold1 0 v=(v(level) + v(outr))/2
+lhold1 hold1 xota.g1 1e9
+bhold2 hold2 0 v=(v(inp1) + v(level))/2
+lhold2 hold2 xota.g2 1e9
+bhold3 hold3 0 v=v(xota.vb12)
+lhold3 hold3 xota.g12 1e9
+bhold4 hold4 0 v=v(xota.vb12)
+lhold4 hold4 xota.g12s 1e9
+bhold5 hold5 0 v=(v(inp1) + v(xota.g2))/2
+lhold5 hold5 w1 1e9
+bhold6 hold6 0 v=(v(level) + v(xota.g2))/2
+lhold6 hold6 w2 1e9
+bhold7 hold7 0 v=(v(level) + v(xota.g1))/2
+lhold7 hold7 w3 1e9
+bhold8 hold8 0 v=(v(outr) + v(xota.g1))/2
+lhold8 hold8 w4 1e9
+bhold9 hold9 0 v=(v(xota.vb12) + v(xota.g12))/2
+lhold9 hold9 w5 1e9
+bhold10 hold10 0 v=(v(xota.vb12) + v(xota.g12s))/2
+lhold10 hold10 w6 1e9
 vout out vcm 0
 .control
 set num_threads=1

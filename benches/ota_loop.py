@@ -33,7 +33,7 @@ DRIVEN = {"vdd", "vcm", "ctrl", "por"} | {f"sel{tap}" for tap in range(TAPS)} | 
 def core_otas():
     # nets of every MI-OTA instance in the core, in miota's port order
     ports = ("vdd vss ib vcm por inp1 inp2 inn fb outr sense sensefb out "
-             "w1 w2 w3 w4 w5 w6").split()
+             "w1 w2 w3 w4 w5 w6 wr").split()
     otas = {}
     text = re.sub(r"\n\+", " ", (ROOT / "spice/core.spice").read_text())
     for line in text.splitlines():

@@ -5,7 +5,10 @@ start_cell miota
 
 # transistors in placement order: name kind w l drain gate source body row
 # Rows: n and p are the plain NMOS and PMOS rows, pair sits in its own guard
-# ring within the NMOS row, and b1 to b6 are the floating bridge wells.
+# ring within the NMOS row, b1 to b6 are the floating bridge wells, and b7 is
+# their replica, whose junction current the Mlk mirror returns to each of them.
+# Each mirror output sits in a small vdd well (m1 to m7) beside its bridge well,
+# so that the well nodes keep their short tracks.
 set transistors {
     Minvn  nfet    0.42 0.15 porb  por     vss   vss  n
     Mnb    nfet    2    2    vb12  vb12    vss   vss  n
@@ -48,6 +51,17 @@ set transistors {
     Mpr6a  pfetlvt 0.42 1    vb12  w6      w6    w6   b6
     Mpr6b  pfetlvt 0.42 1    g12s  w6      w6    w6   b6
     Msw6   pfetlvt 0.42 0.5  vb12  porb    g12s  w6   b6
+    Mpr7a  pfetlvt 0.42 1    wr    wr      wr    wr   b7
+    Mpr7b  pfetlvt 0.42 1    wr    wr      wr    wr   b7
+    Msw7   pfetlvt 0.42 0.5  wr    porb    wr    wr   b7
+    Mlk1   pfet    0.42 2    w1    wr      vdd   vdd  m1
+    Mlk2   pfet    0.42 2    w2    wr      vdd   vdd  m2
+    Mlk3   pfet    0.42 2    w3    wr      vdd   vdd  m3
+    Mlk4   pfet    0.42 2    w4    wr      vdd   vdd  m4
+    Mlk5   pfet    0.42 2    w5    wr      vdd   vdd  m5
+    Mlk6   pfet    0.42 2    w6    wr      vdd   vdd  m6
+    Mlkr   pfet    0.42 0.5  wr    porb    vdd   vdd  m7
+    Mlk    pfet    0.42 2    wr    wr      vdd   vdd  m7
 }
 
 # res_high_po in the NMOS row, 0.35 um wide, split into an even number of
@@ -62,6 +76,7 @@ set resistors {
 # between the gate attenuation capacitors Cat1 and Cat2 at even gaps.
 # Each bridge well sits under its own pair of coupling capacitors, because the
 # well node must swing at the mean of its ends and every fF on it moves the gate.
+# For the same reason the well takes both top plates.
 set mims {
     Cat1 19   g1    vcm   a
     D1   0    vss   vss   a
@@ -72,17 +87,17 @@ set mims {
     D2   0    vss   vss   a
     Cat2 19   g2    vcm   a
     Cm1a 13   w1    inp1  a
-    Cm1b 13   g2    w1    a
+    Cm1b 13   w1    g2    a
     Cm2a 13   w2    inp2  a
-    Cm2b 13   g2    w2    a
+    Cm2b 13   w2    g2    a
     Cm3a 13   w3    inn   a
-    Cm3b 13   g1    w3    a
+    Cm3b 13   w3    g1    a
     Cm4a 13   w4    fb    a
-    Cm4b 13   g1    w4    a
+    Cm4b 13   w4    g1    a
     Cm5a 7    w5    vb12  a
-    Cm5b 7    g12   w5    a
+    Cm5b 7    w5    g12   a
     Cm6a 7    w6    vb12  a
-    Cm6b 7    g12s  w6    a
+    Cm6b 7    w6    g12s  a
     Cab  10   g12   d2    b
     Cc   13   outr  cz    b
     Cas  10   g12s  ds2   b
@@ -94,7 +109,7 @@ set mims {
 # tracks, away from each other and from the gain nodes d1 and d2.
 set nets {
     vss sensefb xs ds1 ds2 czs sense out g12s x d1 d2 cz outr g12 porb por
-    inp1 inp2 inn fb vb12 g1 ib g2 vcm w1 w2 w3 w4 w5 w6 vdd
+    inp1 inp2 inn fb vb12 g1 ib g2 vcm w1 w2 w3 w4 w5 w6 wr vdd
 }
 
 # widest device of each row, and the tallest resistor
@@ -327,16 +342,14 @@ proc place_mim_row {row} {
 place_mim_row a
 place_mim_row b
 
-# bridge wells, each ringed by its own n-tap on its well node
-set x [expr {$main_x2 + 1.5}]
-foreach well {b1 b2 b3 b4 b5 b6} {
-    set node "w[string index $well 1]"
-    set x1 [expr {max($x + 0.2, $mim_x(Cm[string index $well 1]a))}]
+# a row of devices in a well of its own, ringed by an n-tap on node; returns the next x
+proc ringed_well {x1 row node} {
+    global transistors p_base p_y0
     while {![fits m1 [expr {$x1 + 0.25}] [expr {$p_base + 0.25}] $node]} { set x1 [expr {$x1 + 0.1}] }
     set x [expr {$x1 + 0.9}]
     set wmax 0
-    foreach {name kind w l d g s b row} $transistors {
-        if {$row ne $well} continue
+    foreach {name kind w l d g s b r} $transistors {
+        if {$r ne $row} continue
         if {$b ne $node} { error "$name: body must be $node" }
         set x [expr {[place_mos $x $name $kind $w $l $d $g $s down] + 0.6}]
         set wmax [expr {max($wmax, $w)}]
@@ -353,7 +366,17 @@ foreach well {b1 b2 b3 b4 b5 b6} {
     rect mcon [expr {$xt - 0.085}] [expr {$yt - 0.085}] [expr {$xt + 0.085}] [expr {$yt + 0.085}]
     rect m1 [expr {$xt - 0.15}] [expr {$yt - 0.15}] [expr {$xt + 0.15}] [expr {$yt + 0.15}]
     add_vertical m1 $xt [expr {$yt - 0.15}] $node
-    set x [expr {$x2 + 1.7}]
+    return [expr {$x2 + 1.7}]
+}
+
+# bridge wells under their capacitors, the replica drawn alike after them, and
+# each with its mirror device beside it
+set x [expr {$main_x2 + 1.5}]
+foreach k {1 2 3 4 5 6 7} {
+    set x1 [expr {$x + 0.2}]
+    if {[info exists mim_x(Cm${k}a)]} { set x1 [expr {max($x1, $mim_x(Cm${k}a))}] }
+    set x [ringed_well $x1 b$k [expr {$k == 7 ? "wr" : "w$k"}]]
+    set x [ringed_well [expr {$x + 0.2}] m$k vdd]
 }
 set p_x2 $x
 
@@ -364,7 +387,7 @@ foreach net $nets {
     set y $track($net)
     rect m2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.2}]
 }
-foreach port {vdd vss ib vcm por inp1 inp2 inn fb outr sense sensefb out w1 w2 w3 w4 w5 w6} {
+foreach port {vdd vss ib vcm por inp1 inp2 inn fb outr sense sensefb out w1 w2 w3 w4 w5 w6 wr} {
     set x0 [expr {[lindex [lsort -real $reach($port)] 0] - 0.3}]
     set y $track($port)
     pin $port m2 $x0 [expr {$y - 0.2}] [expr {$x0 + 0.4}] [expr {$y + 0.2}]

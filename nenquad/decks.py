@@ -107,8 +107,8 @@ vcm vcm 0 {{vdd/2}}
 ib ib 0 0.5u
 vpor por 0 0
 vin inn vcm dc 0 ac 1
-xota vdd 0 ib vcm por vcm vcm inn outr outr sense sense out w1 w2 w3 w4 w5 w6 miota
-xwells 0 w1 w2 w3 w4 w5 w6 well_junctions
+xota vdd 0 ib vcm por vcm vcm inn outr outr sense sense out w1 w2 w3 w4 w5 w6 wr miota
+xwells 0 w1 w2 w3 w4 w5 w6 wr well_junctions
 .include {ROOT / 'spice/core.spice'}
 xrset vdd 0 outr sense {taps('sel')} {taps('selb')} rset_trim
 """

@@ -48,8 +48,8 @@ vpor por 0 0
 vctrl ctrl 0 {{ctrl}}
 vin inn vcm {source}
 vout out vcm 0
-xota vdd 0 ib vcm por {inputs} outr outr sense sense out w1 w2 w3 w4 w5 w6 miota
-xwells 0 w1 w2 w3 w4 w5 w6 well_junctions
+xota vdd 0 ib vcm por {inputs} outr outr sense sense out w1 w2 w3 w4 w5 w6 wr miota
+xwells 0 w1 w2 w3 w4 w5 w6 wr well_junctions
 {rset}
 """
     for tap in range(TAPS):

@@ -21,7 +21,7 @@ def res(x,y,name,W,Lg,p,m,note=None):
     lab(x,y-30,p); lab(x,y+30,m); lab(x-20,y,"vss",0)
     if note: txt(x+20,y+40,note)
 
-P=dict(prw=0.42, prl=1, ccw=13, inpair="nlvt", pairw=16, pairl=2, tailw=0.5, taill=8, attw=19, copyW=8, copyL=2, sinkW=2)
+P=dict(lkw=0.42, lkl=2, prw=0.42, prl=1, ccw=13, inpair="nlvt", pairw=16, pairl=2, tailw=0.5, taill=8, attw=19, copyW=8, copyL=2, sinkW=2)
 for a in sys.argv[1:]:
     k,v=a.split("="); P[k]=type(P[k])(v) if not isinstance(P[k],str) else v
 
@@ -64,7 +64,7 @@ for k,(a,g) in enumerate(ends,1):
     mos("plvt",x0,y+240,f"Msw{k}",0.42,0.5,a,"porb",g,w,"por switch in the same well, off at Vgs = -VDD/2" if k==1 else None)
     cw=P["ccw"] if k<=4 else 7
     mim(x0+X,y+240,f"Cm{k}a",cw,cw,w,a,"ties the well to the middle of the swing, so it cannot rectify" if k==1 else None)
-    mim(x0+X,y+480,f"Cm{k}b",cw,cw,g,w)
+    mim(x0+X,y+480,f"Cm{k}b",cw,cw,w,g,"the well takes both top plates, so no bottom plate loads it to substrate" if k==1 else None)
 y=1680
 mos("nfet",0,y,"Ms1",4,1,"ds1","sensefb","xs","vss","sense amplifier pair, sense on the diode side; sensefb is tied to sense a level up, so the loop can be broken")
 mos("nfet",X,y,"Ms2",4,1,"ds2","vcm","xs","vss")
@@ -80,11 +80,20 @@ mim(4*X,y,"Cas",10,10,"g12s","ds2","class AB coupling, as Cab")
 mim(5*X,y,"Ccs",10,10,"sense","czs","sense loop Miller, 0.2 pF")
 mim(5*X,y+240,"Cco",10,10,"out","czs","copy of Ccs onto out, so that its current reaches out as well and the copy keeps its phase")
 res(6*X,y,"Rzs",0.35,100,"czs","ds2","about 100 kOhm, moves the zero of Ccs into the left half plane")
+# well leakage compensation
+y=2400
+for k,name in enumerate(["Mpr7a","Mpr7b"]):
+    mos("plvt",k*X,y,name,P["prw"],P["prl"],"wr","wr","wr","wr","replica bridge well, drawn as w1 to w6, so its junction to substrate leaks as theirs do" if k==0 else None)
+mos("plvt",2*X,y,"Msw7",0.42,0.5,"wr","porb","wr","wr")
+mos("pfet",3*X,y,"Mlkr",0.42,0.5,"wr","porb","vdd","vdd","holds the mirror off during por, so the supply ramp cannot charge the wells")
+mos("pfet",4*X,y,"Mlk",P["lkw"],P["lkl"],"wr","wr","vdd","vdd","sinks the replica well's leakage; standard Vt keeps its off current below the leakage")
+for k in range(1,7):
+    mos("pfet",(4+k)*X,y,f"Mlk{k}",P["lkw"],P["lkl"],f"w{k}","wr","vdd","vdd","returns the same current to each bridge well" if k==1 else None)
 # por inverter
 y=2160
 mos("plvt",0,y,"Minvp",0.42,0.35,"porb","por","vdd","vdd","por inverter for the switches")
 mos("nfet",X,y,"Minvn",0.42,0.15,"porb","por","vss","vss")
-ports=["vdd","vss","ib","vcm","por","inp1","inp2","inn","fb","outr","sense","sensefb","out","w1","w2","w3","w4","w5","w6"]
+ports=["vdd","vss","ib","vcm","por","inp1","inp2","inn","fb","outr","sense","sensefb","out","w1","w2","w3","w4","w5","w6","wr"]
 for i,p in enumerate(ports):
     kind="ipin" if p=="por" else "iopin"
     L.append(f"C {{{kind}.sym}} -300 {30*i} 0 0 {{name=p{i+1} lab={p}}}")
