@@ -3,8 +3,8 @@ Design review
 
 The findings below come from a design review of the plan, held before any circuit existed
 (D1 to D10), from a second reading of the plan and the specification (R1 to R4), and from
-the review of the first cut as it worked at typical (E1 to E11). C1 records a change of the
-architecture made later, with the case that called for it. Each
+the review of the first cut as it worked at typical (E1 to E11). C1 and C2 record changes of the
+architecture made later, with the cases that called for them. Each
 has the failing case as it was shown, its severity, what was changed, and the test or run
 that now covers it. Where a covering run needs the other
 corners or the crossings, that is said, and the missing part stands in ``signoff/pending``.
@@ -232,3 +232,9 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
        restart_timeout_latched) and osc_latched (recovery_latched, recovered_frequency_latched,
        recovered_amplitude_latched) at every corner, and osc at every corner and point, where a
        false restart would move the start-up.
+   * - C2
+     - At ss, 85 C the wells' junctions pulled every floating gate 50 to 70 mV low; after
+       12 ms: 45.79 kHz, 92.75 degrees, 1.38% THD.
+     - high
+     - Each miota mirrors a replica well's leakage into its wells.
+     - osc_settled at ss_cold, 85 C; miota_fg.

@@ -26,7 +26,10 @@ against a tester clock.
 Each MI-OTA sums its capacitive inputs onto one differential pair with a flipped voltage
 follower tail, drives outR = inp1 + inp2 - inn from a super class AB stage, and sends
 (outR - vcm)/Rset into a sense node that its own amplifier holds at vcm. Only that current is
-copied to the output, so the OTA's transconductance is 1/Rset with the sign inverted. The
+copied to the output, so the OTA's transconductance is 1/Rset with the sign inverted. Each
+floating gate takes its DC through a pair of cut-off PMOS pseudo-resistors in an n-well of its
+own, and a replica of those wells gives the current that mirrors their junction leakage back into
+them, so the gates keep their level at 85 C. The
 core places the inputs so that C1 integrates v1 and C2 integrates v2 - v1 less the damping
 of OTA3, whose Rset3 is 1.2 Rset2 in parallel with a triode pair that the amplitude loop
 opens or closes.

@@ -51,9 +51,9 @@ oscillator does not stay in a latched state.
 
 ### Layout
 
-The MI-OTA cell (miota, the four OTAs) and the integrating capacitors (cint) are drawn, and every
-sign-off bench that contains them simulates their extracted netlists. The trim strings and the
-other blocks are simulated as schematics.
+The MI-OTA cell (miota, the four OTAs), the integrating capacitors (cint) and the Rset strings
+(rset_trim, rset_damp) are drawn, and every sign-off bench that contains them simulates their
+extracted netlists. The other blocks are simulated as schematics.
 
 ![miota layout](layout_miota.png)
 
@@ -146,6 +146,17 @@ The plot gives the phase at every corner and point, with the specification's lim
 lines.
 
 {{plot:phase}}
+
+### Settling at 85 C
+
+The floating gates of the MI-OTAs take their DC through pseudo-resistors, which at 85 C settle over
+milliseconds after power-up. Their n-wells leak to the substrate, and each MI-OTA mirrors the
+leakage of a replica well back into them, so the gates settle near the levels that the power-on
+pulse gives them. With ss devices and passives at 85 C, where the settling is slowest, the
+sign-off runs the whole circuit for 12 ms and reads the last ten cycles: {{figure:settled_frequency:min}}
+to {{figure:settled_frequency:max}}, the fundamentals of VOUT1 and VOUT2 {{figure:settled_phase:min}}
+to {{figure:settled_phase:max}} apart, and {{figure:settled_distortion:min}} to
+{{figure:settled_distortion:max}} THD on VOUT2.
 
 ### Amplitude against supply
 

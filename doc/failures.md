@@ -32,6 +32,12 @@ The input range still does not cover the forced state. A restart block now gets 
 
 **Floating-gate DC drifted at 85 C.** At DC the inputs of each MI-OTA reach its gates only through the pseudo-resistors, whose conductance depends exponentially on the voltages across them. Hot, with tt or ss devices, the uneven dividers moved the DC operating point of the loop until v1 sat 150 mV and v2 550 mV below vcm, and VOUT2 clipped (THD 29 to 37%). Each bridge is now a symmetric pair with its gates and body on a well that two MIMs hold at the middle of the swing, and the por switch shares that well. The 85 C runs give 0.36 to 0.91% THD on the extracted core.
 
+**Floating gates pulled down by their own well junctions at 85 C.** Each pseudo-resistor pair sits in an n-well on its middle node, and that well leaks to substrate: 26 pA at 85 C in the deep n-well diode that stands in for it, three times the off current of the lvt pair at ss. The pair carries that current in its forward direction, so every well settled 30 to 50 mV below its driven end and every gate followed its well. With ss devices and passives at 85 C the input gates settled about 55 mV below vcm and the class AB sink gates 55 to 71 mV below vb12 (miota_fg). The output stages lost quiescent current and lagged more, and after 12 ms the whole circuit ran at 45.79 kHz with the fundamentals 92.75 degrees apart and 1.38% THD at 1.7 V, still moving (osc_settled on commit 12613c1). The osc bench's 4 ms runs ended before the drift carried the figures out. Each miota now carries a replica well, drawn as the bridge wells are, and a standard-Vt PMOS diode on it (Mlk) whose current Mlk1 to Mlk6 return to the six bridge wells. Standard Vt keeps the diode's off current under the leakage at every corner, and por holds the mirror off while the supply rises, because a mirror gate starting from 0 V would pour the charge of its own rise into every well. The drains of the mirror outputs added about 3 fF to each well node and 1 mV to miota_fg's outR figure, and the well now takes the top plates of both its coupling capacitors, which gives back about as much. On commit 4358145 (signoff sim) miota_fg puts the gates within 11 mV and the sink gates within 10 mV of their levels at every corner and point, and osc_settled reads 46.92 and 47.04 kHz, 91.06 and 90.94 degrees and 0.43 and 0.39% at 1.7 and 1.9 V. The replica sits at VDD less one diode (1.26 V at ss, 85 C and 1.7 V) where the wells sit near VDD/2, and the kit's junction model leaks the same at both, so the simulation cannot show how much more a real replica leaks at its larger reverse bias.
+
+**The leakage mirror in DC benches.** ngspice's operating point finds no level for the mirror's gate at gmin = 1e-18, where its diode carries femtoamperes, and at -20 C the transient fallback that sense_loop and miota_range relied on left the mirror half on, with outR 49 and 54 mV off. miota_fg now holds each mirror gate where the current it needs from a source is zero, found by bisection, and sense_loop and miota_range hold the floating nodes at their capacitive levels as the noise deck does. On the way, miota_fg was found averaging 15 of its 16 phases, because the stop of its sweep rounded the last point away. It averages all 16 now.
+
+**Amplitude at ss, 85 C and 1.9 V over 240 mV (open).** With the leakage mirror VOUT2 reads 241.25 mV after 4 ms at ss_cold's devices and passives, 85 C and 1.9 V, and 238.4 mV after 12 ms (signoff sim of osc and osc_settled on commit 4358145). The drifting design read 237.17 mV after 4 ms (osc on commit 12613c1). v1 settles below vcm by OTA1's floating-gate offset (15 to 20 mV) while v3 stays near vcm, so the peak detector charges on v3's peaks alone and its hold node sags more between them. The drift used to pull v1's centre to within 2 mV of v3's by 4 ms. Starting the mirror at its level from por made it worse (246.7 mV), and a mirror at 0.87 of the replica current gave 240.6 mV (doc/attempts/amplitude_high_points_*.md).
+
 **Gate range short at ss_cold and ff_hot (open).** The pair keeps outR within 10 mV of
 inp1 + inp2 - inn while its common source x stays above the saturation voltage of the FVF tail M5 and
 below Vgs of M5 less the saturation voltage of M1, because M1's drain d1 is M5's gate. That window is
