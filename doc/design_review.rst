@@ -4,7 +4,7 @@ Design review
 The findings below come from a design review of the plan, held before any circuit existed
 (D1 to D10), from a second reading of the plan and the specification (R1 to R4), and from
 the review of the first cut as it worked at typical (E1 to E11). C1 and C2 record changes of the
-architecture made later, with the cases that called for them. Each
+architecture made later, and C3 a gap in the documents, with the cases that called for them. Each
 has the failing case as it was shown, its severity, what was changed, and the test or run
 that now covers it. Where a covering run needs the other
 corners or the crossings, that is said, and the missing part stands in ``signoff/pending``.
@@ -238,3 +238,9 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
      - high
      - Each miota mirrors a replica well's leakage into its wells.
      - osc_settled at ss_cold, 85 C; miota_fg.
+   * - C3
+     - A 1 us supply ramp left vcm_buf oscillating, and a 1 ms ramp left the phase outside
+       88 to 92 degrees at ss, -20 C; no document named the ramp.
+     - medium
+     - The datasheet and README state the 20 us ramp.
+     - Documents only.

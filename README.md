@@ -168,7 +168,7 @@ the other codes follow from each tap's transconductance.
 
 | Pin | Direction | Function |
 |---|---|---|
-| VDD, VSS | supply | 1.7 to 1.9 V |
+| VDD, VSS | supply | 1.7 to 1.9 V, rising from 0 V in 20 us |
 | IBIAS | in | 1 uA reference current, held near 0.15 V |
 | TRIM0 to TRIM3 | in | static trim code, TRIM0 is the LSB; the frequency rises about 3% a code |
 | VOUT1, VOUT2, VOUT3 | out | 200 mV peak around VDD/2; VOUT1 leads VOUT2 by 90 degrees, VOUT3 is the inverse of VOUT1 |

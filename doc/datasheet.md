@@ -91,6 +91,11 @@ other blocks are simulated as schematics.
 | Load on CKOUT | 1 pF and the demodulator clock inverters |
 | TRIM0 to TRIM3 | static, at VSS or VDD |
 | TM_CLK | 4 MHz while counting |
+| Supply ramp | VDD rises from 0 V to its final value in 20 us |
+
+Every figure in this datasheet is for that ramp. A 1 us ramp has been seen to leave the
+common-mode buffer oscillating, and a 1 ms ramp to leave the phase outside 88 to 92 degrees at ss
+and -20 C, so other ramps are not supported.
 
 The sign-off judges every row at three corners. Most whole-circuit rows are also judged at -20 and
 85 C, each at 1.7 and 1.9 V, in every corner (the points), and some at typical over ten mismatch
