@@ -12,5 +12,7 @@ stays.
 
 Result (the osc bench's whole-circuit deck at ss_cold, 85 C, 1.9 V, run to 4 ms by hand with the
 output lengths edited in a copy of the extracted miota): v1's centre 14 mV below vcm against
--7.6 mV for v3, and VOUT2 240.6 mV against 241.0 mV at full compensation. Not kept, because it
-gives back part of the drift for 0.4 mV.
+-7.6 mV for v3, and VOUT2 240.6 mV against 241.0 mV at full compensation. The osc_settled deck with
+the same edit read, after 12 ms, 46.90 kHz, 91.43 degrees between the fundamentals, 0.56% THD and
+235.9 mV, against 47.04 kHz, 90.94 degrees, 0.39% and 238.4 mV at full compensation. Not kept,
+because it gives back part of the drift for 0.4 mV at 4 ms.
