@@ -53,43 +53,43 @@ C {lab_pin.sym} 1980 200 0 0 {name=l22 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 2020 230 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 200 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {three more, not nf=6, which trips a negative Pclm} 2060 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 200 0 0 {name=M5 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 200 0 0 {name=M5 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 170 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2340 200 0 0 {name=l26 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 2380 230 0 0 {name=l27 sig_type=std_logic lab=vpk}
 C {lab_pin.sym} 2380 200 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {detector on v1, gate only on the node} 2420 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 200 0 0 {name=M6 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {detector on v1, gate only on the node, L = 2 W = 4 for matching with the replica} 2420 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 200 0 0 {name=M6 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2740 170 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2700 200 0 0 {name=l30 sig_type=std_logic lab=v3}
 C {lab_pin.sym} 2740 230 0 0 {name=l31 sig_type=std_logic lab=vpk}
 C {lab_pin.sym} 2740 200 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {detector on v3, matches M5} 2780 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 460 0 0 {name=M7 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 460 0 0 {name=M7 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 460 0 0 {name=l34 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 220 490 0 0 {name=l35 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 220 460 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {replica, copy of M5} 260 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 460 0 0 {name=M10 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 460 0 0 {name=M10 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 430 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 460 0 0 {name=l38 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 580 490 0 0 {name=l39 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 580 460 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {second replica copy, not nf=2: that instance trips a negative Pclm in the lvt model} 620 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 460 0 0 {name=M8 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 460 0 0 {name=M8 L=1 W=32 nf=8 mult=1 ad=4.64 pd=34.32 as=5.8 ps=42.9 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 940 490 0 0 {name=l41 sig_type=std_logic lab=iamp}
 C {lab_pin.sym} 900 460 0 0 {name=l42 sig_type=std_logic lab=iamp}
 C {lab_pin.sym} 940 430 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 460 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {diode for the sunk Iamp} 980 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 460 0 0 {name=M9 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {diode for the sunk Iamp, wide for matching with M9, whose Vt mismatch sets the amplitude} 980 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 460 0 0 {name=M9 L=1 W=32 nf=8 mult=1 ad=4.64 pd=34.32 as=5.8 ps=42.9 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 0 {name=l45 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1260 460 0 0 {name=l46 sig_type=std_logic lab=iamp}
 C {lab_pin.sym} 1300 430 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 460 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {sources Iamp into Ramp} 1340 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1640 460 0 0 {name=R1 W=1 L=1191 model=res_high_po spiceprefix=X mult=1}
+T {sources Iamp into Ramp, sized as M8} 1340 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1640 460 0 0 {name=R1 W=1 L=1068 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1640 430 0 0 {name=l49 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1640 490 0 0 {name=l50 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1620 460 0 0 {name=l51 sig_type=std_logic lab=vss}

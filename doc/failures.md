@@ -131,6 +131,25 @@ wrong way (93.05 degrees at ss, 85 C with 10.5 um), so Cq now comes from v1: 8.5
 88.57 degrees at those two points (signoff sim on commit 41c3d19 with the erramp change), and
 7.9 um centres the span.
 
+**Amplitude and phase over mismatch.** The clean-clone .ci/run of commit 83b3728 read 104.13 mV
+at tt sample 3 (amplitude_mismatch, at least 160) and 87.846 degrees at sample 1 (phase_mismatch),
+with the ten amplitudes from 104 to 287 mV. The leakage mirror's new devices in miota change the
+order of the mismatch draws, so each sample is another die than before. A DC deck of the bias
+block, peakdet and erramp at tt, with v1 and v3 held together and the amplitude read where
+erramp's output crosses mid-range, run by hand over 40 seeds, gave the reference a spread of
+24.6 mV (one standard deviation): 22.6 mV from Iamp x Ramp, almost all of it the mismatch of M8
+and M9 (1 x 2 um lvt pfets in weak inversion at 0.5 uA), 8.0 mV from erramp's integral path and
+4.2 mV from the followers. M8 and M9 are now 1 x 32 um, the followers 2 x 4 um, erramp's input
+pair 4 x 8 um, M10 and M17 10 x 3 um and M11 and M12 20 x 1 um at the old current ratios, and Ramp
+1068 um: 9.7 mV in the same deck. M8 and M9 at 8 x 2 um matched better (4.2 mV of Iamp x Ramp)
+but lost the short mirror's rise in current at ff and 85 C, and peakdet's error read 24 mV at
+ff_hot against its 10 mV. The whole circuit still spreads from 162.7 to 256.4 mV over the ten
+samples (their decks from that run with the new cells, run by hand), since each output's centre
+sits up to 57 mV from vcm by its OTAs' floating-gate offsets and the full-wave detector reads the
+higher of v1's and v3's peaks against vcm. Sample 1's phase moved only to 87.97 degrees; the
+output buffers' phase mismatch holds it there (doc/attempts/phase_mismatch_*.md), and the row is
+open.
+
 ## Model
 
 **The model quenched at ss_cold after its start-up overshoot.** Each OTA's harmonics were a

@@ -1,0 +1,19 @@
+# Phase over mismatch: the output buffers' tail copy at four fingers
+
+Row: phase_mismatch (osc.phase_deg, 88 to 92 degrees), ten mismatch samples at tt.
+
+Each output buffer lags its input by about 1.8 degrees at 50 kHz, set by its tail current through
+the input pair's gm against C4. The tail is a copy of the 0.5 uA reference diode M12 (11 units of
+1 x 1 um) by one unit, M19, an lvt pfet of 1 x 1 um. An AC deck of the bias block and three
+outbufs, each with 2.5 pF, over 30 seeds at tt (run by hand) gave 0.48 degrees (one standard
+deviation) between two buffers' phases; the nfet half of the copy (M2, M3, M9 at L = 16) changed
+nothing (0.47), so M19 sets it.
+
+The attempt made M19 four fingers (1 x 4 um) and the nfet diode M2 four fingers (8 x 4 um), so
+that the tail stays at 8 units: 0.30 degrees between two buffers in the same deck. signoff sim of
+buf_loop and buf_kick at tt, ss_cold and ff_hot over the points then missed buffer_offset
+(-8.35 mV at ff, 85 C, 1.7 V), buffer_supply (2.28 uA at ff, 85 C, 1.9 V), buffer_input_range and
+buffer_startup. The cascode M19c, still 1 um wide, carried four units and left M19 89 mV of
+source-drain voltage against its 78 mV Vdsat at ff, 85 C and 1.7 V. A wider M19c would restore
+that, but the three extra units add about 0.1 uA to a buffer_supply that read 1.90 uA at ff, 85 C
+and 1.9 V against its 2 uA. Reverted.
