@@ -26,15 +26,25 @@ def main():
     if load_falls.size == 0:
         raise ValueError("TM_LOAD never falls")
     armed = load_falls[-1]
-    if measure.crossings(t, data["ckout"], threshold, "rise").size == 0:
+    edges = measure.crossings(t, data["ckout"], threshold, "rise")
+    if edges.size == 0:
         raise ValueError("CKOUT has no rising edge, so the oscillator or the comparator is not running")
-    frequency = measure.frequency(t, data["ckout"], threshold, armed, PERIODS)
 
     done_rises = measure.crossings(t, data["tm_done"], threshold, "rise")
     done_rises = done_rises[done_rises > armed]
     if done_rises.size == 0:
         raise ValueError("TM_DONE never rises after the window is loaded")
     finished = done_rises[0]
+
+    # The logic raises TM_DONE a shift-out after the edge that ends its last period, so the
+    # periods it counted are the last ones before TM_DONE. Its first edge may cross this
+    # threshold a little before TM_LOAD does, when the two coincide, so the window is not
+    # taken from TM_LOAD's fall; it must still start within a period of it.
+    frequency = measure.frequency_before(t, data["ckout"], threshold, finished, PERIODS)
+    first = edges[edges < finished][-PERIODS - 1]
+    if abs(first - armed) > 1.0 / frequency:
+        raise ValueError(f"the counted periods start {first - armed:g} s from TM_LOAD's fall, "
+                         "more than a period")
 
     count = measure.decode_serial(t, data["tm_clk"], data["tm_sdo"], threshold, BITS,
                                   first="msb", edge="fall", t_stop=finished)

@@ -191,6 +191,17 @@ def frequency(t, v, level, t_start, cycles, band=0.0):
     return cycles / (edges[-1] - edges[0])
 
 
+def frequency_before(t, v, level, t_stop, cycles, band=0.0):
+    """Frequency over the last whole periods between rising crossings before t_stop."""
+    cycles = _whole_cycles(cycles)
+    times = crossings(t, v, level, "rise", band)
+    times = times[times < t_stop]
+    if times.size < cycles + 1:
+        raise ValueError(f"{times.size} rise crossings of {level:g} before {t_stop:g} s, need {cycles + 1}")
+    edges = times[-cycles - 1:]
+    return cycles / (edges[-1] - edges[0])
+
+
 def phase_deg(t, a, b, level_a, level_b, t_start, cycles, band=0.0):
     """Phase in degrees by which a leads b, in (-180, 180]."""
     cycles = _whole_cycles(cycles)

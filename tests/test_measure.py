@@ -279,6 +279,33 @@ def test_frequency_needs_enough_cycles():
         measure.frequency(t, v, 0.0, 0.0, 0)
 
 
+def test_frequency_before_takes_the_last_periods():
+    # 40 kHz for six periods, then 50 kHz: the eight periods before the stop are all at 50 kHz
+    first = 6 / 40e3
+    t = np.linspace(0.0, first + 12 / 50e3, 400001)
+    phase = np.where(t < first, 40e3 * t, 6 + 50e3 * (t - first))
+    v = np.sin(2 * np.pi * phase)
+    stop = first + 10.5 / 50e3
+    assert measure.frequency_before(t, v, 0.0, stop, 8) == pytest.approx(50e3, rel=1e-4)
+    # an earlier stop takes in periods at 40 kHz
+    assert measure.frequency_before(t, v, 0.0, first + 3.5 / 50e3, 8) < 45e3
+
+
+def test_frequency_before_is_not_twice_or_half():
+    t, v = sine_trace(cycles=12, frequency=25e3)
+    assert measure.frequency_before(t, v, 0.0, t[-1], 8) == pytest.approx(25e3, rel=1e-6)
+
+
+def test_frequency_before_needs_enough_cycles():
+    t, v = sine_trace(cycles=12)
+    with pytest.raises(ValueError):
+        measure.frequency_before(t, v, 0.0, 5.5 * PERIOD, 8)
+    with pytest.raises(ValueError):
+        measure.frequency_before(t, np.zeros_like(t), 0.5, t[-1], 8)
+    with pytest.raises(ValueError):
+        measure.frequency_before(t, v, 0.0, t[-1], 0)
+
+
 # phase_deg
 
 @pytest.mark.parametrize("lag_deg", [90.0, -90.0, 30.0, 179.0])
