@@ -42,43 +42,49 @@ noise. In normal operation CKOUT toggles every 10 us, which clears both timers.
 
 ## Results
 
-Figures from `signoff run signoff/nenquad.toml` in the clean-clone `.ci/run` of commit 1716e42, with
+Figures from `signoff run signoff/nenquad.toml` in the clean-clone `.ci/run` of commit 959723a, with
 miota, cint and the Rset strings drawn and extracted (every bench simulates their extracted netlists;
 the other blocks are schematics), at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss,
 passives high, 1.7 V, -20 C) and ff_hot (ff, passives low, 1.9 V, 85 C). The points are -20 and 85 C
-at 1.7 and 1.9 V at every corner. That run exited 0 after 29 min with SIGNOFF OPEN for nenquad and
+at 1.7 and 1.9 V at every corner. That run exited 0 after 51 min with SIGNOFF OPEN for nenquad and
 for core: every row that failed is on `signoff/pending`, which CI prints, with its best figure and
 reason. The three planted faults of nenquad and the one of core were caught.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function (kHz) | 46.5 to 53.5 | 50.26 (code 8) | 49.81 (code 15) | 49.85 (code 0) |
-| frequency at the points (kHz) | 46.5 to 53.5 | 48.15 to 51.47 | 46.64 to 49.94 | 49.75 to 53.37 |
-| startup, at every point (ms) | at most 2 | 0.63 to 0.72 | 0.85 to 1.48 | 0.54 to 0.57 |
-| phase, at every point (deg) | 88 to 92 | 88.76 to 90.57 | 89.03 to 91.25 | 88.55 to 89.78 |
-| phase_mismatch, 10 samples at tt (deg) | 88 to 92 | 88.11 to 89.95 | | |
-| amplitude at every point (mV) | 160 to 240 | 196.9 to 215.2 | 216.0 to 237.2 | 175.0 to 189.9 |
-| amplitude, 10 samples at tt (mV) | at least 160 | 164.2 to 228.7 | | |
-| distortion, THD of VOUT2 (%) | at most 1 | 0.30 to 0.39 | 0.27 to 0.85 | 0.32 to 0.40 |
-| power at every point (uW) | at most 80 | 53.1 to 76.8 | 50.4 to 74.6 | 56.7 to 77.1 |
-| switch_kick, back within 1 mV (us) | at most 2 | 0.73 | 0.67 | 0.92 |
-| recovery from the latched state (ms) | at most 2 | 0.57 | 0.78 | 0.70 |
-| model_agreement (%) | -2 to 2 | -0.47 | -0.25 | -0.99 |
+| function (kHz) | 46.5 to 53.5 | 50.21 (code 8) | 49.77 (code 15) | 49.77 (code 0) |
+| frequency at the points (kHz) | 46.5 to 53.5 | 48.22 to 51.42 | 46.87 to 49.90 | 49.68 to 53.30 |
+| startup, at every point (ms) | at most 2 | 0.65 to 0.75 | 1.02 to 1.25 | 0.54 to 0.61 |
+| phase, at every point (deg) | 88 to 92 | 88.65 to 90.30 | 89.03 to 90.84 | 88.49 to 89.72 |
+| phase_mismatch, 10 samples at tt (deg) | 88 to 92 | 87.97 to 90.17 | | |
+| amplitude at every point (mV) | 160 to 240 | 194.3 to 224.6 | 207.7 to 243.3 | 177.6 to 213.0 |
+| amplitude, 10 samples at tt (mV) | at least 160 | 162.7 to 256.4 | | |
+| distortion, THD of VOUT2 (%) | at most 1 | 0.28 to 0.33 | 0.25 to 0.53 | 0.34 to 0.47 |
+| power at every point (uW) | at most 80 | 55.1 to 77.2 | 54.1 to 74.4 | 57.3 to 77.5 |
+| settled after 12 ms at 85 C: frequency (kHz); phase of the fundamentals (deg); THD (%) | as above | | 46.91 to 47.02; 90.93 to 91.05; 0.39 to 0.42 | |
+| switch_kick, back within 1 mV (us) | at most 2 | 0.82 | 0.65 | 0.87 |
+| recovery from the latched state (ms) | at most 2 | 0.55 | 1.00 | 0.64 |
+| model_agreement (%) | -2 to 2 | -0.49 | -0.20 | -1.19 |
 | copy_phase (deg) | -0.3 to 0.3 | 0.03 | 0.04 | -0.01 |
-| ota_stability (deg) | at least 60 | 56.1 | 58.8 | 54.3 |
-| input_range (mV) | at least 20 | 26.3 | -17.7 | 15.8 |
-| floating_gates_settled (mV) | at most 20 | 18.4 | 16.0 | 21.8 |
+| ota_stability (deg) | at least 60 | 55.8 | 58.5 | 54.1 |
+| input_range (mV) | at least 20 | 26.0 | -20.7 | 18.4 |
+| floating_gates_settled (mV) | at most 20 | 18.6 | 16.9 | 22.2 |
 
-The frequency reach is tight at both ends of the trim: ss_cold at 85 C and 1.7 V reads 46.64 kHz and
-ff_hot at -20 C and 1.9 V 53.37 kHz, each about 0.3% inside the specification's limits, and the
-lowest mismatch sample's phase, 88.11 degrees, is 0.11 degrees inside. The error amplifier stays at
-least 245 mV from either rail at every corner, and the forced-state runs recover in 0.57 to 1.25 ms.
+The frequency reach is tight at both ends of the trim: ss_cold at 85 C and 1.7 V reads 46.87 kHz and
+ff_hot at -20 C and 1.9 V 53.30 kHz, 0.8% and 0.4% inside the specification's limits. The lowest
+mismatch sample's phase, 87.97 degrees, is 0.03 degrees outside, and the largest amplitude,
+243.3 mV at ss_cold, 85 C and 1.9 V, 3.3 mV over; both rows are open on `signoff/pending`. The
+mismatch samples' amplitudes spread from 162.7 to 256.4 mV, because each output's centre sits up
+to 57 mV from VDD/2 by its OTAs' floating-gate offsets (doc/failures.md, Amplitude loop). The error
+amplifier stays at least 244 mV from either rail at every corner, and the forced-state runs
+recover in 0.55 to 1.27 ms. The settled row is from osc_settled, which runs the whole circuit to
+12 ms at ss_cold's devices and passives at 85 C and reads the phase between the fundamentals.
 The test-mode logic meets its bench, its reset test and timing after the stock OpenROAD flow (setup
 slack 102.6 ns slow, hold slack 0.17 ns fast, no routing violation). In signoff/core.toml the four
 drawn cells pass DRC in the kit's KLayout deck and Magic's full rules and match in LVS.
 doc/datasheet.md holds the figures of the same run.
 
-The osc bench at tt from `make osc` (extracted core), in the clean-clone `.ci/run` of commit 1716e42:
+The osc bench at tt from `make osc` (extracted core), in the clean-clone `.ci/run` of commit 959723a:
 
 ![VOUT1 to VOUT3 at tt](doc/osc_tt.png)
 
@@ -121,11 +127,14 @@ list. Python packages come from `requirements.txt`, and both commands install th
 
 `make signoff` runs the whole sign-off, as `.ci/run` does after `make test`.
 
-Measured on this 8-core machine: `.ci/run` on a clean clone with an empty HOME took 29 min (1739 s)
-on commit 1716e42, with 25 osc runs, nine forced-state runs, three model runs, three test-mode runs
-and three planted faults in the nenquad sign-off (and one in core's). In that run the osc run at tt
-took 5 min with every core busy: 77 s of block runs for the model's tuning curve and the noise run,
-then 224 s for the 4 ms transient of the whole circuit.
+Measured on this 8-core machine: `.ci/run` on a clean clone with an empty HOME took 51 min (3074 s)
+of wall time and 342 CPU-minutes (338 min user, 3.7 min sys, from `time`) on commit 959723a, with
+25 osc runs, two osc_settled runs of 12 ms, nine forced-state runs, three model runs, three
+test-mode runs and three planted faults in the nenquad sign-off (and one in core's). That is
+about three times the 120 CPU-minutes that a two-core CI machine gives in its 120 minutes, so the
+run does not fit such a machine as it stands. In that run the osc run at tt took 7.6 min with
+every core busy: 124 s of block runs for the model's tuning curve and the noise run, then 331 s for
+the 4 ms transient of the whole circuit; each osc_settled run took 14 to 15 min.
 
 ## Views
 

@@ -144,9 +144,9 @@ pair 4 x 8 um, M10 and M17 10 x 3 um and M11 and M12 20 x 1 um at the old curren
 1068 um: 9.7 mV in the same deck. M8 and M9 at 8 x 2 um matched better (4.2 mV of Iamp x Ramp)
 but lost the short mirror's rise in current at ff and 85 C, and peakdet's error read 24 mV at
 ff_hot against its 10 mV. The whole circuit still spreads from 162.7 to 256.4 mV over the ten
-samples (their decks from that run with the new cells, run by hand), since each output's centre
-sits up to 57 mV from vcm by its OTAs' floating-gate offsets and the full-wave detector reads the
-higher of v1's and v3's peaks against vcm. Sample 1's phase moved only to 87.97 degrees; the
+samples (the clean-clone .ci/run of commit 959723a), since each output's centre sits up to 57 mV
+from VDD/2 by its OTAs' floating-gate offsets (v1 and v3 in the same decks run by hand) and the
+full-wave detector reads the higher of v1's and v3's peaks against vcm. Sample 1's phase moved only to 87.97 degrees; the
 output buffers' phase mismatch holds it there (doc/attempts/phase_mismatch_*.md), and the row is
 open.
 
