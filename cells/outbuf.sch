@@ -22,30 +22,30 @@ C {lab_pin.sym} 600 200 0 0 {name=l6 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 640 230 0 0 {name=l7 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 640 200 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {second reference diode; its gate biases the cascodes and the floating pfet} 680 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 200 0 0 {name=M19 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 200 0 0 {name=M19 L=1 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 200 0 0 {name=l10 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1060 230 0 0 {name=l11 sig_type=std_logic lab=c19}
 C {lab_pin.sym} 1060 200 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {unit copy for the nfet bias} 1100 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 200 0 0 {name=M19c L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {two unit copies for the nfet bias, two fingers so that the tail, and with it each buffer's phase lag, matches better} 1100 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 200 0 0 {name=M19c L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 170 0 0 {name=l13 sig_type=std_logic lab=c19}
 C {lab_pin.sym} 1440 200 0 0 {name=l14 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1480 230 0 0 {name=l15 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1480 200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {cascode, so the copy sees the diode Vds} 1520 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 200 0 0 {name=M2 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cascode, so the copy sees the diode Vds; W = 2 for the two units, so that M19 keeps its Vds at ff and 85 C} 1520 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 200 0 0 {name=M2 L=8 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1900 170 0 0 {name=l17 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1860 200 0 0 {name=l18 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1900 230 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 200 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {nfet bias diode, long for low Vds sensitivity} 1940 220 0 0 0.2 0.2 {}
+T {nfet bias diode at two units, long for low Vds sensitivity} 1940 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 200 0 0 {name=M3 L=8 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 170 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2280 200 0 0 {name=l22 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2320 230 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 200 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {tail, 8 units (0.36 uA); L = 8 because the tail node follows the input} 2360 220 0 0 0.2 0.2 {}
+T {tail, 8 units (0.36 uA), four times M2; L = 8 because the tail node follows the input} 2360 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 460 0 0 {name=M4 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l25 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 180 460 0 0 {name=l26 sig_type=std_logic lab=in}

@@ -146,9 +146,10 @@ but lost the short mirror's rise in current at ff and 85 C, and peakdet's error 
 ff_hot against its 10 mV. The whole circuit still spreads from 162.7 to 256.4 mV over the ten
 samples (the clean-clone .ci/run of commit 959723a), since each output's centre sits up to 57 mV
 from VDD/2 by its OTAs' floating-gate offsets (v1 and v3 in the same decks run by hand) and the
-full-wave detector reads the higher of v1's and v3's peaks against vcm. Sample 1's phase moved only to 87.97 degrees; the
-output buffers' phase mismatch holds it there (doc/attempts/phase_mismatch_*.md), and the row is
-open.
+full-wave detector reads the higher of v1's and v3's peaks against vcm. Sample 1's phase moved
+only to 87.97 degrees, 0.66 degrees of its error from the output buffers, whose phase lags differ
+through their tail copies. Each buffer's tail now comes from two unit copies in place of one
+(doc/attempts/phase_mismatch_*.md).
 
 ## Model
 

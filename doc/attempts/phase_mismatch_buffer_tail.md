@@ -1,4 +1,4 @@
-# Phase over mismatch: the output buffers' tail copy at four fingers
+# Phase over mismatch: the output buffers' tail copy at four fingers, then two
 
 Row: phase_mismatch (osc.phase_deg, 88 to 92 degrees), ten mismatch samples at tt.
 
@@ -17,3 +17,10 @@ buffer_startup. The cascode M19c, still 1 um wide, carried four units and left M
 source-drain voltage against its 78 mV Vdsat at ff, 85 C and 1.7 V. A wider M19c would restore
 that, but the three extra units add about 0.1 uA to a buffer_supply that read 1.90 uA at ff, 85 C
 and 1.9 V against its 2 uA. Reverted.
+
+Then two fingers: M19 at 1 x 2 um, M2 at 8 x 2 um and M19c at 4 x 2 um, so that M19c carries two
+units at its old density. The AC deck gave 0.36 degrees between two buffers. signoff sim of
+buf_loop and buf_kick over the points met every buffer row but buffer_distortion, which was open
+before (0.306% at ff, 85 C, 1.9 V against 0.331%), with buffer_supply at 1.977 uA against its
+2 uA at ff, 85 C and 1.9 V. The deck of tt sample 1 from the clean-clone .ci/run of 959723a, with
+this outbuf swapped into its cells and run by hand, read 88.028 degrees. Kept.
