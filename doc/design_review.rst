@@ -233,14 +233,14 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
        recovered_amplitude_latched) at every corner, and osc at every corner and point, where a
        false restart would move the start-up.
    * - C2
-     - At ss, 85 C the wells' junctions pulled every floating gate 50 to 70 mV low; after
-       12 ms: 45.79 kHz, 92.75 degrees, 1.38% THD.
+     - At ss, 85 C well junctions pulled the floating gates 50 to 70 mV low; after 12 ms:
+       45.79 kHz, 92.75 degrees, 1.38% THD.
      - high
-     - Each miota mirrors a replica well's leakage into its wells.
+     - Each miota mirrors replica-well leakage into its wells.
      - osc_settled at ss_cold, 85 C; miota_fg.
    * - C3
-     - A 1 us supply ramp left vcm_buf oscillating, and a 1 ms ramp left the phase outside
-       88 to 92 degrees at ss, -20 C; no document named the ramp.
+     - A 1 us ramp left vcm_buf oscillating and a 1 ms ramp the phase outside 88 to 92
+       degrees at ss, -20 C; no document named the ramp.
      - medium
      - The datasheet and README state the 20 us ramp.
      - Documents only.

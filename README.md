@@ -42,11 +42,11 @@ noise. In normal operation CKOUT toggles every 10 us, which clears both timers.
 
 ## Results
 
-Figures from `signoff run signoff/nenquad.toml` in the clean-clone `.ci/run` of commit 959723a, with
+Figures from `signoff run signoff/nenquad.toml` in the clean-clone `.ci/run` of commit 61e5d18, with
 miota, cint and the Rset strings drawn and extracted (every bench simulates their extracted netlists;
 the other blocks are schematics), at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss,
 passives high, 1.7 V, -20 C) and ff_hot (ff, passives low, 1.9 V, 85 C). The points are -20 and 85 C
-at 1.7 and 1.9 V at every corner. That run exited 0 after 51 min with SIGNOFF OPEN for nenquad and
+at 1.7 and 1.9 V at every corner. That run exited 0 after 58 min with SIGNOFF OPEN for nenquad and
 for core: every row that failed is on `signoff/pending`, which CI prints, with its best figure and
 reason. The three planted faults of nenquad and the one of core were caught.
 
@@ -54,16 +54,16 @@ reason. The three planted faults of nenquad and the one of core were caught.
 |---|---|---|---|---|
 | function (kHz) | 46.5 to 53.5 | 50.21 (code 8) | 49.77 (code 15) | 49.77 (code 0) |
 | frequency at the points (kHz) | 46.5 to 53.5 | 48.22 to 51.42 | 46.87 to 49.90 | 49.68 to 53.30 |
-| startup, at every point (ms) | at most 2 | 0.65 to 0.75 | 1.02 to 1.25 | 0.54 to 0.61 |
-| phase, at every point (deg) | 88 to 92 | 88.65 to 90.30 | 89.03 to 90.84 | 88.49 to 89.72 |
-| phase_mismatch, 10 samples at tt (deg) | 88 to 92 | 87.97 to 90.17 | | |
-| amplitude at every point (mV) | 160 to 240 | 194.3 to 224.6 | 207.7 to 243.3 | 177.6 to 213.0 |
-| amplitude, 10 samples at tt (mV) | at least 160 | 162.7 to 256.4 | | |
-| distortion, THD of VOUT2 (%) | at most 1 | 0.28 to 0.33 | 0.25 to 0.53 | 0.34 to 0.47 |
-| power at every point (uW) | at most 80 | 55.1 to 77.2 | 54.1 to 74.4 | 57.3 to 77.5 |
+| startup, at every point (ms) | at most 2 | 0.63 to 0.75 | 1.01 to 1.25 | 0.57 to 0.60 |
+| phase, at every point (deg) | 88 to 92 | 88.70 to 90.26 | 89.00 to 90.83 | 88.50 to 89.74 |
+| phase_mismatch, 10 samples at tt (deg) | 88 to 92 | 88.03 to 90.09 | | |
+| amplitude at every point (mV) | 160 to 240 | 194.1 to 224.7 | 207.7 to 243.4 | 177.6 to 213.2 |
+| amplitude, 10 samples at tt (mV) | at least 160 | 162.4 to 256.3 | | |
+| distortion, THD of VOUT2 (%) | at most 1 | 0.31 to 0.36 | 0.28 to 0.53 | 0.34 to 0.44 |
+| power at every point (uW) | at most 80 | 55.3 to 77.4 | 54.3 to 74.6 | 57.7 to 77.9 |
 | settled after 12 ms at 85 C: frequency (kHz); phase of the fundamentals (deg); THD (%) | as above | | 46.91 to 47.02; 90.93 to 91.05; 0.39 to 0.42 | |
-| switch_kick, back within 1 mV (us) | at most 2 | 0.82 | 0.65 | 0.87 |
-| recovery from the latched state (ms) | at most 2 | 0.55 | 1.00 | 0.64 |
+| switch_kick, back within 1 mV (us) | at most 2 | 0.84 | 0.66 | 0.94 |
+| recovery from the latched state (ms) | at most 2 | 0.57 | 0.83 | 0.65 |
 | model_agreement (%) | -2 to 2 | -0.49 | -0.20 | -1.19 |
 | copy_phase (deg) | -0.3 to 0.3 | 0.03 | 0.04 | -0.01 |
 | ota_stability (deg) | at least 60 | 55.8 | 58.5 | 54.1 |
@@ -72,19 +72,19 @@ reason. The three planted faults of nenquad and the one of core were caught.
 
 The frequency reach is tight at both ends of the trim: ss_cold at 85 C and 1.7 V reads 46.87 kHz and
 ff_hot at -20 C and 1.9 V 53.30 kHz, 0.8% and 0.4% inside the specification's limits. The lowest
-mismatch sample's phase, 87.97 degrees, is 0.03 degrees outside, and the largest amplitude,
-243.3 mV at ss_cold, 85 C and 1.9 V, 3.3 mV over; both rows are open on `signoff/pending`. The
-mismatch samples' amplitudes spread from 162.7 to 256.4 mV, because each output's centre sits up
+mismatch sample's phase, 88.03 degrees, is 0.03 degrees inside, and the largest amplitude,
+243.45 mV at ss_cold, 85 C and 1.9 V, is 3.45 mV over, a row open on `signoff/pending`. The
+mismatch samples' amplitudes spread from 162.4 to 256.3 mV, because each output's centre sits up
 to 57 mV from VDD/2 by its OTAs' floating-gate offsets (doc/failures.md, Amplitude loop). The error
 amplifier stays at least 244 mV from either rail at every corner, and the forced-state runs
-recover in 0.55 to 1.27 ms. The settled row is from osc_settled, which runs the whole circuit to
+recover in 0.57 to 1.27 ms. The settled row is from osc_settled, which runs the whole circuit to
 12 ms at ss_cold's devices and passives at 85 C and reads the phase between the fundamentals.
 The test-mode logic meets its bench, its reset test and timing after the stock OpenROAD flow (setup
 slack 102.6 ns slow, hold slack 0.17 ns fast, no routing violation). In signoff/core.toml the four
 drawn cells pass DRC in the kit's KLayout deck and Magic's full rules and match in LVS.
 doc/datasheet.md holds the figures of the same run.
 
-The osc bench at tt from `make osc` (extracted core), in the clean-clone `.ci/run` of commit 959723a:
+The osc bench at tt from `make osc` (extracted core), in the clean-clone `.ci/run` of commit 61e5d18:
 
 ![VOUT1 to VOUT3 at tt](doc/osc_tt.png)
 
@@ -127,14 +127,14 @@ list. Python packages come from `requirements.txt`, and both commands install th
 
 `make signoff` runs the whole sign-off, as `.ci/run` does after `make test`.
 
-Measured on this 8-core machine: `.ci/run` on a clean clone with an empty HOME took 51 min (3074 s)
-of wall time and 342 CPU-minutes (338 min user, 3.7 min sys, from `time`) on commit 959723a, with
+Measured on this 8-core machine: `.ci/run` on a clean clone with an empty HOME took 58 min (3496 s)
+of wall time and 392 CPU-minutes (387 min user, 4.0 min sys, from `time`) on commit 61e5d18, with
 25 osc runs, two osc_settled runs of 12 ms, nine forced-state runs, three model runs, three
 test-mode runs and three planted faults in the nenquad sign-off (and one in core's). That is
-about three times the 120 CPU-minutes that a two-core CI machine gives in its 120 minutes, so the
-run does not fit such a machine as it stands. In that run the osc run at tt took 7.6 min with
-every core busy: 124 s of block runs for the model's tuning curve and the noise run, then 331 s for
-the 4 ms transient of the whole circuit; each osc_settled run took 14 to 15 min.
+more than three times the 120 CPU-minutes that a two-core CI machine gives in its 120 minutes, so the
+run does not fit such a machine as it stands. In that run the osc run at tt took 10.2 min with
+every core busy: 172 s of block runs for the model's tuning curve and the noise run, then 437 s for
+the 4 ms transient of the whole circuit; each osc_settled run took 15 min.
 
 ## Views
 
