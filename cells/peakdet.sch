@@ -82,7 +82,7 @@ C {lab_pin.sym} 940 490 0 0 {name=l41 sig_type=std_logic lab=iamp}
 C {lab_pin.sym} 900 460 0 0 {name=l42 sig_type=std_logic lab=iamp}
 C {lab_pin.sym} 940 430 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 460 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {diode for the sunk Iamp, wide for matching with M9, whose Vt mismatch sets the amplitude} 980 480 0 0 0.2 0.2 {}
+T {diode for the sunk Iamp, wide for matching with M9, whose Vt mismatch sets the amplitude; L = 1 kept, since at L = 8 peakdet's error read 24 mV at ff_hot} 980 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 460 0 0 {name=M9 L=1 W=32 nf=8 mult=1 ad=4.64 pd=34.32 as=5.8 ps=42.9 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 0 {name=l45 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1260 460 0 0 {name=l46 sig_type=std_logic lab=iamp}
