@@ -8,8 +8,10 @@ vcm vcm 0 {vdd/2}
 iib ib 0 0.5u
 vpor por 0 pwl(0 0 50u 0 50.01u {porv} 200u {porv} 200.01u 0)
 
-* vrep stand-in
+* vrep stand-in, and the centre follower and vcm follower of peakdet at one level, as when
+* the outputs' centres sit at vcm
 vinn inn 0 0.55
+vcmf cmf 0 0.55
 
 * A very slow bench loop (more gate drive, less amplitude) parks out near vcm + park in
 * the operating point. Its filter holds still in a transient, so the loop is open there.
@@ -18,7 +20,7 @@ clp outlp 0 1
 binp inp 0 v = v(inn) - {loopgain}*(v(outlp) - v(vcm) - {park}) + {stepon}*0.02 + (time > 100u ? {slopestep} : 0)
 
 * error amplifier with the triode gate load
-xea vdd 0 ib vcm por inp inn out erramp
+xea vdd 0 ib vcm por inp inn out cmf cmf erramp
 cgate out 0 100f
 
 * triode device as drawn in the core, 10 mV across it, to read its conductance

@@ -116,7 +116,7 @@ cout1 vout1 0 2p
 cout2 vout2 0 2p
 cout3 vout3 0 2p
 xcomp vdd 0 icomp v1 vcm ckout comp
-xpk vdd 0 ipk iamp v1 v3 vcm vpk vrep peakdet
+xpk vdd 0 ipk iamp v1 v3 vcm vpk vrep cenf cmf peakdet
 """
 
 

@@ -1,6 +1,6 @@
 * peakdet: transfer from amplitude to vpk against the replica
 
-.param amp=0.2
+.param amp=0.2 shift=0
 
 * supply, bias, reference
 vdd vdd 0 {vdd}
@@ -8,18 +8,21 @@ vcm vcm 0 {vdd/2}
 iib ib 0 0.5u
 iamp iamp 0 0.5u
 
-* oscillator nodes in antiphase
-v1 v1 0 dc {vdd/2} sin({vdd/2} {amp} 50k)
+* oscillator nodes in antiphase; shift moves v1's centre below vcm, as a floating-gate offset
+* of OTA1 does in the whole circuit
+v1 v1 0 dc {vdd/2 - shift} sin({vdd/2 - shift} {amp} 50k)
 v3 v3 0 dc {vdd/2} sin({vdd/2} {-amp} 50k)
 
-xpk vdd 0 ib iamp v1 v3 vcm vpk vrep peakdet
-* error amplifier input, estimated
+xpk vdd 0 ib iamp v1 v3 vcm vpk vrep cenf cmf peakdet
+* error amplifier inputs, estimated
 cin1 vpk 0 10f
 cin2 vrep 0 10f
+cin3 cenf 0 10f
+cin4 cmf 0 10f
 
 .control
 set num_threads=1
-save vpk vrep vdd#branch
+save vpk vrep cenf cmf vdd#branch
 
 * amplitude sweep, settled over the last two cycles
 compose amps values 0.15 0.2 0.25
@@ -31,9 +34,12 @@ while k < 3
   tran 20n 300u 0 50n
   meas tran vpk_avg avg v(vpk) from=260u to=300u
   meas tran vrep_avg avg v(vrep) from=260u to=300u
+  meas tran cenf_avg avg v(cenf) from=260u to=300u
+  meas tran cmf_avg avg v(cmf) from=260u to=300u
   meas tran vpk_max max v(vpk) from=260u to=300u
   meas tran vpk_min min v(vpk) from=260u to=300u
-  let err = (vpk_avg - vrep_avg)*1000
+  * erramp settles where vpk - vrep equals cenf - cmf
+  let err = (vpk_avg - vrep_avg - cenf_avg + cmf_avg)*1000
   let ripple = (vpk_max - vpk_min)*1000
   meas tran ivdd avg i(vdd) from=260u to=300u
   let supply = -1e6*ivdd
@@ -54,6 +60,19 @@ while k < 3
 end
 let slope = ($vpk_high - $vpk_low)/0.1
 echo "dvpk_da = $&slope"
+
+* v1's centre 20 mV below vcm at 200 mV: only v3 reaches the hold node's top, and the
+* centre node moves by half the offset
+alterparam amp=0.2
+alterparam shift=0.02
+reset
+tran 20n 300u 0 50n
+meas tran vpk_s avg v(vpk) from=260u to=300u
+meas tran vrep_s avg v(vrep) from=260u to=300u
+meas tran cenf_s avg v(cenf) from=260u to=300u
+meas tran cmf_s avg v(cmf) from=260u to=300u
+let err_s = (vpk_s - vrep_s - cenf_s + cmf_s)*1000
+echo "pk_err_shift_mv = $&err_s"
 
 .endc
 .end

@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {erramp: PI integrator for the amplitude loop} 0 -160 0 0 0.4 0.4 {}
+T {A second pair of the same size and tail, M30 and M31, adds inn2 - inp2 to inp - inn at the same gain: the loop settles where vpk - vrep equals cenf - cmf.} 0 -300 0 0 0.25 0.25 {}
 T {Integrator gain is gm / (N C) and the zero sits at 1 / (2 pi N Rp C), where gm is the input pair, N the current ratio} 0 -270 0 0 0.25 0.25 {}
-T {of M8 to M10 (and M13 to M17, about 3.5 at W = 3, L = 10) and C is C1. Retune the gain with N (the W and L of M10 and M17)} 0 -240 0 0 0.25 0.25 {}
+T {of M8 to M10 (and M13 to M17, about 3.5 at W = 12, L = 10) and C is C1. Retune the gain with N (the W and L of M10 and M17)} 0 -240 0 0 0.25 0.25 {}
 T {and the zero with R2. Rp carries the whole pair current and C1 only 1/N of it, so Rp acts like N Rp in series with C1.} 0 -210 0 0 0.25 0.25 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
@@ -16,6 +17,8 @@ C {ipin.sym} -200 160 0 0 {name=p5 lab=por}
 C {ipin.sym} -200 200 0 0 {name=p6 lab=inp}
 C {ipin.sym} -200 240 0 0 {name=p7 lab=inn}
 C {opin.sym} -200 280 0 0 {name=p8 lab=out}
+C {ipin.sym} -200 320 0 0 {name=p9 lab=inp2}
+C {ipin.sym} -200 360 0 0 {name=p10 lab=inn2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=M0 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 180 200 0 0 {name=l2 sig_type=std_logic lab=ib}
@@ -40,55 +43,55 @@ C {lab_pin.sym} 1260 200 0 0 {name=l14 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1300 230 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 200 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {nfet bias diode} 1340 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 200 0 0 {name=M6 L=4 W=8 nf=4 mult=1 ad=1.16 pd=9.16 as=1.74 ps=13.74 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 200 0 0 {name=M6 L=4 W=32 nf=16 mult=1 ad=4.64 pd=36.64 as=5.22 ps=41.22 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1660 230 0 0 {name=l17 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1620 200 0 0 {name=l18 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1660 170 0 0 {name=l19 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1660 200 0 0 {name=l20 sig_type=std_logic lab=tail}
-T {input pair, pfet for the 0.5 V input level, L = 4 W = 8 for its offset, which sets the amplitude} 1700 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 200 0 0 {name=M7 L=4 W=8 nf=4 mult=1 ad=1.16 pd=9.16 as=1.74 ps=13.74 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {input pair, pfet for the 0.5 V input level, L = 4 W = 32 for its offset, which sets the amplitude} 1700 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 200 0 0 {name=M7 L=4 W=32 nf=16 mult=1 ad=4.64 pd=36.64 as=5.22 ps=41.22 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 230 0 0 {name=l21 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1980 200 0 0 {name=l22 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 2020 170 0 0 {name=l23 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2020 200 0 0 {name=l24 sig_type=std_logic lab=tail}
 T {input pair} 2060 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 200 0 0 {name=M8 L=4 W=8 nf=8 mult=1 ad=1.16 pd=10.32 as=1.45 ps=12.9 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 200 0 0 {name=M8 L=4 W=32 nf=32 mult=1 ad=4.64 pd=41.28 as=4.93 ps=43.86 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 170 0 0 {name=l25 sig_type=std_logic lab=a}
 C {lab_pin.sym} 2340 200 0 0 {name=l26 sig_type=std_logic lab=a}
 C {lab_pin.sym} 2380 230 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 200 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {left diode, eight units} 2420 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2720 200 0 0 {name=M9 L=4 W=8 nf=8 mult=1 ad=1.16 pd=10.32 as=1.45 ps=12.9 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {left diode, 32 unit fingers: the two pairs share it, so its mismatch counts twice at the input} 2420 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 200 0 0 {name=M9 L=4 W=32 nf=32 mult=1 ad=4.64 pd=41.28 as=4.93 ps=43.86 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2740 170 0 0 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2700 200 0 0 {name=l30 sig_type=std_logic lab=a}
 C {lab_pin.sym} 2740 230 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2740 200 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {proportional path, 1:1} 2780 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=M10 L=10 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=M10 L=10 W=12 nf=4 mult=1 ad=1.74 pd=13.16 as=2.61 ps=19.74 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l33 sig_type=std_logic lab=c}
 C {lab_pin.sym} 180 460 0 0 {name=l34 sig_type=std_logic lab=a}
 C {lab_pin.sym} 220 490 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 460 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {integral path, about 1/3.5 of the left current, this W/L for a 1.2 ms start-up at ss_cold, L = 10 for matching with M17} 260 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 460 0 0 {name=M11 L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {integral path, about 1/3.5 of the left current, this W/L for a 1.2 ms start-up at ss_cold, L = 10 W = 12 for matching with M17} 260 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 460 0 0 {name=M11 L=20 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 490 0 0 {name=l37 sig_type=std_logic lab=c}
 C {lab_pin.sym} 540 460 0 0 {name=l38 sig_type=std_logic lab=c}
 C {lab_pin.sym} 580 430 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 460 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {mirror diode, long so it saturates at sub-nA, W = 1 for matching with M12} 620 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 460 0 0 {name=M12 L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror diode, long so it saturates at sub-nA, W = 4 for matching with M12} 620 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 460 0 0 {name=M12 L=20 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 940 490 0 0 {name=l41 sig_type=std_logic lab=vm}
 C {lab_pin.sym} 900 460 0 0 {name=l42 sig_type=std_logic lab=c}
 C {lab_pin.sym} 940 430 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 460 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {sources the left share into vm} 980 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 460 0 0 {name=M13 L=4 W=8 nf=8 mult=1 ad=1.16 pd=10.32 as=1.45 ps=12.9 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 460 0 0 {name=M13 L=4 W=32 nf=32 mult=1 ad=4.64 pd=41.28 as=4.93 ps=43.86 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 430 0 0 {name=l45 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1260 460 0 0 {name=l46 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1300 490 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 460 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {right diode, eight units} 1340 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 460 0 0 {name=M14 L=4 W=8 nf=8 mult=1 ad=1.16 pd=10.32 as=1.45 ps=12.9 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {right diode, 32 unit fingers, as M8} 1340 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 460 0 0 {name=M14 L=4 W=32 nf=32 mult=1 ad=4.64 pd=41.28 as=4.93 ps=43.86 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 430 0 0 {name=l49 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1620 460 0 0 {name=l50 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1660 490 0 0 {name=l51 sig_type=std_logic lab=vss}
@@ -106,7 +109,7 @@ C {lab_pin.sym} 2340 460 0 0 {name=l58 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2380 430 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2380 460 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {sources the right current into out} 2420 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2720 460 0 0 {name=M17 L=10 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 460 0 0 {name=M17 L=10 W=12 nf=4 mult=1 ad=1.74 pd=13.16 as=2.61 ps=19.74 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2740 430 0 0 {name=l61 sig_type=std_logic lab=vm}
 C {lab_pin.sym} 2700 460 0 0 {name=l62 sig_type=std_logic lab=b}
 C {lab_pin.sym} 2740 490 0 0 {name=l63 sig_type=std_logic lab=vss}
@@ -208,3 +211,21 @@ C {capa.sym} 2720 980 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic c
 C {lab_pin.sym} 2720 950 0 0 {name=l121 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2720 1010 0 0 {name=l122 sig_type=std_logic lab=vss}
 T {wire load estimate, out} 2780 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1500 0 0 {name=M29 L=5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1530 0 0 {name=l127 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 180 1500 0 0 {name=l128 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 220 1470 0 0 {name=l129 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 1500 0 0 {name=l130 sig_type=std_logic lab=vdd}
+T {second tail, copy of M1, so that the second pair has the first pair's gm} 260 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1500 0 0 {name=M30 L=4 W=32 nf=16 mult=1 ad=4.64 pd=36.64 as=5.22 ps=41.22 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 1530 0 0 {name=l131 sig_type=std_logic lab=a}
+C {lab_pin.sym} 540 1500 0 0 {name=l132 sig_type=std_logic lab=inp2}
+C {lab_pin.sym} 580 1470 0 0 {name=l133 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 580 1500 0 0 {name=l134 sig_type=std_logic lab=tail2}
+T {second pair, copy of M6, into the left diode} 620 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1500 0 0 {name=M31 L=4 W=32 nf=16 mult=1 ad=4.64 pd=36.64 as=5.22 ps=41.22 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 940 1530 0 0 {name=l135 sig_type=std_logic lab=b}
+C {lab_pin.sym} 900 1500 0 0 {name=l136 sig_type=std_logic lab=inn2}
+C {lab_pin.sym} 940 1470 0 0 {name=l137 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 940 1500 0 0 {name=l138 sig_type=std_logic lab=tail2}
+T {second pair, copy of M7, into the right diode} 980 1520 0 0 0.2 0.2 {}

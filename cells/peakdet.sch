@@ -8,6 +8,8 @@ T {peakdet: full-wave peak detector and replica} 0 -160 0 0 0.4 0.4 {}
 T {The two detectors share one unit of hold current and conduct only near their own peaks, at about 5.7 times their average,} 0 -270 0 0 0.25 0.25 {}
 T {so each detector finger peaks near 2.85 units. The replica matches that density with 6 units in two fingers.} 0 -240 0 0 0.25 0.25 {}
 T {R1 is sized from the peakdet bench so that vpk equals vrep at 200 mV peak at tt.} 0 -210 0 0 0.25 0.25 {}
+T {The outputs' own centre: RA1 and RA3 average v1 and v3, whose signals cancel, and M12 follows it to cenf, M13 follows vcm to cmf.} 0 -330 0 0 0.25 0.25 {}
+T {erramp weighs cenf - cmf against vpk - vrep, so the replica stands on the outputs' centre, not on vcm, whatever the floating-gate offsets.} 0 -300 0 0 0.25 0.25 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=ib}
@@ -17,6 +19,8 @@ C {ipin.sym} -200 200 0 0 {name=p6 lab=v3}
 C {ipin.sym} -200 240 0 0 {name=p7 lab=vcm}
 C {opin.sym} -200 280 0 0 {name=p8 lab=vpk}
 C {opin.sym} -200 320 0 0 {name=p9 lab=vrep}
+C {opin.sym} -200 360 0 0 {name=p10 lab=cenf}
+C {opin.sym} -200 400 0 0 {name=p11 lab=cmf}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=M0 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 180 200 0 0 {name=l2 sig_type=std_logic lab=ib}
@@ -98,3 +102,37 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 460 0 0 {name=C1 model=cap_mim_m3_1 W=50 
 C {lab_pin.sym} 2000 430 0 0 {name=l52 sig_type=std_logic lab=vpk}
 C {lab_pin.sym} 2000 490 0 0 {name=l53 sig_type=std_logic lab=vss}
 T {hold, 5 pF, about 25 mV of ripple} 2060 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 200 720 0 0 {name=RA1 W=0.35 L=1356 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 690 0 0 {name=l54 sig_type=std_logic lab=v1}
+C {lab_pin.sym} 200 750 0 0 {name=l55 sig_type=std_logic lab=cen}
+C {lab_pin.sym} 180 720 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {about 10 MOhm from v1 to the centre node; v1 is OTA4's driven outR} 260 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 560 720 0 0 {name=RA3 W=0.35 L=1356 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 560 690 0 0 {name=l57 sig_type=std_logic lab=v3}
+C {lab_pin.sym} 560 750 0 0 {name=l58 sig_type=std_logic lab=cen}
+C {lab_pin.sym} 540 720 0 0 {name=l59 sig_type=std_logic lab=vss}
+T {matches RA1; loads C2 with about 0.1 uS, some 3% of an OTA's Gm, which the loop takes up} 620 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 720 0 0 {name=M12 L=4 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 940 690 0 0 {name=l60 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 720 0 0 {name=l61 sig_type=std_logic lab=cen}
+C {lab_pin.sym} 940 750 0 0 {name=l62 sig_type=std_logic lab=cenf}
+C {lab_pin.sym} 940 720 0 0 {name=l63 sig_type=std_logic lab=vss}
+T {centre follower, L = 4 W = 8 for matching with M13, whose difference sets the amplitude} 980 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 720 0 0 {name=M13 L=4 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1300 690 0 0 {name=l64 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 720 0 0 {name=l65 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1300 750 0 0 {name=l66 sig_type=std_logic lab=cmf}
+C {lab_pin.sym} 1300 720 0 0 {name=l67 sig_type=std_logic lab=vss}
+T {vcm follower, copy of M12} 1340 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 720 0 0 {name=M14 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 690 0 0 {name=l68 sig_type=std_logic lab=cenf}
+C {lab_pin.sym} 1620 720 0 0 {name=l69 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 1660 750 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 720 0 0 {name=l71 sig_type=std_logic lab=vss}
+T {one unit for M12} 1700 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 720 0 0 {name=M15 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 690 0 0 {name=l72 sig_type=std_logic lab=cmf}
+C {lab_pin.sym} 1980 720 0 0 {name=l73 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 2020 750 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 720 0 0 {name=l75 sig_type=std_logic lab=vss}
+T {one unit for M13} 2060 740 0 0 0.2 0.2 {}

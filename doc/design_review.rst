@@ -3,8 +3,8 @@ Design review
 
 The findings below come from a design review of the plan, held before any circuit existed
 (D1 to D10), from a second reading of the plan and the specification (R1 to R4), and from
-the review of the first cut as it worked at typical (E1 to E11). C1 and C2 record changes of the
-architecture made later, and C3 a gap in the documents, with the cases that called for them. Each
+the review of the first cut as it worked at typical (E1 to E11). C1, C2 and C4 record changes of
+the architecture made later, and C3 a gap in the documents, with the cases that called for them. Each
 has the failing case as it was shown, its severity, what was changed, and the test or run
 that now covers it. Where a covering run needs the other
 corners or the crossings, that is said, and the missing part stands in ``signoff/pending``.
@@ -244,3 +244,9 @@ corners or the crossings, that is said, and the missing part stands in ``signoff
      - medium
      - The datasheet and README state the 20 us ramp.
      - Documents only.
+   * - C4
+     - Settled amplitude 241 mV at ss, 85 C, 1.9 V: floating-gate offsets moved v1's centre,
+       which the detector read against vcm.
+     - medium
+     - A second erramp pair adds the outputs' mean centre less vcm.
+     - settled_amplitude_high; peak_detector_centre.

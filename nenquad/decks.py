@@ -172,8 +172,8 @@ ibea ibea 0 0.5u
 vpor por 0 pwl(0 {{vdd}} 20u {{vdd}} 20.1u 0)
 {selection(code)}
 xcore vdd 0 vcm por ib1 ib2 ib3 ib4 ctrl {taps('sel')} {taps('selb')} v1 v2 v3 core
-xpk vdd 0 ibpk iamp v1 v3 vcm vpk vrep peakdet
-xea vdd 0 ibea vcm por vpk vrep ctrl erramp
+xpk vdd 0 ibpk iamp v1 v3 vcm vpk vrep cenf cmf peakdet
+xea vdd 0 ibea vcm por vpk vrep ctrl cmf cenf erramp
 ikick 0 v2 pwl(0 0 30u 0 30.1u 30n 31u 30n 31.1u 0)
 .control
 set num_threads=1

@@ -24,8 +24,8 @@ xcore VDD VSS vcm rst ib_ota1 ib_ota2 ib_ota3 ib_ota4 ctrl
 + v1 v2 v3 core
 
 * amplitude loop
-xpk VDD VSS ib_pk iamp v1 v3 vcm vpk vrep peakdet
-xea VDD VSS ib_ea vcm rst vpk vrep ctrl erramp
+xpk VDD VSS ib_pk iamp v1 v3 vcm vpk vrep cenf cmf peakdet
+xea VDD VSS ib_ea vcm rst vpk vrep ctrl cmf cenf erramp
 
 * outputs
 xbuf1 VDD VSS ib_buf1 v1 VOUT1 outbuf

@@ -17,7 +17,7 @@ against a tester clock.
   |               +--> outbuf --> VOUT2
   +--> outbuf --> VOUT1
   +--> comp --> CKOUT --> testmode (TM_CLK, TM_SDI/SDO, TM_FLAG, TM_DONE)
-  +--> peakdet (v1, v3) --> erramp --> triode gate (ctrl)
+  +--> peakdet (v1, v3, their centre) --> erramp --> triode gate (ctrl)
  bias (IBIAS) --> every block;  por --> pseudo-resistors, erramp preset;  vcm_buf --> vcm
  CKOUT, v1 --> restart --> por again for the core and erramp when CKOUT stops
  TRIM[3:0] --> trim_dec --> tap switches of Rset1, Rset2 and Rset3
@@ -32,7 +32,10 @@ own, and a replica of those wells gives the current that mirrors their junction 
 them, so the gates keep their level at 85 C. The
 core places the inputs so that C1 integrates v1 and C2 integrates v2 - v1 less the damping
 of OTA3, whose Rset3 is 1.2 Rset2 in parallel with a triode pair that the amplitude loop
-opens or closes.
+opens or closes. The loop's error amplifier compares the peak detector's hold node with a
+replica follower and, through a second input pair, adds how far the outputs' centre (the mean of
+v1 and v3, taken through two 10 MOhm resistors) sits from vcm, so the floating-gate offsets that
+move the centres leave the amplitude where it is.
 
 A restart block watches CKOUT and v1. When CKOUT stays at one level for 0.62 to 1.29 ms after
 por (ff_hot to ss_cold), or stays low for 31 to 58 us while v1 is below about 0.5 V, it repeats
@@ -73,9 +76,10 @@ reason. The three planted faults of nenquad and the one of core were caught.
 The frequency reach is tight at both ends of the trim: ss_cold at 85 C and 1.7 V reads 46.87 kHz and
 ff_hot at -20 C and 1.9 V 53.30 kHz, 0.8% and 0.4% inside the specification's limits. The lowest
 mismatch sample's phase, 88.03 degrees, is 0.03 degrees inside, and the largest amplitude,
-243.45 mV at ss_cold, 85 C and 1.9 V, is 3.45 mV over, a row open on `signoff/pending`. The
-mismatch samples' amplitudes spread from 162.4 to 256.3 mV, because each output's centre sits up
-to 57 mV from VDD/2 by its OTAs' floating-gate offsets (doc/failures.md, Amplitude loop). The error
+243.45 mV at ss_cold, 85 C and 1.9 V, is 3.45 mV over. The mismatch samples' amplitudes spread
+from 162.4 to 256.3 mV, because each output's centre sits up to 57 mV from VDD/2 by its OTAs'
+floating-gate offsets. Both belong to the design before the centre reference of the amplitude
+loop, which this table does not yet show (doc/failures.md, Amplitude at ss, 85 C and 1.9 V). The error
 amplifier stays at least 244 mV from either rail at every corner, and the forced-state runs
 recover in 0.57 to 1.27 ms. The settled row is from osc_settled, which runs the whole circuit to
 12 ms at ss_cold's devices and passives at 85 C and reads the phase between the fundamentals.

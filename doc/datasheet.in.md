@@ -20,7 +20,7 @@ unless a section names another source.
   |               +--> outbuf --> VOUT2
   +--> outbuf --> VOUT1
   +--> comp --> CKOUT --> testmode (TM_CLK, TM_SDI/SDO, TM_FLAG, TM_DONE)
-  +--> peakdet (v1, v3) --> erramp --> triode gate (ctrl)
+  +--> peakdet (v1, v3, their centre) --> erramp --> triode gate (ctrl)
  bias (IBIAS) --> every block;  por --> pseudo-resistors, erramp preset;  vcm_buf --> vcm
  CKOUT, v1 --> restart --> por again for the core and erramp when CKOUT stops
  TRIM[3:0] --> trim_dec --> tap switches of Rset1, Rset2 and Rset3
@@ -34,8 +34,10 @@ the loop at v1. Each MI-OTA sums its inputs on floating gates, drives the voltag
 Rset and copies only the Rset current to its output, so its transconductance is 1/Rset.
 
 Rset3 is 1.2 times Rset2, which leaves the loop slightly undamped so that the oscillation grows
-from noise after power-up. A peak detector on v1 and v3 feeds the error amplifier, whose output
-(ctrl) drives a triode pair across Rset3. The pair adds damping until the amplitude settles at
+from noise after power-up. A peak detector on v1 and v3 feeds the error amplifier, which compares
+the peaks with a replica follower and with the outputs' own centre, the mean of v1 and v3, so that
+the floating-gate offsets that move the centres do not move the amplitude. Its output (ctrl) drives
+a triode pair across Rset3. The pair adds damping until the amplitude settles at
 200 mV peak.
 
 The frequency is set by 1/(Rset C). Rset1, Rset2 and Rset3 are poly strings with 16 geometric taps,

@@ -36,7 +36,7 @@ The input range still does not cover the forced state. A restart block now gets 
 
 **The leakage mirror in DC benches.** ngspice's operating point finds no level for the mirror's gate at gmin = 1e-18, where its diode carries femtoamperes, and at -20 C the transient fallback that sense_loop and miota_range relied on left the mirror half on, with outR 49 and 54 mV off. miota_fg now holds each mirror gate where the current it needs from a source is zero, found by bisection, and sense_loop and miota_range hold the floating nodes at their capacitive levels as the noise deck does. On the way, miota_fg was found averaging 15 of its 16 phases, because the stop of its sweep rounded the last point away. It averages all 16 now.
 
-**Amplitude at ss, 85 C and 1.9 V over 240 mV (open).** With the leakage mirror VOUT2 reads 241.25 mV after 4 ms at ss_cold's devices and passives, 85 C and 1.9 V, and 238.4 mV after 12 ms (signoff sim of osc and osc_settled on commit 4358145). The drifting design read 237.17 mV after 4 ms (osc on commit 12613c1). v1 settles below vcm by OTA1's floating-gate offset (15 to 20 mV) while v3 stays near vcm, so the peak detector charges on v3's peaks alone and its hold node sags more between them. The drift used to pull v1's centre to within 2 mV of v3's by 4 ms. Starting the mirror at its level from por made it worse (246.7 mV), and a mirror at 0.87 of the replica current gave 240.6 mV (doc/attempts/amplitude_high_points_*.md).
+**Amplitude at ss, 85 C and 1.9 V over 240 mV (mended).** With the leakage mirror VOUT2 read 241.25 mV after 4 ms at ss_cold's devices and passives, 85 C and 1.9 V (signoff sim of osc on commit 4358145), and 243.45 mV once the amplitude reference was matched (clean-clone .ci/run of 61e5d18), where the drifting design had read 237.17 mV (osc on commit 12613c1). The settled run had printed the amplitude without judging it; with the row settled_amplitude_high it read 241.04 mV at 1.9 V and 232.57 mV at 1.7 V after 12 ms (signoff sim of osc_settled on e2b8ebd with the row). v1 settles below v3's centre by OTA1's floating-gate offset (15 to 20 mV), which the drift used to hide, and the full-wave peak detector read the higher of the two peaks against vcm, so v3 charged the hold node alone once a period. A peakdet transfer deck at that point put the amplitude at 231.1 mV with both centres at vcm and 239.6 mV with v1's 17 mV low. Starting the mirror at its level from por (246.7 mV) and a mirror at 0.87 of the replica current (240.6 mV) were tried first. Now two 10 MOhm resistors average v1 and v3 into a node whose signal cancels, followers take it and vcm to cenf and cmf, and a second pair in erramp adds cenf - cmf to vpk - vrep, so the replica stands on the outputs' own centre: 228.7 to 231.2 mV in the same deck over centre offsets up to 30 mV. The second pair doubled the current in erramp's load mirrors and with it their offset at the input (3.7 to 5.6 mV over 40 seeds of a DC deck), and the lowest of the ten samples at tt fell to 157.15 mV; erramp's pairs and load mirrors are now four times the area at the same lengths and ratios (3.05 mV). Four copies of the Iamp mirror cut the reference's spread but moved peakdet's error at ff_hot to -30.4 mV and were not kept. After 12 ms: 234.24 and 225.39 mV at 1.9 and 1.7 V; ten samples 164.01 to 226.6 mV (signoff sim; doc/attempts/amplitude_high_points_*.md, amplitude_mismatch_iamp_copies.md).
 
 **Gate range short at ss_cold and ff_hot (open).** The pair keeps outR within 10 mV of
 inp1 + inp2 - inn while its common source x stays above the saturation voltage of the FVF tail M5 and
