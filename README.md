@@ -79,7 +79,15 @@ mismatch sample's phase, 88.03 degrees, is 0.03 degrees inside, and the largest 
 243.45 mV at ss_cold, 85 C and 1.9 V, is 3.45 mV over. The mismatch samples' amplitudes spread
 from 162.4 to 256.3 mV, because each output's centre sits up to 57 mV from VDD/2 by its OTAs'
 floating-gate offsets. Both belong to the design before the centre reference of the amplitude
-loop, which this table does not yet show (doc/failures.md, Amplitude at ss, 85 C and 1.9 V). The error
+loop (doc/failures.md, Amplitude at ss, 85 C and 1.9 V). The clean-clone `.ci/run` of commit
+f495b9c, which brought it in, failed: in four of its whole-circuit runs (tt at 27 C, at -20 C and
+1.9 V and at 85 C and 1.9 V, and mismatch sample 2) ngspice's co-simulation of the test-mode logic
+deadlocked at the start and the runs hit the bench's time-out, and the flow, slowed by them, hit
+its own (signoff/pending, cosim-deadlock). Its runs that finished read 232.95 mV at ss_cold, 85 C
+and 1.9 V after 4 ms and 225.39 to 234.24 mV after 12 ms at 85 C (osc_settled, 46.80 to 46.91
+kHz, 90.93 to 91.05 degrees, 0.38% THD); 46.78 kHz at ss_cold, 85 C and 1.7 V and 53.21 kHz at
+ff_hot, -20 C and 1.9 V; 78.07 uW at most; and over nine of the ten mismatch samples 164.01 to
+226.6 mV and 88.42 to 90.47 degrees. The table above is not yet rebuilt from a complete run. The error
 amplifier stays at least 244 mV from either rail at every corner, and the forced-state runs
 recover in 0.57 to 1.27 ms. The settled row is from osc_settled, which runs the whole circuit to
 12 ms at ss_cold's devices and passives at 85 C and reads the phase between the fundamentals.
@@ -138,7 +146,9 @@ test-mode runs and three planted faults in the nenquad sign-off (and one in core
 more than three times the 120 CPU-minutes that a two-core CI machine gives in its 120 minutes, so the
 run does not fit such a machine as it stands. In that run the osc run at tt took 10.2 min with
 every core busy: 172 s of block runs for the model's tuning curve and the noise run, then 437 s for
-the 4 ms transient of the whole circuit; each osc_settled run took 15 min.
+the 4 ms transient of the whole circuit; each osc_settled run took 15 min. The clean-clone run of commit f495b9c,
+which failed on four deadlocked runs, took 87 min of wall time and 518 CPU-minutes (514 min user,
+4.3 min sys).
 
 ## Views
 
