@@ -24,12 +24,16 @@ cin4 cmf 0 10f
 set num_threads=1
 save vpk vrep cenf cmf vdd#branch
 
-* amplitude sweep, settled over the last two cycles
-compose amps values 0.15 0.2 0.25
+* amplitude sweep, then 200 mV again with v1's centre 20 mV below vcm: only v3 reaches the
+* hold node's top, and the centre node moves by half the offset; each settled over its last two cycles
+compose amps values 0.15 0.2 0.25 0.2
 let k = 0
-while k < 3
+while k < 4
   let a = amps[k]
   alterparam amp=$&a
+  if k = 3
+    alterparam shift=0.02
+  end
   reset
   tran 20n 300u 0 50n
   meas tran vpk_avg avg v(vpk) from=260u to=300u
@@ -56,23 +60,14 @@ while k < 3
     set vpk_high = "$&vpk_avg"
     echo "pk_err_250_mv = $&err"
   end
+  if k = 3
+    echo "pk_err_shift_mv = $&err"
+  end
   let k = k + 1
 end
 let slope = ($vpk_high - $vpk_low)/0.1
 echo "dvpk_da = $&slope"
 
-* v1's centre 20 mV below vcm at 200 mV: only v3 reaches the hold node's top, and the
-* centre node moves by half the offset
-alterparam amp=0.2
-alterparam shift=0.02
-reset
-tran 20n 300u 0 50n
-meas tran vpk_s avg v(vpk) from=260u to=300u
-meas tran vrep_s avg v(vrep) from=260u to=300u
-meas tran cenf_s avg v(cenf) from=260u to=300u
-meas tran cmf_s avg v(cmf) from=260u to=300u
-let err_s = (vpk_s - vrep_s - cenf_s + cmf_s)*1000
-echo "pk_err_shift_mv = $&err_s"
 
 .endc
 .end
