@@ -24,6 +24,13 @@ SHORTEST_CYCLE = 1 / 70e3
 
 # levels above the leaf cells, in the order ngspice must read them
 LEVELS = ["spice/core.spice", "rtl/testmode_cosim.spice", "spice/nenquad.spice"]
+# ngspice lowercases the strings of a .model line, so d_cosim gets the Icarus program under a
+# lowercase name in the run folder; a clone under a path with capitals would lose the logic
+PROGRAM = ROOT / "build" / "cosim" / "testmode.vvp"
+PROGRAM_LINK = "testmode_logic.vvp"
+# what ngspice prints when the co-simulated logic has not loaded; its ports are then missing,
+# and the shim's thread can leave the run waiting for ever
+COSIM_FAULTS = r"mismatched XSPICE/co-simulator|Unable to open input file|Icarus shim failed"
 
 
 class BenchError(Exception):
@@ -54,14 +61,15 @@ def header_text(env, temp, vdd, mismatch=True):
     return "\n".join(lines + [f".temp {temp:g}", f".param vdd={vdd:g}"]) + "\n"
 
 
+def level_body(name):
+    body = (ROOT / name).read_text().replace("$ROOT/build/cosim/testmode.vvp",
+                                             f"./{PROGRAM_LINK}").replace("$ROOT", str(ROOT))
+    return re.sub(r"^\s*\.include\s+(spice/core\.spice|rtl/testmode_cosim\.spice)\s*$", "",
+                  body, flags=re.M | re.I)
+
+
 def level_text():
-    text = []
-    for name in LEVELS:
-        body = (ROOT / name).read_text().replace("$ROOT", str(ROOT))
-        body = re.sub(r"^\s*\.include\s+(spice/core\.spice|rtl/testmode_cosim\.spice)\s*$", "",
-                      body, flags=re.M | re.I)
-        text.append(body)
-    return "\n".join(text)
+    return "\n".join(level_body(name) for name in LEVELS)
 
 
 def selection(code):
@@ -78,17 +86,29 @@ def taps(prefix):
     return " ".join(f"{prefix}{tap}" for tap in range(TAPS))
 
 
+def log_faults(body):
+    """Lines of an ngspice log that make its run void."""
+    return [line for line in body.splitlines()
+            if re.search(r"\berror\b|could not find|singular matrix|timestep too small", line, re.I)
+            or re.search(COSIM_FAULTS, line)]
+
+
 def run_deck(env, name, text, outputs):
     deck = env["run"] / f"{name}.sp"
     log = env["run"] / f"{name}.log"
     deck.write_text(text)
     for output in outputs:
         (env["run"] / output).unlink(missing_ok=True)
+    if PROGRAM_LINK in text:
+        if not PROGRAM.is_file():
+            raise BenchError(f"{name}: {PROGRAM} is missing; make cosim builds it")
+        link = env["run"] / PROGRAM_LINK
+        link.unlink(missing_ok=True)
+        link.symlink_to(PROGRAM)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=env["run"],
                             stdout=log.open("w"), stderr=subprocess.STDOUT)
     body = log.read_text(errors="replace")
-    failed = [line for line in body.splitlines()
-              if re.search(r"\berror\b|could not find|singular matrix|timestep too small", line, re.I)]
+    failed = log_faults(body)
     if result.returncode != 0 or failed:
         raise BenchError(f"{name}: ngspice failed ({result.returncode}): {failed[:3]}")
     for output in outputs:

@@ -83,7 +83,8 @@ loop (doc/failures.md, Amplitude at ss, 85 C and 1.9 V). The clean-clone `.ci/ru
 f495b9c, which brought it in, failed: in four of its whole-circuit runs (tt at 27 C, at -20 C and
 1.9 V and at 85 C and 1.9 V, and mismatch sample 2) ngspice's co-simulation of the test-mode logic
 deadlocked at the start and the runs hit the bench's time-out, and the flow, slowed by them, hit
-its own (signoff/pending, cosim-deadlock). Its runs that finished read 232.95 mV at ss_cold, 85 C
+its own. The decks named the logic's program by a path that ngspice lowercased, which a clone under
+capitals breaks; that is mended (doc/failures.md). Its runs that finished read 232.95 mV at ss_cold, 85 C
 and 1.9 V after 4 ms and 225.39 to 234.24 mV after 12 ms at 85 C (osc_settled, 46.80 to 46.91
 kHz, 90.93 to 91.05 degrees, 0.38% THD); 46.78 kHz at ss_cold, 85 C and 1.7 V and 53.21 kHz at
 ff_hot, -20 C and 1.9 V; 78.07 uW at most; and over nine of the ten mismatch samples 164.01 to

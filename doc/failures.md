@@ -229,7 +229,7 @@ as the margin decks already did.
 
 **sense_loop took its margins at an operating point it did not show.** At ss_cold ngspice's gmin and source stepping fail on the sense loop bench and its transient fallback gives the operating point, which signoff notes, while the deck printed only the margin. The deck now prints sense and outR against vcm and the current into the output source at that point, and the rows sense_loop_sense_op and sense_loop_outr_op hold them within 20 mV. Run at the three corners on commit 3a11bb7 (signoff sim): sense -1.29 to 0.26 mV, outR -0.37 to 12.1 mV, output current -43 to -15 nA.
 
-**Whole-circuit runs deadlocked in the co-simulation (open).** The clean-clone .ci/run of commit f495b9c lost four whole-circuit runs (tt at 27 C, at -20 C and 1.9 V and at 85 C and 1.9 V, and mismatch sample 2) to the osc bench's 25-minute time-out, and a second clean-clone run at least four more. In the second run two stalled ngspice processes had used 3 s of CPU each, with both threads of each in a futex wait: ngspice 45 runs Icarus for d_cosim in a thread of its own and hands control back and forth with condition variables, and the two can end up waiting on each other. The four decks of the first run, run again by hand, finished in 6 to 8 minutes. A 30 us copy of the deck of tt sample 3, started 20 times at once with an empty environment as in the CI runs, hung 4 times (1 of 20 with this session's environment), and 5 times with the cells of e2b8ebd in place of the new peakdet and erramp, so the amplitude-loop change did not bring it; a copy of the ss_cold, 85 C deck hung in none of 20. Listed as cosim-deadlock in signoff/pending.
+**Whole-circuit runs deadlocked in the co-simulation (mended).** The clean-clone .ci/run of commit f495b9c lost four whole-circuit runs (tt at 27 C, at -20 C and 1.9 V and at 85 C and 1.9 V, and mismatch sample 2) to the osc bench's 25-minute time-out, and a second clean-clone run at least four more; each stalled ngspice had used 3 s of CPU, with both of its threads in a futex wait. Cause: nenquad/decks.py wrote the Icarus program into d_cosim's .model line as an absolute path, and ngspice lowercases the strings of a .model line. Under a clone whose path has capitals (the mktemp folders of those runs) vvp could not open the file, d_cosim went on with 0 of its 5 inputs and 0 of its 3 outputs (a warning in every log of those runs), and the shim's thread, whose simulation had ended before it ever took the mutex, then hands control back without it, so that a wake-up can be lost and both threads wait for good. So every whole-circuit run of the osc, model and start-up benches in a clone under capitals ran without the test-mode logic (its pins at the bridge's undefined level), and some of them hung; the testmode bench was never hit, because signoff links the program into its run folder under a lowercase name. The earlier reading of this note, that the fault was the tool's alone and the path played no part, was wrong: 20 starts at once of a 30 us copy of the tt sample 3 deck under the capital path hung 6 times, and with the program linked into the run folder none of 20 hung and none warned. Fix: run_deck links build/cosim/testmode.vvp into the run folder as testmode_logic.vvp, the deck names that, and a log with the mismatch warning, 'Unable to open input file' or a shim failure now fails the run; tests/test_decks.py runs the logic alone from a folder with capitals and decodes its count.
 
 ## Blocks from the first cut
 
