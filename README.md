@@ -45,59 +45,51 @@ noise. In normal operation CKOUT toggles every 10 us, which clears both timers.
 
 ## Results
 
-Figures from `signoff run signoff/nenquad.toml` in the clean-clone `.ci/run` of commit 61e5d18, with
+Figures from `signoff run signoff/nenquad.toml` in the clean-clone `.ci/run` of commit d3b861c, with
 miota, cint and the Rset strings drawn and extracted (every bench simulates their extracted netlists;
 the other blocks are schematics), at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss,
 passives high, 1.7 V, -20 C) and ff_hot (ff, passives low, 1.9 V, 85 C). The points are -20 and 85 C
-at 1.7 and 1.9 V at every corner. That run exited 0 after 58 min with SIGNOFF OPEN for nenquad and
+at 1.7 and 1.9 V at every corner. That run exited 0 after 97 min with SIGNOFF OPEN for nenquad and
 for core: every row that failed is on `signoff/pending`, which CI prints, with its best figure and
 reason. The three planted faults of nenquad and the one of core were caught.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function (kHz) | 46.5 to 53.5 | 50.21 (code 8) | 49.77 (code 15) | 49.77 (code 0) |
-| frequency at the points (kHz) | 46.5 to 53.5 | 48.22 to 51.42 | 46.87 to 49.90 | 49.68 to 53.30 |
-| startup, at every point (ms) | at most 2 | 0.63 to 0.75 | 1.01 to 1.25 | 0.57 to 0.60 |
-| phase, at every point (deg) | 88 to 92 | 88.70 to 90.26 | 89.00 to 90.83 | 88.50 to 89.74 |
-| phase_mismatch, 10 samples at tt (deg) | 88 to 92 | 88.03 to 90.09 | | |
-| amplitude at every point (mV) | 160 to 240 | 194.1 to 224.7 | 207.7 to 243.4 | 177.6 to 213.2 |
-| amplitude, 10 samples at tt (mV) | at least 160 | 162.4 to 256.3 | | |
-| distortion, THD of VOUT2 (%) | at most 1 | 0.31 to 0.36 | 0.28 to 0.53 | 0.34 to 0.44 |
-| power at every point (uW) | at most 80 | 55.3 to 77.4 | 54.3 to 74.6 | 57.7 to 77.9 |
-| settled after 12 ms at 85 C: frequency (kHz); phase of the fundamentals (deg); THD (%) | as above | | 46.91 to 47.02; 90.93 to 91.05; 0.39 to 0.42 | |
-| switch_kick, back within 1 mV (us) | at most 2 | 0.84 | 0.66 | 0.94 |
-| recovery from the latched state (ms) | at most 2 | 0.57 | 0.83 | 0.65 |
-| model_agreement (%) | -2 to 2 | -0.49 | -0.20 | -1.19 |
+| function (kHz) | 46.5 to 53.5 | 50.11 (code 8) | 49.69 (code 15) | 49.66 (code 0) |
+| frequency at the points (kHz) | 46.5 to 53.5 | 48.12 to 51.32 | 46.78 to 49.82 | 49.58 to 53.21 |
+| startup, at every point (ms) | at most 2 | 0.65 to 0.75 | 0.84 to 1.18 | 0.62 to 0.72 |
+| phase, at every point (deg) | 88 to 92 | 88.61 to 90.25 | 88.98 to 90.83 | 88.47 to 89.72 |
+| phase_mismatch, 10 samples at tt (deg) | 88 to 92 | 88.42 to 90.47 | | |
+| amplitude at every point (mV) | 160 to 240 | 187.9 to 222.7 | 198.5 to 233.0 | 172.5 to 212.9 |
+| amplitude, 10 samples at tt (mV) | at least 160 | 164.0 to 226.6 | | |
+| distortion, THD of VOUT2 (%) | at most 1 | 0.28 to 0.34 | 0.27 to 0.49 | 0.31 to 0.47 |
+| power at every point (uW) | at most 80 | 55.4 to 77.5 | 54.3 to 74.7 | 57.8 to 78.1 |
+| settled after 12 ms at 85 C: frequency (kHz); phase of the fundamentals (deg); THD (%); largest amplitude (mV) | as above; at most 240 | | 46.80 to 46.91; 90.93 to 91.05; 0.38; 225.4 to 234.2 | |
+| switch_kick, back within 1 mV (us) | at most 2 | 0.98 | 0.69 | 0.83 |
+| recovery from the latched state (ms) | at most 2 | 0.66 | 0.72 | 0.90 |
+| model_agreement (%) | -2 to 2 | -0.51 | -0.18 | -1.14 |
 | copy_phase (deg) | -0.3 to 0.3 | 0.03 | 0.04 | -0.01 |
-| ota_stability (deg) | at least 60 | 55.8 | 58.5 | 54.1 |
+| ota_stability (deg) | at least 60 | 55.7 | 58.4 | 54.0 |
 | input_range (mV) | at least 20 | 26.0 | -20.7 | 18.4 |
 | floating_gates_settled (mV) | at most 20 | 18.6 | 16.9 | 22.2 |
 
-The frequency reach is tight at both ends of the trim: ss_cold at 85 C and 1.7 V reads 46.87 kHz and
-ff_hot at -20 C and 1.9 V 53.30 kHz, 0.8% and 0.4% inside the specification's limits. The lowest
-mismatch sample's phase, 88.03 degrees, is 0.03 degrees inside, and the largest amplitude,
-243.45 mV at ss_cold, 85 C and 1.9 V, is 3.45 mV over. The mismatch samples' amplitudes spread
-from 162.4 to 256.3 mV, because each output's centre sits up to 57 mV from VDD/2 by its OTAs'
-floating-gate offsets. Both belong to the design before the centre reference of the amplitude
-loop (doc/failures.md, Amplitude at ss, 85 C and 1.9 V). The clean-clone `.ci/run` of commit
-f495b9c, which brought it in, failed: in four of its whole-circuit runs (tt at 27 C, at -20 C and
-1.9 V and at 85 C and 1.9 V, and mismatch sample 2) ngspice's co-simulation of the test-mode logic
-deadlocked at the start and the runs hit the bench's time-out, and the flow, slowed by them, hit
-its own. The decks named the logic's program by a path that ngspice lowercased, which a clone under
-capitals breaks; that is mended (doc/failures.md). Its runs that finished read 232.95 mV at ss_cold, 85 C
-and 1.9 V after 4 ms and 225.39 to 234.24 mV after 12 ms at 85 C (osc_settled, 46.80 to 46.91
-kHz, 90.93 to 91.05 degrees, 0.38% THD); 46.78 kHz at ss_cold, 85 C and 1.7 V and 53.21 kHz at
-ff_hot, -20 C and 1.9 V; 78.07 uW at most; and over nine of the ten mismatch samples 164.01 to
-226.6 mV and 88.42 to 90.47 degrees. The table above is not yet rebuilt from a complete run. The error
-amplifier stays at least 244 mV from either rail at every corner, and the forced-state runs
-recover in 0.57 to 1.27 ms. The settled row is from osc_settled, which runs the whole circuit to
+The frequency reach is tight at both ends of the trim: ss_cold at 85 C and 1.7 V reads 46.78 kHz and
+ff_hot at -20 C and 1.9 V 53.21 kHz, 0.6% and 0.5% inside the specification's limits. The
+smallest amplitude of the ten mismatch samples, 164.01 mV (sample 3), is 4 mV inside; the samples
+spread from 164.0 to 226.6 mV because each output's centre sits up to 57 mV from VDD/2 by its OTAs'
+floating-gate offsets, and the amplitude loop's reference follows the centre, not VDD/2. The largest
+amplitude, 232.95 mV at ss_cold, 85 C and 1.9 V after 4 ms and 234.24 mV there after 12 ms, was
+243.45 mV before that centre reference (doc/failures.md, Amplitude at ss, 85 C and 1.9 V). The error
+amplifier stays at least 258 mV from either rail at every corner, and the forced-state runs
+recover in 0.66 to 1.26 ms. The settled rows are from osc_settled, which runs the whole circuit to
 12 ms at ss_cold's devices and passives at 85 C and reads the phase between the fundamentals.
-The test-mode logic meets its bench, its reset test and timing after the stock OpenROAD flow (setup
-slack 102.6 ns slow, hold slack 0.17 ns fast, no routing violation). In signoff/core.toml the four
-drawn cells pass DRC in the kit's KLayout deck and Magic's full rules and match in LVS.
-doc/datasheet.md holds the figures of the same run.
+The test-mode logic meets its bench, its reset test, its count in the whole circuit (-0.32 to 0.83
+counts) and timing after the stock OpenROAD flow (setup slack 102.6 ns slow, hold slack 0.17 ns
+fast, no routing violation). In signoff/core.toml the four drawn cells pass DRC in the kit's
+KLayout deck and Magic's full rules and match in LVS. doc/datasheet.md holds the figures of the
+same run.
 
-The osc bench at tt from `make osc` (extracted core), in the clean-clone `.ci/run` of commit 61e5d18:
+The osc bench at tt from `make osc` (extracted core), in the clean-clone `.ci/run` of commit d3b861c:
 
 ![VOUT1 to VOUT3 at tt](doc/osc_tt.png)
 
@@ -140,16 +132,16 @@ list. Python packages come from `requirements.txt`, and both commands install th
 
 `make signoff` runs the whole sign-off, as `.ci/run` does after `make test`.
 
-Measured on this 8-core machine: `.ci/run` on a clean clone with an empty HOME took 58 min (3496 s)
-of wall time and 392 CPU-minutes (387 min user, 4.0 min sys, from `time`) on commit 61e5d18, with
+Measured on this 8-core machine: `.ci/run` on a clean clone with an empty HOME took 97 min (5811 s)
+of wall time and 689 CPU-minutes (684 min user, 5.1 min sys, from `time`) on commit d3b861c, with
 25 osc runs, two osc_settled runs of 12 ms, nine forced-state runs, three model runs, three
 test-mode runs and three planted faults in the nenquad sign-off (and one in core's). That is
-more than three times the 120 CPU-minutes that a two-core CI machine gives in its 120 minutes, so the
-run does not fit such a machine as it stands. In that run the osc run at tt took 10.2 min with
-every core busy: 172 s of block runs for the model's tuning curve and the noise run, then 437 s for
-the 4 ms transient of the whole circuit; each osc_settled run took 15 min. The clean-clone run of commit f495b9c,
-which failed on four deadlocked runs, took 87 min of wall time and 518 CPU-minutes (514 min user,
-4.3 min sys).
+more than five times the 120 CPU-minutes that a two-core CI machine gives in its 120 minutes, so the
+run does not fit such a machine as it stands. The same benches took 58 min and 392 CPU-minutes on
+commit 61e5d18. The time of a run moves with the load: the 4 ms transient of the osc run at tt
+(8237 time points in both runs) took 669 s inside the d3b861c run and 490 s inside the failed run of
+f495b9c, and 462 s with only one other ngspice beside it, against 448 s for the f495b9c deck with
+the logic missing (the co-simulation costs about 3%). The two osc_settled runs took 22 and 24 min.
 
 ## Views
 
