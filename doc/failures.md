@@ -231,7 +231,7 @@ as the margin decks already did.
 
 **Whole-circuit runs deadlocked in the co-simulation (mended).** The clean-clone .ci/run of commit f495b9c lost four whole-circuit runs (tt at 27 C, at -20 C and 1.9 V and at 85 C and 1.9 V, and mismatch sample 2) to the osc bench's 25-minute time-out, and a second clean-clone run at least four more; each stalled ngspice had used 3 s of CPU, with both of its threads in a futex wait. Cause: nenquad/decks.py wrote the Icarus program into d_cosim's .model line as an absolute path, and ngspice lowercases the strings of a .model line. Under a clone whose path has capitals (the mktemp folders of those runs) vvp could not open the file, d_cosim went on with 0 of its 5 inputs and 0 of its 3 outputs (a warning in every log of those runs), and the shim's thread, whose simulation had ended before it ever took the mutex, then hands control back without it, so that a wake-up can be lost and both threads wait for good. So every whole-circuit run of the osc, model and start-up benches in a clone under capitals ran without the test-mode logic (its pins at the bridge's undefined level), and some of them hung; the testmode bench was never hit, because signoff links the program into its run folder under a lowercase name. The earlier reading of this note, that the fault was the tool's alone and the path played no part, was wrong: 20 starts at once of a 30 us copy of the tt sample 3 deck under the capital path hung 6 times, and with the program linked into the run folder none of 20 hung and none warned. Fix: run_deck links build/cosim/testmode.vvp into the run folder as testmode_logic.vvp, the deck names that, and a log with the mismatch warning, 'Unable to open input file' or a shim failure now fails the run; tests/test_decks.py runs the logic alone from a folder with capitals and decodes its count.
 
-**Benches ran out of time on a busy machine (mended).** The landing CI of commit b28f80d lost the test-mode run at ss_cold to its 15-minute time-out and the flow to its 5 minutes. The time-outs had been set close to what a run takes alone: signoff sim of the test-mode bench at ss_cold with one core took 13.2 minutes, and bash flow/run.sh 4.7 minutes (2.7 in detailed routing and 0.7 in global routing, each with about 35 s of pin access for 87 cells), both with this machine nearly idle. In the clean-clone run of f495b9c, with every core busy, the model run at ss_cold took 16 of its 20 minutes and the osc run at ss_cold 20 of its 25. Fix: patience = 2 in signoff/nenquad.toml doubles every bench's time-out; no limit and no bench changed.
+**Benches ran out of time on a busy machine (mended).** The landing CI of commit b28f80d lost the test-mode run at ss_cold to its 15-minute time-out and the flow to its 5 minutes. The time-outs had been set close to what a run takes alone: signoff sim of the test-mode bench at ss_cold with one core took 13.2 minutes, and bash flow/run.sh 4.7 minutes (2.7 in detailed routing and 0.7 in global routing, each with about 35 s of pin access for 87 cells), both with this machine nearly idle. In the clean-clone run of f495b9c, with every core busy, the model run at ss_cold took 16 of its 20 minutes and the osc run at ss_cold 20 of its 25. Fix: patience = 2 in signoff/nenquad.toml doubles every bench's time-out; no limit and no bench changed. In the clean-clone .ci/run of d3b861c, which passed with it, the test-mode run at ss_cold took 15.9 minutes and the flow 5.7, both over their former time-outs.
 
 ## Blocks from the first cut
 
