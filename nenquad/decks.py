@@ -62,7 +62,7 @@ def header_text(env, temp, vdd, mismatch=True):
 
 
 def level_body(name):
-    body = (ROOT / name).read_text().replace("$ROOT/build/cosim/testmode.vvp",
+    body = (ROOT / name).read_text().replace(f"$ROOT/{PROGRAM.relative_to(ROOT)}",
                                              f"./{PROGRAM_LINK}").replace("$ROOT", str(ROOT))
     return re.sub(r"^\s*\.include\s+(spice/core\.spice|rtl/testmode_cosim\.spice)\s*$", "",
                   body, flags=re.M | re.I)

@@ -37,7 +37,8 @@ wrdata logic.txt v(clk) v(sdo) v(flag) v(done)
 
 
 def test_logic_loads_and_counts_under_a_folder_with_capitals(tmp_path):
-    # ngspice lowercases the program's path in the .model line; this folder would hide it
+    # the deck names the program by a link in the run folder, which must work where that folder's
+    # own path has capitals, as a clean clone's can
     assert shutil.which("ngspice"), "ngspice is not installed"
     assert decks.PROGRAM.is_file(), "make cosim has not built the logic"
     run = tmp_path / "RunFolder"
