@@ -132,8 +132,9 @@ list. Python packages come from `requirements.txt`, and both commands install th
 
 `make signoff` runs the whole sign-off, as `.ci/run` does after `make test`.
 
-Measured on this 8-core machine: `.ci/run` on a clean clone with an empty HOME took 97 min (5811 s)
-of wall time and 689 CPU-minutes (684 min user, 5.1 min sys, from `time`) on commit d3b861c, with
+Measured on this 8-core machine: `.ci/run` on a clean clone with an empty HOME took 99 min (5913 s)
+of wall time and 699 CPU-minutes (694 min user, 5.1 min sys, from `time`) on commit 04b2bd8 (97 min
+and 689 CPU-minutes on d3b861c, whose figures it repeated row for row), with
 25 osc runs, two osc_settled runs of 12 ms, nine forced-state runs, three model runs, three
 test-mode runs and three planted faults in the nenquad sign-off (and one in core's). That is
 more than five times the 120 CPU-minutes that a two-core CI machine gives in its 120 minutes, so the
